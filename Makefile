@@ -1,0 +1,47 @@
+# kotare-lna
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/lna.toml
+BENCHES := sparam noise wake supply loop startup dac
+
+.PHONY: all typical test unit signoff pending gmid blocks clean
+
+all: typical
+
+# every bench at the typical corner, then one table of the rows
+typical:
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	done
+	@echo
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+
+# the check that CI runs
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# gm/ID tables of the kit's devices
+gmid:
+	$(PYTHON) design/gmid.py
+
+# block benches at the signed-off corners and the crossings
+blocks:
+	$(PYTHON) benches/blocks/dac_corners.py
+	$(PYTHON) benches/blocks/bias_corners.py
+	$(PYTHON) benches/blocks/output_corners.py
+
+clean:
+	rm -rf build

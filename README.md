@@ -1,0 +1,70 @@
+# kotare-lna
+
+kotare-lna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for a duty-cycled impulse-radio UWB receiver, on IHP SG13G2 with `sg13_lv` MOS, `rsil` and `rppd` resistors and `cap_cmim`. It runs from 1.14 to 1.26 V over -20 to 85 C. A complementary shunt-feedback pair sets the 50 ohm match, and a cancelling path (a complementary common-source stage on the input node and a source follower on the feedback node) cancels the pair's noise and third-order products at a summing node Z. A 4-bit current DAC trims the follower's current, and an inductively peaked common-source stage drives 50 ohm.
+
+## Block diagram
+
+```
+            lna_input                     lna_core                                  lna_output
+RFIN --Cblk--L1--+-- X --+-- Mn1/Mp1 ----- Y ---Cy--G3-- Mn3 (follower) --+-- Z --Cz--LG--M4--LD,RD-- VDD
+             k  ||       |        \                                       |                 |    |
+             L2--+-- F --|---- RF --Y                                     |               rsil   Co
+                         +--Cgn--Mn2 (gate from NBIAS)                    |                      |
+                         +--Cgp--Mp2 (gate from W) --- W ---Cw------------+                    RFOUT
+                                                                          |
+          lna_bias: constant-gm reference -> NBIAS (Mn2, DAC), VB4 (M4),  lna_dac: sink at Z,
+                    enable buffers -> PWR_N (header of the input pair      I3 = I3nom (0.75 + code/30)
+                    and the cancelling stage)
+```
+
+Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so the cancelling current and the follower current keep their ratio over corners. The noise and third-order products of Mn1/Mp1 cancel at Z when (gmn2 + gmp2) Rs = gmn3 (Rs + RF), with each transconductance taken into Z.
+
+## Results
+
+The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.6c), with every block simulated from its schematic at trim code 8, because the core is not drawn yet and the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.06 | 7.29 | ss_hot | missed |
+| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.44 | -6.18 | ss_cold | missed |
+| Noise figure, greatest in band | at most 5 dB | 6.80 | 8.14 | ss_hot | missed |
+| Noise figure over 10 mismatch samples | at most 5 dB | | 6.84 | tt sample 2 | missed |
+| Rollett K, 0.1 to 30 GHz | above 1 | 5.58 | 4.92 | ff_cold | met |
+| Wake-up, EN edge to envelope within 1 dB | at most 40 ns | 17.1 | 25.6 | ss_cold | met |
+| Supply power | at most 24 mW | 17.4 | | tt only | met |
+| Whole circuit, 5.2 GHz gain in transient, tt | at least 9 dB | 10.76 | | tt only | met |
+| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 10.76 | 8.06 | ss_hot | missed |
+| Input loop phase margin | at least 45 deg | 118 | 107 | ss_cold | met |
+| Bias start-up ratio | 0.95 to 1.05 | 1.00 | 1.00 | every corner | met |
+| Trim DAC code error | at most 1.5 % | | 4.4e-5 | ss_hot | met |
+| IIP3 after trim, and its mismatch and stretch rows | at least -8 dBm | | | | model not built |
+| Model S21 against the transistors | at most 0.7 dB | | | | model not built |
+| Power-down current at 85 C (stretch) | at most 2 uA | 0.57 | 3.41 | ff_cold | missed |
+| Drawn core area (reported) | | | | | layout not built |
+
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+
+## Commands
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The machine image provides the PDK, ngspice and `signoff`, and `.ci/run` installs the rest.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs every bench at the typical corner and prints the results table. |
+| `make test` | CI's check: the project's own tests, then `signoff run signoff/lna.toml` whole, then the pending list. |
+| `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
+| `make blocks` | Runs the DAC, bias and output block benches at the four corners and the crossings. |
+
+`signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `ip/` | One hand-written SPICE subcircuit per block, and `lna_top.sp` joining them |
+| `benches/` | ngspice decks that sign-off runs, the wake-up envelope measurement, and block benches in `benches/blocks/` |
+| `design/` | gm/ID sweeps and the corner headers used by the block benches |
+| `trim/codes.sp` | The trim code of each corner |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review table and design failures |
+| `tests/` | Tests of the project's own measurements and scripts |

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while the first cut of the amplifier was built, with its cause and the fix that was taken. Figures are from the schematic.
+
+## Inverter-referenced follower current collapses at ss_cold
+
+A self-biased copy of the cancelling inverter (60 um n, 150 um p, L 0.13 um) carries 1.58 mA at tt but 0.33 mA at ss_cold, and its gm falls from 30.5 to 12.0 mS. With I3 mirrored from such a replica, gm3 follows it down and the gain from X to Z at 10.6 GHz falls by several dB at ss_cold.
+
+Cause: VTN plus |VTP| rises by about 0.2 V from tt to ss_cold while VDD falls 60 mV, so the trip-point current of any inverter collapses.
+
+Fix: Mn2 and Mp2 are AC-coupled from X. Mn2 mirrors the constant-gm reference through NBIAS, Mp2 is self-biased from W, and the DAC mirrors the same NBIAS. Mn2's current and I3 then come from one reference and keep their ratio over corners.
+
+## Feedback resistor drawn at five times its value
+
+The first core drew RF as rppd w=2 um, l=6 um, which is about 780 ohm, not the 150 to 280 ohm intended. S11 looked acceptable, but the gain at Y was far too high for the follower's linearity.
+
+Cause: the rppd body is about 260 ohm/sq with about 67 ohm um of end resistance, and the squares were counted the wrong way round.
+
+Fix: RF is rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone).
+
+## Noise figure dominated by gate resistance of long RF fingers
+
+With 1.5 um fingers on the RF devices the noise figure at 3.1 GHz was 5.5 dB, with 0.75 um fingers 6.0 dB, and with 3 um fingers 5.1 dB (same currents). The kit's rfmode model raises the gate resistance it reports as the finger count grows.
+
+Cause: the model's gate and substrate resistance noise of Mn2 is as large as its channel noise at short fingers.
+
+Fix: 3 um NMOS and 4 um PMOS fingers on the RF devices. The layout must keep the gate contacts at both ends of each finger, because a capacitance-only extraction has no gate resistance.
+
+## Degenerated DAC units do not track the reference
+
+A DAC unit with rsil degeneration (72 mV drop) kept its own gm at 13.8 mS, but I3 then followed the rsil sheet resistance (+34% at ss_hot, -26% at ff_cold) rather than the reference. The ratio of I3 to Mn2's current moved by about 25%, which used most of the trim range before any mismatch.
+
+Cause: a degenerated mirror divides the reference voltage by a resistor whose corner spread differs from the reference's.
+
+Fix: the units are plain 0.5 um by 0.13 um NMOS at the reference diode's current density. At I3 of about 1.1 mA the sink's own gm is 8.6 mS, so degeneration is not needed for noise.
+
+## DAC slices settled slowly
+
+The first slice switches settled in 8 to 9 ns at ss_cold.
+
+Cause: a narrow PMOS pass device, which does the work when passing NBIAS at 0.65 to 0.8 V, and a slice decoupling capacitor that shared charge with NBIAS.
+
+Fix: the PMOS of each transmission gate is 8 um and the decoupling capacitor about 5 fF per unit. Slices settle in 3 to 5 ns.
+
+## Bias start-up slow, then reference current 50% high
+
+The first constant-gm reference took 10 ns before its current moved after the enable edge, and then ran at 75 uA a branch instead of 50 uA.
+
+Cause: the start-up NOR had a 0.15 um by 10 um pull-up, and Rref was 7.5 um long.
+
+Fix: the pull-up is 0.5 um by 2 um (start-up under 4 ns) and Rref is 10 um long.
+
+## Output stage gain low at 3.1 GHz
+
+The first output stage lost 1.5 dB at 3.1 GHz.
+
+Cause: Co and Cz were too small against 50 ohm and M4's gate, and the load was too low. Raising RD did not help, because the drain voltage of M4 collapsed at ss_hot.
+
+Fix: Co of 3.8 pF, Cz of 3.5 pF and LD of 1.6 nH with RD kept at 44 ohm.
+
+## Noise figure of the whole amplifier over 5 dB at 10.6 GHz
+
+The first integrated run gave NF of 6.8 dB at 10.6 GHz at tt. M4 contributes 29% of the output noise there, Mn2 and Mp2 22%.
+
+Cause: the gain from X to Z falls to about 3 dB at 10.6 GHz, because gm3 (about 1.1 mA of I3) is small against the capacitance at Z, so the output stage's noise is no longer suppressed.
+
+Fix: open. See the pending list.
