@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks clean
+.PHONY: all typical test unit signoff pending gmid blocks plots clean
 
 all: typical
 
@@ -42,6 +42,12 @@ blocks:
 	$(PYTHON) benches/blocks/dac_corners.py
 	$(PYTHON) benches/blocks/bias_corners.py
 	$(PYTHON) benches/blocks/output_corners.py
+
+# datasheet curves from the sparam and noise benches at every corner
+plots:
+	$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
+	$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
+	$(PYTHON) design/plot_curves.py
 
 clean:
 	rm -rf build

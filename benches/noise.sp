@@ -40,6 +40,11 @@ let nf_10g6 = nf[15]
 echo "nf_max_db = $&nf_max"
 echo "nf_3g1_db = $&nf_3g1"
 echo "nf_10g6_db = $&nf_10g6"
+
+* keep the curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat nf
 .endc
 
 .end

@@ -56,6 +56,11 @@ meas sp s11_max_db max s11db from=3.1g to=10.6g
 meas sp k_min min rollett from=100meg to=30g
 meas sp s21_5g2_db find s21db at=5.2g
 
+* keep the curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.dat s21db s11db rollett
+
 * stage gains from the port-1 drive (the port is a 1 V source behind 50 ohm)
 ac dec 40 1g 12g
 let source_half = 0.5

@@ -65,3 +65,30 @@ def run(deck, folder, timeout=1800):
     if done.returncode != 0 or re.search(r"^\s*Error|fatal|aborted", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
     return log
+
+
+def read_scalar(log, name):
+    """Return the value that ngspice printed as `name = value`; raise if absent or repeated."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{name}: expected one printed value, found {len(found)}")
+    return float(found[0])
+
+
+def run_table(measure, argv, default):
+    """Measure each named corner, report as it goes, then print one table of the figures."""
+    selected = argv or default
+    for corner in selected:
+        if corner not in CORNERS:
+            raise SystemExit(f"unknown corner {corner}")
+    results = {}
+    for corner in selected:
+        print(f"running {corner}", flush=True)
+        results[corner] = measure(corner)
+        print("  " + "  ".join(f"{k} = {v:.4g}" for k, v in results[corner].items()), flush=True)
+    names = list(next(iter(results.values())))
+    print("| corner | " + " | ".join(names) + " |")
+    print("|---" * (len(names) + 1) + "|")
+    for corner, figures in results.items():
+        print(f"| {corner} | " + " | ".join(f"{figures[n]:.3g}" for n in names) + " |")
+    return 0

@@ -3,7 +3,6 @@
 import math
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -80,12 +79,7 @@ def build_deck(corner, folder):
                        t_start=WINDOW_START, t_stop=WINDOW_START + WINDOW, folder=folder)
 
 
-def read_scalar(log, name):
-    """Return the value that ngspice printed as `name = value`; raise if absent."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise ValueError(f"{name}: expected one printed value, found {len(found)}")
-    return float(found[0])
+read_scalar = corners.read_scalar
 
 
 def read_waveform(path):
@@ -149,21 +143,7 @@ def measure(corner):
 
 
 def main(argv):
-    selected = argv or ALL_CORNERS
-    for corner in selected:
-        if corner not in corners.CORNERS:
-            raise SystemExit(f"unknown corner {corner}")
-    results = {}
-    for corner in selected:
-        print(f"running {corner}", flush=True)
-        results[corner] = measure(corner)
-        print("  " + "  ".join(f"{k} = {v:.4g}" for k, v in results[corner].items()), flush=True)
-    names = list(next(iter(results.values())))
-    print("| corner | " + " | ".join(names) + " |")
-    print("|---" * (len(names) + 1) + "|")
-    for corner, figures in results.items():
-        print(f"| {corner} | " + " | ".join(f"{figures[n]:.3g}" for n in names) + " |")
-    return 0
+    return corners.run_table(measure, argv, ALL_CORNERS)
 
 
 if __name__ == "__main__":

@@ -42,7 +42,11 @@ The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.
 | Power-down current at 85 C (stretch) | at most 2 uA | 0.57 | 3.41 | ff_cold | missed |
 | Drawn core area (reported) | | | | | layout not built |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).
+
+![S21, S11 and NF over frequency at the four corners](doc/curves.png)
+
+The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
 
 ## Commands
 
@@ -54,6 +58,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `make test` | CI's check: the project's own tests, then `signoff run signoff/lna.toml` whole, then the pending list. |
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
 | `make blocks` | Runs the DAC, bias and output block benches at the four corners and the crossings. |
+| `make plots` | Redraws `doc/curves.png` from the sparam and noise benches at the four corners (needs matplotlib). |
 
 `signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
 
@@ -66,5 +71,6 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `design/` | gm/ID sweeps and the corner headers used by the block benches |
 | `trim/codes.sp` | The trim code of each corner |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
+| `doc/` | Design review table, design failures, design trades and the datasheet curves |
+| `runs/` | Recorded results of runs that CI does not repeat |
 | `tests/` | Tests of the project's own measurements and scripts |

@@ -18,7 +18,7 @@ Cause: the rppd body is about 260 ohm/sq with about 67 ohm um of end resistance,
 
 Fix: RF is rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone).
 
-## Noise figure dominated by gate resistance of long RF fingers
+## Noise figure raised by short RF fingers
 
 With 1.5 um fingers on the RF devices the noise figure at 3.1 GHz was 5.5 dB, with 0.75 um fingers 6.0 dB, and with 3 um fingers 5.1 dB (same currents). The kit's rfmode model raises the gate resistance it reports as the finger count grows.
 
@@ -32,7 +32,7 @@ A DAC unit with rsil degeneration (72 mV drop) kept its own gm at 13.8 mS, but I
 
 Cause: a degenerated mirror divides the reference voltage by a resistor whose corner spread differs from the reference's.
 
-Fix: the units are plain 0.5 um by 0.13 um NMOS at the reference diode's current density. At I3 of about 1.1 mA the sink's own gm is 8.6 mS, so degeneration is not needed for noise.
+Fix: the units are plain 0.7 um by 0.13 um NMOS near the reference diode's current density. At I3 of about 1.6 mA the sink's own gm is 12.6 mS, inside the 15 mS noise budget, so degeneration is not needed.
 
 ## DAC slices settled slowly
 
@@ -58,10 +58,34 @@ Cause: Co and Cz were too small against 50 ohm and M4's gate, and the load was t
 
 Fix: Co of 3.8 pF, Cz of 3.5 pF and LD of 1.6 nH with RD kept at 44 ohm.
 
-## Noise figure of the whole amplifier over 5 dB at 10.6 GHz
+## S21 at 10.6 GHz under 9 dB at tt
 
-The first integrated run gave NF of 6.8 dB at 10.6 GHz at tt. M4 contributes 29% of the output noise there, Mn2 and Mp2 22%.
+The first integrated run gave S21 of 6.6 dB at 10.6 GHz at tt, with 11.2 dB at its peak.
 
-Cause: the gain from X to Z falls to about 3 dB at 10.6 GHz, because gm3 (about 1.1 mA of I3) is small against the capacitance at Z, so the output stage's noise is no longer suppressed.
+Cause: the gain from X to Z falls to about 3 dB at 10.6 GHz, because gm3 and gmb3 (about 9 mS together) are small against the capacitance at Z, which includes M4's gate through Cz.
 
-Fix: open. See the pending list.
+Fix: a 1.5 nH gate coil (LG) between Cz and M4's gate hides M4's gate capacitance from Z at the top of the band. S21 at tt is 10.1 dB least. The ss corners still miss (see the pending list).
+
+## Wake-up over 40 ns at ss_hot
+
+With Mp2's gate biased from W through 10 kohm and coupled through 2.4 pF, wake-up took 40.3 ns at ss_hot. W fell to 0.04 to 0.1 V after the enable edge and recovered with a time constant of about 24 ns, with Mn2 in triode.
+
+Cause: a gate time constant ten times the 2.5 ns budget.
+
+Fix: Cgp of 0.87 pF with 2.3 kohm (about 2 ns). Wake-up is 20.9 ns at ss_hot and 25.6 ns at ss_cold.
+
+## Wake bench stopped at ff_cold
+
+The wake bench stopped with "timestep too small" on Cw at ff_cold when the supply was stepped on at time 0 with every node at 0 V.
+
+Cause: an instant supply step into a fully discharged circuit.
+
+Fix: the bench ramps the supply from 0 to VDD in 1 ns, with every node still starting at 0 V, and raises EN 4 ns after the ramp ends.
+
+## Noise figure of the whole amplifier over 5 dB
+
+The first integrated run gave NF of 6.8 dB at tt. At 10.6 GHz M4 contributes 29% of the output noise, Mn2 and Mp2 22%. After the gate coil, M4's share at 10.6 GHz is 17%, and Mn2 and Mp2 give 38% at 3.1 GHz.
+
+Cause: the gain ahead of the output stage is small, and the noise of Mn2 and Mp2 is not cancelled. Their gm (about 43 mS at tt) is held down by the capacitance that more width adds at X and Z (see doc/trades.md).
+
+Fix: open after three recorded attempts (doc/trades.md). The row stands in the pending list.
