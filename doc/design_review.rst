@@ -16,12 +16,12 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - The follower carries the cancelling signal current, about gm3 (RF/Rs) vX. At 1.2 mA and high gm/ID it cuts off near -24 dBm and the first stage's IIP3 falls to about -14 dBm. A model fitted branch by branch would not see it.
      - blocks iip3
      - Mn3 runs at a gm/ID near 5.5 and RF/Rs is reduced to 4, so the cut-off vX (Rs/RF over gm/ID) rises. I3 is about 1.5 mA at code 8. The first stage's coefficients are to be fitted from one bench driving X and Y together.
-     - The sparam bench prints Z's DC level and Mn3's gm/ID at every corner (tt: 0.37 V and 5.4, ss_hot 0.29 V, ss_cold 0.33 V, ff_cold 0.44 V). The iip3 rows and the transistor two-tone wait for the model (pending).
+     - The sparam bench prints Z's DC level and Mn3's gm/ID at every corner: 0.37 V and 5.4 at tt, 0.29 V and 4.9 at ss_hot, 0.33 V and 7.0 at ss_cold, 0.44 V and 5.5 at ff_cold. The iip3 rows and the transistor two-tone wait for the model (pending).
    * - DR2
      - An inverter's current falls to about 0.2 of typical at ss_cold, so a current set by the constant-gm reference no longer matches gm2. The cancelling ratio moves from 0.5 to 1.6 across corners.
      - blocks nf, s21, function
      - Changed again in the second review (R2-1): Mn2 and the DAC both mirror NBIAS from the constant-gm reference, so the ratio of I3 to Mn2's current is fixed by device sizes.
-     - s21, s11, nf and function rows at every corner. S21 is 7.29 dB at ss_hot and 7.72 dB at ss_cold, and function 8.06 dB at ss_hot, so the rows are still open (pending). The trim table waits for the trim procedure.
+     - s21, s11, nf and function rows at every corner. S21 is 7.24 dB at ss_hot and 7.69 dB at ss_cold, and function 7.98 dB at ss_hot, so the rows are still open (pending). The trim table waits for the trim procedure.
    * - DR3
      - A class-A output stage at 5 mA saturates near -4 dBm into 39 ohm, so OIP3 is about +5 dBm.
      - costs margin on iip3
@@ -31,22 +31,22 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - The stage gains did not multiply out to the S21 budget with the pads counted.
      - blocks s21
      - The sparam bench prints each stage's gain. A series gate coil (LG, 1.5 nH) in the output stage hides M4's gate capacitance from Z and lifts S21 at 10.6 GHz by about 3.5 dB.
-     - s21 row. tt: input network 1.05 and 1.56 dB, X to Z 8.14 and 2.96 dB, Z to RFOUT 0.87 and 5.50 dB (3.1 and 10.6 GHz); S21 10.06 dB least. Open at the ss corners.
+     - s21 row. tt: input network 1.10 and 1.59 dB, X to Z 8.03 and 2.88 dB, Z to RFOUT 0.87 and 5.50 dB (3.1 and 10.6 GHz); S21 10.01 dB least. Open at the ss corners.
    * - DR5
      - Only 0.68 to 0.8 of the cancelling current reaches Z through 2 pF of Cw.
      - costs margin on nf and trim range
      - Cw is 7.3 pF, and the cancellation condition is stated with the transconductances into Z.
-     - nf row (open, 6.80 dB at tt). The trim code at tt waits for the trim procedure.
+     - nf row (open, 6.83 dB at tt). The trim code at tt waits for the trim procedure.
    * - DR6
      - NF and IIP3 both hang on RF. 127 ohm gives NF over 5 dB at 10.6 GHz, and 250 ohm brings IIP3 to -8.1 dBm.
      - blocks nf or iip3
      - RF is about 205 ohm (RF/Rs of 4), and the noise bench holds the source at 290 K whatever the corner's temperature.
-     - nf row at ss_hot: 8.14 dB (open). The iip3 row waits for the model.
+     - nf row at ss_hot: 8.18 dB (open). The iip3 row waits for the model.
    * - DR7
      - With the Miller term of Mn2/Mp2 the capacitance at X reached 1 to 1.9 pF, past what a ladder can match to -7 dB at 10.6 GHz.
      - blocks s11
      - Mn2 and Mp2 are AC-coupled and sized at 69 um and 84 um. The input network is a ladder of the pad, L1 (coupled to L2) and the capacitance at X.
-     - s11 row: -8.44 dB at tt, -6.18 dB at ss_cold (open). The sparam bench prints the capacitance at X seen from L1 at 10 GHz: 295 fF at tt, 317 fF at ss_cold.
+     - s11 row: -8.38 dB at tt, -6.13 dB at ss_cold (open). The sparam bench prints the capacitance at X seen from L1 at 10 GHz: 295 fF at tt, 317 fF at ss_cold.
    * - DR8
      - Halving RF cannot fail the s11 row.
      - blocks CI
@@ -56,7 +56,7 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - The current budgets summed to more than the power budget.
      - minor
      - The power budget is the sum of the blocks at the trimmed code.
-     - power row: 17.4 mW at tt (met).
+     - power row: 17.35 mW at tt (met).
    * - DR10
      - After a long power-down, Cy and Cz form two high-pass sections whose tail needs 16 to 31 ns to come within 1 dB.
      - costs margin on wakeup
@@ -66,7 +66,7 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - At ss_cold a follower current mirrored from an inverter replica falls with the inverter. A 60 um by 150 um self-biased inverter carries 1.58 mA at tt and 0.33 mA at ss_cold, and its gm falls from 30.5 to 12.0 mS, while the capacitance at Z stays, so the gain from X to Z collapses at 10.6 GHz.
      - blocks s21
      - Mn2 and Mp2 are AC-coupled from X through separate capacitors, Mn2 biased from NBIAS (constant-gm) and Mp2 from W. The DAC mirrors the same NBIAS. The capacitance at Z is budgeted with the gate coil LG.
-     - sparam at ss_cold: gain from X to Z 6.45 dB at 3.1 GHz and 0.62 dB at 10.6 GHz, S21 7.72 dB least. The case is still open and listed under s21.
+     - sparam at ss_cold: gain from X to Z 6.37 dB at 3.1 GHz and 0.57 dB at 10.6 GHz, S21 7.69 dB least. The case is still open and listed under s21.
    * - R2-2
      - Reversed DAC slice weights give the same 16 currents in another order, so a trim search over every code finds the same best current and the planted DAC fault passes every model row. Slices at half size span only about 14%.
      - blocks a fault and the trim range

@@ -3,14 +3,16 @@
 .subckt lna_core X F Z NBIAS VDD VSS PWR_N
 
 * switched rail of the input pair and the cancelling stage
-* 1.2 mm of header keeps the drop under 15 mV at about 4.5 mA; its gate is the
-* 1.5 pF load that the enable chain drives.
-XMsw VDDS PWR_N VDD VDD sg13_lv_pmos w=1200u l=0.13u ng=240
+* 1.2 mm of header keeps the drop near 10 mV at about 4 mA; its gate is the
+* 1.5 pF load that the enable chain drives. L of 0.2 um rather than 0.13 um
+* cuts its off-state leakage at 85 C about 2.5 times.
+XMsw VDDS PWR_N VDD VDD sg13_lv_pmos w=1200u l=0.2u ng=240
 XCdec VDDS VSS cap_cmim w=40u l=40u
 
 * input pair, self-biased through RF at its trip voltage
-* gm1 of about 25 mS sets Rin near 50 ohm at tt; 3 um n fingers and 4 um p
-* fingers keep the gate resistance low (gm/ID about 10 and 7, L 0.13, tt table).
+* 0.66 mA gives gm1 of about 13 mS and Rin near 65 ohm at X at tt, which the
+* input ladder matches to 50 ohm. 3 um n fingers and 4 um p fingers keep the
+* gate resistance low (gm/ID about 11 and 8.5, L 0.13, tt table).
 XMn1 Y X VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12 rfmode=1
 XMp1 Y X VDDS VDDS sg13_lv_pmos w=44u l=0.13u ng=11 rfmode=1
 
@@ -33,7 +35,8 @@ XRgp GP2 W VSS rppd w=1u l=8.8u b=0
 XMp2 W GP2 VDDS VDDS sg13_lv_pmos w=84u l=0.13u ng=21 rfmode=1
 
 * coupling of W into the summing node
-* 7.3 pF passes more than 0.9 of the cancelling current at 10.6 GHz.
+* 7.3 pF is about 2 ohm at 10.6 GHz, small against W's own impedance, so
+* nearly all of the cancelling current reaches Z.
 XCw W Z cap_cmim w=70u l=70u
 
 * follower, gate coupled from Y and biased to VDD

@@ -17,7 +17,7 @@ CLGB G VSS 18.8f
 
 * output device
 * 8.5 mA over 80 um is about 106 uA/um, gm/ID about 5 at L 0.13 (tt table),
-* chosen for linearity and for 150 fF at Z. Fingers of 2 um keep the gate
+* chosen for linearity and a moderate gate capacitance. Fingers of 2 um keep the gate
 * resistance low and match the one-finger replica in lna_bias.
 XM4 D G S VSS sg13_lv_nmos w=80u l=0.13u ng=40 rfmode=1
 XRs S VSS VSS rsil w=10u l=2u b=0

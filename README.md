@@ -25,21 +25,21 @@ The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.06 | 7.29 | ss_hot | missed |
-| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.44 | -6.18 | ss_cold | missed |
-| Noise figure, greatest in band | at most 5 dB | 6.80 | 8.14 | ss_hot | missed |
-| Noise figure over 10 mismatch samples | at most 5 dB | | 6.84 | tt sample 2 | missed |
-| Rollett K, 0.1 to 30 GHz | above 1 | 5.58 | 4.92 | ff_cold | met |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.01 | 7.24 | ss_hot | missed |
+| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.38 | -6.13 | ss_cold | missed |
+| Noise figure, greatest in band | at most 5 dB | 6.83 | 8.18 | ss_hot | missed |
+| Noise figure over 10 mismatch samples | at most 5 dB | | 6.87 | tt sample 2 | missed |
+| Rollett K, 0.1 to 30 GHz | above 1 | 5.52 | 4.88 | ff_cold | met |
 | Wake-up, EN edge to envelope within 1 dB | at most 40 ns | 17.1 | 25.6 | ss_cold | met |
-| Supply power | at most 24 mW | 17.4 | | tt only | met |
-| Whole circuit, 5.2 GHz gain in transient, tt | at least 9 dB | 10.76 | | tt only | met |
-| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 10.76 | 8.06 | ss_hot | missed |
+| Supply power | at most 24 mW | 17.35 | | tt only | met |
+| Whole circuit, 5.2 GHz gain in transient, tt | at least 9 dB | 10.69 | | tt only | met |
+| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 10.69 | 7.98 | ss_hot | missed |
 | Input loop phase margin | at least 45 deg | 118 | 107 | ss_cold | met |
 | Bias start-up ratio | 0.95 to 1.05 | 1.00 | 1.00 | every corner | met |
 | Trim DAC code error | at most 1.5 % | | 4.4e-5 | ss_hot | met |
 | IIP3 after trim, and its mismatch and stretch rows | at least -8 dBm | | | | model not built |
 | Model S21 against the transistors | at most 0.7 dB | | | | model not built |
-| Power-down current at 85 C (stretch) | at most 2 uA | 0.57 | 3.41 | ff_cold | missed |
+| Power-down current at 85 C (stretch) | at most 2 uA | 0.33 | 1.39 | ff_cold | met |
 | Drawn core area (reported) | | | | | layout not built |
 
 Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).

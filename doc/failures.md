@@ -82,6 +82,14 @@ Cause: an instant supply step into a fully discharged circuit.
 
 Fix: the bench ramps the supply from 0 to VDD in 1 ns, with every node still starting at 0 V, and raises EN 4 ns after the ramp ends.
 
+## Power-down current over 2 uA at ff_cold at 85 C
+
+The whole amplifier drew 3.41 uA in power-down at ff_cold at 85 C, over the 2 uA stretch limit.
+
+Cause: the off-state leakage of the 1.2 mm header PMOS at L 0.13 um.
+
+Fix: the header is drawn at L 0.2 um, which gives 1.39 uA at ff_cold and 0.33 uA at tt at 85 C, at the cost of about 0.05 dB of S21 and 0.03 dB of NF at tt.
+
 ## Noise figure of the whole amplifier over 5 dB
 
 The first integrated run gave NF of 6.8 dB at tt. At 10.6 GHz M4 contributes 29% of the output noise, Mn2 and Mp2 22%. After the gate coil, M4's share at 10.6 GHz is 17%, and Mn2 and Mp2 give 38% at 3.1 GHz.

@@ -25,6 +25,8 @@ The noise figure is greatest in band at every corner and does not meet 5 dB. Thr
 | 2 | Gate coil LG, then a bounded random search over the core's sizes, the coils and the DAC unit at tt | 5.75 | 11.00 | -8.50 | 13.6 |
 | 3 | As 2, but with RF held at 205 ohm, I3 of 1.5 mA or more, Mn3 at gm/ID 6 or less, and every coupling time constant near 2 ns | 6.80 | 10.06 | -8.44 | 14.5 |
 
+After attempt 3 the header's L was raised from 0.13 um to 0.2 um to cut power-down leakage (1.39 uA at ff_cold at 85 C instead of 3.41 uA), which moved the tt figures to NF 6.83 dB, S21 10.01 dB and S11 -8.38 dB.
+
 Attempt 2 reached its figure with I3 of about 0.65 mA and RF/Rs of 5.5. The follower would then cut off near vX of 30 mV, so the IIP3 row would fail, and its 10 kohm gate resistor on Mp2 made wake-up miss 40 ns at ss_hot. It was not taken. Attempt 3 is the design in `ip/`.
 
 Three further variants of attempt 3 were run and not taken: Mn1 at L 0.3 um (NF 7.0 to 7.3 dB at tt), the whole cancelling path and the DAC scaled up by 1.4 (NF 7.40 dB, S21 8.67 dB, 16.5 mA), and M4 at 120 um or 160 um with and without a larger gate coil (NF 6.8 to 7.4 dB, S21 at 10.6 GHz falls). In each, the larger devices added more capacitance at X or Z than they gave in gm.
