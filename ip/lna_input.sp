@@ -15,8 +15,9 @@ C1B X VSS 8f
 * feedback coil L2, 2 nH, same Q and substrate capacitance
 * L2 carries the feedback current from RF into X. It is coupled to L1 with
 * k = +0.66: with both coils dotted at their outer ends, current flowing
-* into X through either coil aids the other, which peaks the input and the
-* feedback path together at the top of the band.
+* into X through either coil aids the other. The sign was chosen for peaking:
+* at tt, k = -0.66 drops S21 from 10.0 to 4.8 dB least in band, although it
+* gives a better S11 (-12.2 dB against -8.4 dB).
 L2 F F1 2n
 R2 F1 X 7.54
 C2A F VSS 25f
