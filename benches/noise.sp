@@ -19,10 +19,10 @@ VTRIM2 TRIM2 0 {vdd*trim_bit2}
 VTRIM3 TRIM3 0 {vdd*trim_bit3}
 
 * source and load
-* The source resistor is held at 290 K (16.85 C) whatever the corner's
-* temperature, so that the figure is the standard noise figure.
+* The source resistor is noiseless, and the figure is taken against 4kTRs at
+* 290 K, because an instance temp on a resistor is an offset from 27 C in ngspice.
 VSOURCE rf_source 0 dc 0 ac 1
-RSOURCE rf_source RFIN 50 temp=16.85
+RSOURCE rf_source RFIN 50 noisy=0
 RLOAD RFOUT 0 50 noisy=0
 CPADIN RFIN 0 100f
 CPADOUT RFOUT 0 100f
@@ -33,7 +33,8 @@ xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 * sweep the band in 0.5 GHz steps
 noise v(RFOUT) VSOURCE lin 16 3.1g 10.6g 1
 setplot noise1
-let nf = db(onoise_spectrum/onoise_rsource)
+let source_density = 4 * 1.380649e-23 * 290 * 50
+let nf = 10 * log10(1 + inoise_spectrum^2 / source_density)
 let nf_max = vecmax(nf)
 let nf_3g1 = nf[0]
 let nf_10g6 = nf[15]
