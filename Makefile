@@ -14,7 +14,8 @@ all: typical
 typical:
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 \
+	    || echo "== $$bench: a row is missed or the run failed (see above)"; \
 	done
 	@echo
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"

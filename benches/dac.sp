@@ -13,8 +13,8 @@ xen EN en_drive VDD 0 sg13g2_buf_1
 
 * bias and its loads
 xbias EN NBIAS VB4 PWR_N VDD 0 lna_bias
-CPWR_N PWR_N 0 1.5p
-CVB4 VB4 0 150f
+xload_pwr_n PWR_N 0 cparasitic c=1.5p
+xload_vb4 VB4 0 cparasitic c=150f
 xwire_nbias NBIAS 0 cparasitic c=30f
 
 * DAC under test
