@@ -37,6 +37,7 @@ pending:
 
 # gm/ID tables of the kit's devices
 gmid:
+	$(SIGNOFF) sim $(CONFIG) gmid
 	$(PYTHON) design/gmid.py
 
 # block benches at the signed-off corners and the crossings

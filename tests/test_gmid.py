@@ -148,7 +148,7 @@ def test_read_garbled_raises(tmp_path, fault):
 def test_sweep_missing_raises(tmp_path):
     print("a sweep file that ngspice did not write raises")
     with pytest.raises(gmid.TableError):
-        gmid.parse_sweep(tmp_path / "nmos.txt", "nmos", 1.2)
+        gmid.parse_sweep(tmp_path / "nmos.txt", "nmos")
 
 
 def test_sweep_truncated_raises(tmp_path):
@@ -159,7 +159,7 @@ def test_sweep_truncated_raises(tmp_path):
     path = tmp_path / "nmos.txt"
     path.write_text("v-sweep " + " ".join(names) + "\n" + "".join(f"0.{step} {fields}\n" for step in range(5)))
     with pytest.raises(gmid.TableError):
-        gmid.parse_sweep(path, "nmos", 1.2)
+        gmid.parse_sweep(path, "nmos")
 
 
 def test_sweep_missing_column_raises(tmp_path):
@@ -172,4 +172,42 @@ def test_sweep_missing_column_raises(tmp_path):
     path.write_text("v-sweep " + " ".join(names) + "\n"
                     + "".join(f"{step * gmid.VGS_STEP:.2f} {fields}\n" for step in range(points)))
     with pytest.raises(gmid.TableError):
-        gmid.parse_sweep(path, "nmos", 1.2)
+        gmid.parse_sweep(path, "nmos")
+
+
+def write_sweep(path, columns, value_of, vdd=1.2):
+    points = int(round(vdd / gmid.VGS_STEP)) + 1
+    lines = ["v-sweep " + " ".join(columns)]
+    for step in range(points):
+        vgs = step * gmid.VGS_STEP
+        lines.append(f"{vgs:.2f} " + " ".join(f"{value_of(column, vgs):.6e}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sweep_value(column, vgs):
+    # each length and quantity gets its own value, so a mixed-up column shows
+    index = int(column.split(".x")[1][4])
+    scale = {"ids": 1e-4, "gm": 1e-3, "gds": 1e-5, "cgg": 1e-15, "cgsol": 1e-16, "cgdol": 2e-16, "vdss": 0.1}
+    quantity = column.split("[")[1].rstrip("]")
+    return scale[quantity] * (index + 1) * (1 + vgs)
+
+
+def test_sweep_maps_each_column_to_its_length_in_either_order(tmp_path):
+    print("columns are taken by name, whatever their order in the file")
+    columns = [gmid.op_vector("nmos", index, name)
+               for index in range(len(gmid.LENGTHS_UM)) for name in gmid.OP_NAMES]
+    for order in (columns, list(reversed(columns))):
+        path = tmp_path / "nmos.txt"
+        write_sweep(path, order, sweep_value)
+        vdd, tables = gmid.parse_sweep(path, "nmos")
+        assert vdd == pytest.approx(1.2)
+        assert len(tables) == len(gmid.LENGTHS_UM)
+        for index, rows in enumerate(tables):
+            vgs, id_w, gm_id, ft, vdsat, gds_id = rows[49]
+            assert vgs == pytest.approx(0.5)
+            assert id_w == pytest.approx(1e-4 * (index + 1) * 1.5 / gmid.WIDTH_UM * 1e6)
+            assert gm_id == pytest.approx(10.0)
+            assert gds_id == pytest.approx(0.1)
+            assert vdsat == pytest.approx(0.1 * (index + 1) * 1.5)
+            cgg = 1.3e-15 * (index + 1) * 1.5
+            assert ft == pytest.approx(1e-3 * (index + 1) * 1.5 / (2 * math.pi * cgg) / 1e9)
