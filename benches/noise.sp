@@ -30,22 +30,13 @@ CPADOUT RFOUT 0 100f
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
 .control
-* sweep the band in 0.5 GHz steps
+* sweep the band in 0.5 GHz steps with every device's share
+* The last argument makes ngspice keep each device's output spectrum, which
+* noise_shares.py refers to the input and groups by block.
 noise v(RFOUT) VSOURCE lin 16 3.1g 10.6g 1
 setplot noise1
-let source_density = 4 * 1.380649e-23 * 290 * 50
-let nf = 10 * log10(1 + inoise_spectrum^2 / source_density)
-let nf_max = vecmax(nf)
-let nf_3g1 = nf[0]
-let nf_10g6 = nf[15]
-echo "nf_max_db = $&nf_max"
-echo "nf_3g1_db = $&nf_3g1"
-echo "nf_10g6_db = $&nf_10g6"
-
-* keep the curve for the datasheet plots
-set wr_singlescale
-set wr_vecnames
-wrdata noise_curve.dat nf
+set filetype=ascii
+write noise_spectra.raw
 .endc
 
 .end
