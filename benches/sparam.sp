@@ -24,10 +24,14 @@ VPORT2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 CPADIN RFIN 0 100f
 CPADOUT RFOUT 0 100f
 
+* probe Z with a current of its own, off except in the injection run
+IPROBEZ 0 xdut.z dc 0 ac 0
+
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
 .control
 * read the operating point
+* Inner nodes and devices are named here and in the probed nodes below.
 op
 let z_dc = v(xdut.z)
 let w_dc = v(xdut.xcore.w)
@@ -44,42 +48,29 @@ echo "idd_ma = $&supply_ma"
 echo "mn3_gm_id = $&mn3_gm_id"
 echo "i3_ma = $&i3_ma"
 
-* S-parameters over 0.1 to 30 GHz
-sp dec 40 100meg 30g
-let s21db = db(s_2_1)
-let s11db = db(s_1_1)
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
-meas sp s21_min_db min s21db from=3.1g to=10.6g
-meas sp s21_max_db max s21db from=3.1g to=10.6g
-meas sp s11_max_db max s11db from=3.1g to=10.6g
-meas sp k_min min rollett from=100meg to=30g
-meas sp s21_5g2_db find s21db at=5.2g
+* S-parameters in the band and from 0.1 to 30 GHz
+set filetype=ascii
+sp lin 76 3.1g 10.6g
+write sparam_band.raw s_1_1 s_1_2 s_2_1 s_2_2
+sp dec 40 100meg 32g
+write sparam_wide.raw s_1_1 s_1_2 s_2_1 s_2_2
 
-* keep the curves for the datasheet plots
-set wr_singlescale
-set wr_vecnames
-wrdata sparam_curves.dat s21db s11db rollett
+* probed nodes
+* The current in L1 into X over v(X) is the admittance that the input
+* network sees at X. Edit these names when the blocks change.
+ac lin 106 0.1g 10.6g
+let x_current = i(l.xdut.xinput.l1)
+let x_voltage = v(xdut.x)
+let z_voltage = v(xdut.z)
+let out_voltage = v(rfout)
+write sparam_drive.raw x_current x_voltage z_voltage out_voltage
 
-* stage gains from the port-1 drive (the port is a 1 V source behind 50 ohm)
-ac dec 40 1g 12g
-let source_half = 0.5
-let gain_input = db(v(xdut.x)/source_half)
-let gain_xz = db(v(xdut.z)/v(xdut.x))
-let gain_out = db(v(rfout)/v(xdut.z))
-meas ac gain_input_db_3g1 find gain_input at=3.1g
-meas ac gain_input_db_10g6 find gain_input at=10.6g
-meas ac gain_xz_db_3g1 find gain_xz at=3.1g
-meas ac gain_xz_db_10g6 find gain_xz at=10.6g
-meas ac gain_out_db_3g1 find gain_out at=3.1g
-meas ac gain_out_db_10g6 find gain_out at=10.6g
-
-* capacitance at X: admittance seen from L1 into X at 10 GHz, in fF
-let yx = i(l.xdut.xinput.l1)/v(xdut.x)
-let cx = imag(yx)/(2*pi*frequency)*1e15
-let rx = 1/real(yx)
-meas ac cx_10g_ff find cx at=10g
-meas ac rin_x_5g2_ohm find rx at=5.2g
+* inject 1 A at Z with both ports terminated
+alter vport1 acmag=0
+alter iprobez acmag=1
+ac lin 106 0.1g 10.6g
+let z_voltage = v(xdut.z)
+write sparam_inject.raw z_voltage
 .endc
 
 .end

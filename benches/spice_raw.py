@@ -17,15 +17,23 @@ class Plot:
         self.names = names
         self.values = values
 
-    def __contains__(self, name):
-        return name.lower() in (entry.lower() for entry in self.names)
-
-    def __getitem__(self, name):
+    def _index(self, name):
+        # ngspice writes a vector made by let as v(name) or i(name)
         wanted = name.lower()
         for index, entry in enumerate(self.names):
-            if entry.lower() == wanted:
-                return self.values[:, index]
-        raise RawError(f"the plot '{self.name}' has no vector {name}")
+            entry = entry.lower()
+            if entry == wanted or entry[:2] in ("v(", "i(") and entry.endswith(")") and entry[2:-1] == wanted:
+                return index
+        return None
+
+    def __contains__(self, name):
+        return self._index(name) is not None
+
+    def __getitem__(self, name):
+        index = self._index(name)
+        if index is None:
+            raise RawError(f"the plot '{self.name}' has no vector {name}")
+        return self.values[:, index]
 
     @property
     def scale(self):
