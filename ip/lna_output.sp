@@ -19,7 +19,47 @@ CLGB G VSS 18.8f
 * 8.5 mA over 80 um is about 106 uA/um, gm/ID about 5 at L 0.13 (tt table),
 * chosen for linearity and a moderate gate capacitance. Fingers of 2 um keep the gate
 * resistance low and match the one-finger replica in lna_bias.
-XM4 D G S VSS sg13_lv_nmos w=80u l=0.13u ng=40 rfmode=1
+* M4, 40 single fingers of 2 um, one instance per finger as drawn
+XM4_01 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_02 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_03 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_04 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_05 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_06 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_07 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_08 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_09 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_10 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_11 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_12 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_13 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_14 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_15 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_16 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_17 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_18 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_19 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_20 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_21 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_22 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_23 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_24 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_25 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_26 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_27 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_28 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_29 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_30 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_31 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_32 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_33 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_34 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_35 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_36 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_37 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_38 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_39 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_40 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 XRs S VSS VSS rsil w=10u l=2u b=0
 
 * drain load

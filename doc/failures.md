@@ -16,7 +16,7 @@ The first core drew RF as rppd w=2 um, l=6 um, which is about 780 ohm, not the 1
 
 Cause: the rppd body is about 260 ohm/sq with about 67 ohm um of end resistance, and the squares were counted the wrong way round.
 
-Fix: RF is rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone).
+Fix: RF was redrawn as rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone). It was later shortened to l=2.9 um (about 205 ohm) to lower the swing at Y.
 
 ## Noise figure raised by short RF fingers
 
@@ -97,3 +97,26 @@ The first integrated run gave NF of 6.8 dB at tt. At 10.6 GHz M4 contributes 29%
 Cause: the gain ahead of the output stage is small, and the noise of Mn2 and Mp2 is not cancelled. Their gm (about 43 mS at tt) is held down by the capacitance that more width adds at X and Z (see doc/trades.md).
 
 Fix: open after three recorded attempts (doc/trades.md). The row stands in the pending list.
+
+## Match and stability held only by the multi-finger gate resistance
+
+With the RF devices written as multi-finger instances (`ng` of 5 to 40, `rfmode=1`), the first cut met S11 and K. Written as repeated single-finger instances, as the layout will be drawn and extracted, the same sizes miss both rows.
+
+| Figure at tt (schematic, code 8) | Multi-finger | Single fingers |
+|---|---|---|
+| S11, greatest from 3.1 to 10.6 GHz | -8.38 dB | -4.62 dB (at 8.9 GHz) |
+| Rollett K, least from 0.1 to 30 GHz | 5.52 | 0.71 (at 9.4 GHz) |
+| S21, least and greatest in band | 10.01 and 12.07 dB | 10.06 and 14.69 dB (peak near 8.4 GHz) |
+| Capacitance at X at 10 GHz | 295 fF | 477 fF |
+| Rin at X at 5.2 GHz | 66.2 ohm | 67.0 ohm |
+| Gain from X to Z at 3.1 and 10.6 GHz | 8.03 and 2.88 dB | 7.87 and 5.08 dB |
+| NF, greatest in band (290 K source) | 7.14 dB (at 3.1 GHz) | 6.48 dB (at 10.6 GHz) |
+| Loop bench phase margin | 117.9 deg | 116.8 deg |
+| Loop gain, greatest in band | -8.8 dB | -9.2 dB |
+| Loop phase at -180 deg | 11.2 GHz, 13.3 dB gain margin | 9.4 GHz, 13.7 dB gain margin |
+
+Cause: with `rfmode=1` and `ng` above 1, the kit's wrapper gives a gate resistance that grows with the finger count (43 ohm at the gate of the 23-finger Mn2, 4.9 ohm for the same width as single fingers). That resistance hid part of each gate's capacitance from X and Z and damped the input node. Without it the capacitance at X rises by 180 fF, the input ladder no longer matches it, and the peak near 9 GHz brings K below 1. The lower gate resistance noise improves NF at 3.1 GHz by 1.4 dB.
+
+Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core in `doc/trades.md`, not by gate resistance.
+
+The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise --corner tt --samples 0` and `loop --corner tt`. The sparam bench reads Mn3's operating point by instance name, so the single-finger run used a copy of it that reads the first of Mn3's fingers. The loop bench's 116.8 deg belong to its 0 dB crossing at 0.20 GHz, which Cblk and the bias networks set. In band the loop gain stays below -9 dB, and the bench does not print the gain margin, so its margin row is judged on the wrong crossing. The gain margin above was read from the bench's loop curve.
