@@ -38,15 +38,16 @@ let w_dc = v(xdut.xcore.w)
 let x_dc = v(xdut.x)
 let nbias_dc = v(xdut.nbias)
 let supply_ma = -i(vdd)*1000
-let mn3_gm_id = @n.xdut.xcore.xmn3.nsg13_lv_nmos[gm]/@n.xdut.xcore.xmn3.nsg13_lv_nmos[ids]
-let i3_ma = @n.xdut.xcore.xmn3.nsg13_lv_nmos[ids]*1000
+* Mn3's fingers are identical, so its first finger gives gm/ID.
+let mn3_gm_id = @n.xdut.xcore.xmn3_01.nsg13_lv_nmos[gm]/@n.xdut.xcore.xmn3_01.nsg13_lv_nmos[ids]
+let mn3_finger_ua = @n.xdut.xcore.xmn3_01.nsg13_lv_nmos[ids]*1e6
 echo "z_dc_v = $&z_dc"
 echo "w_dc_v = $&w_dc"
 echo "x_dc_v = $&x_dc"
 echo "nbias_v = $&nbias_dc"
 echo "idd_ma = $&supply_ma"
 echo "mn3_gm_id = $&mn3_gm_id"
-echo "i3_ma = $&i3_ma"
+echo "mn3_finger_ua = $&mn3_finger_ua"
 
 * S-parameters in the band and from 0.1 to 30 GHz
 set filetype=ascii
