@@ -2,10 +2,11 @@
 """Least current-source headroom"""
 
 import math
-import os
 import pathlib
 import re
 import sys
+
+import post
 
 LOG_FILE = "run.log"
 LINE = re.compile(r"^current source (\S+) vds (\S+) vdsat (\S+)\s*$")
@@ -55,9 +56,7 @@ def report(devices):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("headroom: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("headroom")
     path = pathlib.Path(folder) / LOG_FILE
     print(f"headroom: reading {path}", file=sys.stderr)
     if not path.is_file():

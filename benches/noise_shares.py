@@ -3,13 +3,13 @@
 
 import fnmatch
 import math
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
 
+import post
 import spice_raw
 
 BOLTZMANN = 1.380649e-23
@@ -132,9 +132,7 @@ def write_curve(path, frequency, nf):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("noise_shares: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("noise_shares")
     path = pathlib.Path(folder) / SPECTRA_FILE
     print(f"noise_shares: reading {path}", file=sys.stderr)
     try:

@@ -2,12 +2,12 @@
 """S-parameter, stability and node figures"""
 
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
 
+import post
 import spice_raw
 
 BAND_HZ = (3.1e9, 10.6e9)
@@ -126,9 +126,7 @@ def write_curves(path, plot, k):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("sparam_figures: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("sparam_figures")
     print(f"sparam_figures: reading the sweeps in {folder}", file=sys.stderr)
     try:
         figures, wide, k = measure(folder)

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Bias settling after the enable edge"""
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
 
 WAVEFORM_FILE = "bias_wake.dat"
 COLUMNS = ("time", "v(en)", "v(vdd)", "v(nbias)", "v(vb4)")
@@ -13,31 +16,9 @@ FINAL_BEFORE_FALL_S = 5e-9
 MIN_ROWS = 100
 
 
-class MeasureError(Exception):
-    """The waveform can't give a settling time."""
-
-
 def read_waveform(path):
-    """Return {column: array} from a wrdata file with vector names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numeric") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < MIN_ROWS:
-        raise MeasureError(f"{path} is ragged or too short ({len(table)} rows)")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds NaN or infinite values")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
+    """Return {column: array} from the bias bench's wrdata file."""
+    return post.read_wrdata(path, COLUMNS, MIN_ROWS)
 
 
 def edges(time, signal, threshold):
@@ -82,17 +63,13 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("bias_settle: SIGNOFF_DIR is not set, so there is no run folder to read")
-    path = pathlib.Path(folder) / WAVEFORM_FILE
+    path = post.run_folder("bias_settle") / WAVEFORM_FILE
     print(f"bias_settle: reading {path}", file=sys.stderr)
     try:
         figures = measure(path)
     except MeasureError as error:
         sys.exit(f"bias_settle: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    post.print_figures(figures)
     return 0
 
 

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Output intercept from a two-tone waveform"""
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
 
 WAVEFORM_FILE = "two_tone.dat"
 TONE_LOW = 5.20e9
@@ -14,27 +17,10 @@ LOAD_OHMS = 50.0
 MIN_ROWS = 1000
 
 
-class MeasureError(Exception):
-    """The waveform can't give an intercept."""
-
-
 def read_waveform(path):
-    """Return time and the output column from a wrdata file with vector names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < MIN_ROWS:
-        raise MeasureError(f"{path} has {len(lines)} lines, too few for a spectrum")
-    if [name.lower() for name in lines[0]] != ["time", "v(rfout)"]:
-        raise MeasureError(f"{path} has the header {' '.join(lines[0])}, not time v(rfout)")
-    try:
-        table = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numeric") from None
-    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} is ragged or holds NaN")
-    return table[:, 0], table[:, 1]
+    """Return time and the output column from the two-tone wrdata file."""
+    waveform = post.read_wrdata(path, ("time", "v(rfout)"), MIN_ROWS)
+    return waveform["time"], waveform["v(rfout)"]
 
 
 def tone_amplitude(time, values, frequency):
@@ -71,17 +57,13 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("two_tone: SIGNOFF_DIR is not set, so there is no run folder to read")
-    path = pathlib.Path(folder) / WAVEFORM_FILE
+    path = post.run_folder("two_tone") / WAVEFORM_FILE
     print(f"two_tone: reading {path}", file=sys.stderr)
     try:
         figures = measure(path)
     except MeasureError as error:
         sys.exit(f"two_tone: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    post.print_figures(figures)
     return 0
 
 

@@ -1,0 +1,56 @@
+"""Shared reading for the benches' post scripts"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A bench's output can't give its figure."""
+
+
+def run_folder(tool):
+    """Return the run folder that signoff passes in SIGNOFF_DIR, or stop."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"{tool}: SIGNOFF_DIR is not set, so there is no run folder to read")
+    return pathlib.Path(folder)
+
+
+def read_wrdata(path, columns, min_rows=2):
+    """Return {column: array} for the named columns of a wrdata file with vector names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # map the header
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
+
+    # parse the rows
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds a field that is not a number") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {min_rows}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def print_figures(figures, digits=3):
+    """Print each figure as 'name = value' for signoff to read."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}f}")
