@@ -13,8 +13,29 @@ XCdec VDDS VSS cap_cmim w=40u l=40u
 * 0.66 mA gives gm1 of about 13 mS and Rin near 65 ohm at X at tt, which the
 * input ladder matches to 50 ohm. 3 um n fingers and 4 um p fingers keep the
 * gate resistance low (gm/ID about 11 and 8.5, L 0.13, tt table).
-XMn1 Y X VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12 rfmode=1
-XMp1 Y X VDDS VDDS sg13_lv_pmos w=44u l=0.13u ng=11 rfmode=1
+XMn1_01 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_02 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_03 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_04 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_05 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_06 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_07 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_08 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_09 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_10 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_11 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn1_12 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMp1_01 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_02 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_03 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_04 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_05 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_06 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_07 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_08 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_09 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_10 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp1_11 Y X VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
 
 * feedback resistor, about 205 ohm
 * RF/Rs of 4 trades the noise of RF against the swing at Y that the follower
@@ -29,10 +50,52 @@ XRF F Y VSS rppd w=4u l=2.9u b=0
 * 0.87 pF), so Mn2 and Mp2 are biased well inside the wake-up time.
 XCgn X GN2 cap_cmim w=40u l=40u
 XRgn GN2 NBIAS VSS rppd w=1u l=3.7u b=0
-XMn2 W GN2 VSS VSS sg13_lv_nmos w=69u l=0.13u ng=23 rfmode=1
+XMn2_01 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_02 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_03 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_04 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_05 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_06 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_07 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_08 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_09 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_10 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_11 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_12 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_13 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_14 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_15 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_16 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_17 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_18 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_19 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_20 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_21 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_22 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn2_23 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XCgp X GP2 cap_cmim w=24u l=24u
 XRgp GP2 W VSS rppd w=1u l=8.8u b=0
-XMp2 W GP2 VDDS VDDS sg13_lv_pmos w=84u l=0.13u ng=21 rfmode=1
+XMp2_01 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_02 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_03 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_04 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_05 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_06 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_07 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_08 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_09 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_10 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_11 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_12 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_13 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_14 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_15 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_16 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_17 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_18 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_19 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_20 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
+XMp2_21 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
 
 * coupling of W into the summing node
 * 7.3 pF is about 2 ohm at 10.6 GHz, small against W's own impedance, so
@@ -44,10 +107,9 @@ XCw W Z cap_cmim w=70u l=70u
 * about 5.5, L 0.13, tt table) to keep its swing linear at the DAC's current.
 XCy Y G3 cap_cmim w=40u l=40u
 XRb3 G3 VDD VSS rppd w=1u l=3.7u b=0
-XMn3 VDD G3 Z VSS sg13_lv_nmos w=15u l=0.13u ng=5 rfmode=1
-
-* estimated wire loads
-XwY Y VSS cparasitic c=15f
-XwW W VSS cparasitic c=15f
-XwG3 G3 VSS cparasitic c=10f
+XMn3_01 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn3_02 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn3_03 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn3_04 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+XMn3_05 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 .ends lna_core
