@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks plots clean
+.PHONY: all typical test unit signoff pending gmid blocks plots layout clean
 
 all: typical
 
@@ -49,6 +49,10 @@ plots:
 	-$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
 	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
 	$(PYTHON) design/plot_curves.py
+
+# drawn core, from its schematic
+layout:
+	$(PYTHON) layout/lna_core.py
 
 clean:
 	rm -rf build
