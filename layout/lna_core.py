@@ -31,15 +31,18 @@ CENTROID = {"nmos": ["Mn2", "Mn3"], "pmos": ["Mp2"]}
 # feedback resistor, drawn next to the channel end of the resistor row
 FEEDBACK = "RF"
 
+# nets whose capacitance costs the most, first; their devices sit nearest the channel
+RF_NETS = ["Y", "Z", "W", "X", "G3", "GN2", "GP2"]
+
 SUPPLY = re.compile(r"^(VDD|VSS)\w*$", re.I)
 TRACK_SPACE = 0.3
-SPINE_SPACE = 0.6
+SPINE_SPACE = 1.0
 BAND_GAP = 2.0
 MOS_GAP = 0.25
 RESISTOR_GAP = 0.6
 CAP_GAP = 3.0
 ROW_WIDTH = 80.0
-CAP_BAND_WIDTH = 120.0
+CAP_BAND_WIDTH = 90.0
 MAX_FINGERS = 40
 
 
@@ -308,7 +311,9 @@ class Router:
         self.drawing, self.tracks = drawing, []
 
     def width(self, net, cap=False):
-        return 1.0 if cap else (0.8 if SUPPLY.match(net) else 0.4)
+        if SUPPLY.match(net):
+            return 1.0 if cap else 0.8
+        return 0.5 if cap else 0.4
 
     def spine_width(self, net):
         return 2.0 if SUPPLY.match(net) else 0.6
@@ -429,7 +434,7 @@ def draw_row(drawing, router, parts, right, bottom, body=None, well=False):
 def cap_band(drawing, router, kit, devices, right, bottom):
     """Capacitors side by side over a strip of their tracks; return the band's top."""
     cells = []
-    for device in devices:
+    for device in reversed(devices):
         cell = kit.cell("cmim", w=device.size("w"), l=device.size("l"))
         (mim,) = boxes(cell, MIM)
         if mim[2] - mim[0] < 8.0:
@@ -538,11 +543,20 @@ def plan_rows(kit, devices):
         parts.append(unit(last, "dummy", True))
         rows.append((parts, body, kind == "pmos"))
 
-    # other MOS in rows of their kind and body, split where a PCell grows long
+    return rows
+
+
+def is_power(device):
+    """A header or footer: both channel ends on supply nets."""
+    return bool(SUPPLY.match(device.nets[0]) and SUPPLY.match(device.nets[2]))
+
+
+def plan_other_rows(kit, devices):
+    """Rows of the MOS that are not RF, by kind and body, split where a PCell grows long."""
     others = {}
     for device in devices:
-        if device.kind in ("nmos", "pmos") and not device.rf:
-            others.setdefault((device.kind, device.nets[3]), []).append(device)
+        others.setdefault((device.kind, device.nets[3]), []).append(device)
+    rows = []
     for (kind, body), members in others.items():
         parts = []
         for device in members:
@@ -555,17 +569,25 @@ def plan_rows(kit, devices):
     return rows
 
 
+def priority(device):
+    """Rank a device by the most sensitive RF net that it touches; lower is nearer the channel."""
+    ranks = [RF_NETS.index(net) for net in device.nets if net in RF_NETS]
+    return min(ranks) if ranks else len(RF_NETS)
+
+
 def plan_caps(devices):
-    """Capacitors in bands no wider than CAP_BAND_WIDTH, the tallest first."""
-    bands, band, used = [], [], 0.0
-    for device in sorted(devices, key=lambda device: -device.size("l")):
+    """Capacitors in bands no wider than CAP_BAND_WIDTH, the most sensitive nearest the channel."""
+    bands = []
+    for device in sorted(devices, key=priority):
         size = device.size("w") + CAP_GAP
-        if band and used + size > CAP_BAND_WIDTH:
-            bands.append(band)
-            band, used = [], 0.0
-        band.append(device)
-        used += size
-    return bands + [band] if band else bands
+        for band in bands:
+            if band[1] + size <= CAP_BAND_WIDTH:
+                band[0].append(device)
+                band[1] += size
+                break
+        else:
+            bands.append([[device], size])
+    return [band for band, _ in bands]
 
 
 def build(netlist, out, pcells):
@@ -582,26 +604,33 @@ def build(netlist, out, pcells):
     drawing = Drawing("lna_core")
     kit = Kit(pcells, drawing.library)
     router = Router(drawing)
-    rows = plan_rows(kit, devices)
-    resistors = [device for device in devices if device.kind in ("rppd", "rsil")]
-    resistors.sort(key=lambda device: device.group == FEEDBACK)
+    mos = [device for device in devices if device.kind in ("nmos", "pmos") and not device.rf]
+    resistors = sorted((device for device in devices if device.kind in ("rppd", "rsil")), key=lambda device: device.group == FEEDBACK)
     caps = [device for device in devices if device.kind == "cmim"]
+    decoupling = [device for device in caps if all(SUPPLY.match(net) for net in device.nets)]
 
-    # draw the bands from the bottom up, right-aligned to the channel
-    right, y, widths = 0.0, 0.0, []
-    for parts, body, well in rows:
-        top, width = draw_row(drawing, router, parts, right, y, body, well)
-        print(f"lna_core: row of {len(parts)} parts on {body}, {width:.1f} um wide", flush=True)
-        y, widths = top + BAND_GAP, widths + [width]
+    # order the bands from the bottom up: RF rows, resistors, switches,
+    # coupling capacitors, then the supply devices that no RF net reaches
+    bands = [("row", row) for row in plan_rows(kit, devices)]
     if resistors:
-        parts = [resistor_part(kit, device.kind, device) for device in resistors]
-        top, width = draw_row(drawing, router, parts, right, y)
-        y, widths = top + BAND_GAP, widths + [width]
-    for band in plan_caps(caps):
-        top, width = cap_band(drawing, router, kit, band, right, y)
-        print(f"lna_core: capacitors {' '.join(device.name for device in band)}, {width:.1f} um wide", flush=True)
-        y, widths = top + BAND_GAP, widths + [width]
-    end = router.finish(right + 1.5, ports)
+        bands.append(("row", ([resistor_part(kit, device.kind, device) for device in resistors], None, False)))
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)])]
+    bands += [("caps", band) for band in plan_caps([device for device in caps if device not in decoupling])]
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)])]
+    bands += [("caps", band) for band in plan_caps(decoupling)]
+
+    # draw them right-aligned to the channel
+    right, y = 0.0, 0.0
+    for kind, band in bands:
+        if kind == "row":
+            parts, body, well = band
+            top, width = draw_row(drawing, router, parts, right, y, body, well)
+            print(f"lna_core: row of {len(parts)} parts, {width:.1f} um wide", flush=True)
+        else:
+            top, width = cap_band(drawing, router, kit, band, right, y)
+            print(f"lna_core: capacitors {' '.join(device.name for device in band)}, {width:.1f} um wide", flush=True)
+        y = top + BAND_GAP
+    router.finish(right + 1.5, ports)
 
     # report and write
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
