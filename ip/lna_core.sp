@@ -13,6 +13,8 @@ XCdec VDDS VSS cap_cmim w=40u l=40u
 * 0.66 mA gives gm1 of about 13 mS and Rin near 65 ohm at X at tt, which the
 * input ladder matches to 50 ohm. 3 um n fingers and 4 um p fingers keep the
 * gate resistance low (gm/ID about 11 and 8.5, L 0.13, tt table).
+* Mn1 is 12 single fingers of 3 um and Mp1 11 of 4 um, written one instance
+* per finger because the kit's multi-finger RF model misstates the gate resistance.
 XMn1_01 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn1_02 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn1_03 Y X VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
@@ -50,6 +52,7 @@ XRF F Y VSS rppd w=4u l=2.9u b=0
 * 0.87 pF), so Mn2 and Mp2 are biased well inside the wake-up time.
 XCgn X GN2 cap_cmim w=40u l=40u
 XRgn GN2 NBIAS VSS rppd w=1u l=3.7u b=0
+* Mn2, 23 single fingers of 3 um
 XMn2_01 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn2_02 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn2_03 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
@@ -75,6 +78,7 @@ XMn2_22 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn2_23 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XCgp X GP2 cap_cmim w=24u l=24u
 XRgp GP2 W VSS rppd w=1u l=8.8u b=0
+* Mp2, 21 single fingers of 4 um
 XMp2_01 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
 XMp2_02 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
 XMp2_03 W GP2 VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 rfmode=1
@@ -107,9 +111,15 @@ XCw W Z cap_cmim w=70u l=70u
 * about 5.5, L 0.13, tt table) to keep its swing linear at the DAC's current.
 XCy Y G3 cap_cmim w=40u l=40u
 XRb3 G3 VDD VSS rppd w=1u l=3.7u b=0
+* Mn3, 5 single fingers of 3 um
 XMn3_01 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_02 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_03 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_04 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_05 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
+
+* estimated wire loads
+XwY Y VSS cparasitic c=15f
+XwW W VSS cparasitic c=15f
+XwG3 G3 VSS cparasitic c=10f
 .ends lna_core
