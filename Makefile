@@ -3,10 +3,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks plots layout clean
+.PHONY: all typical test unit signoff pending gmid blocks plots layout picture clean
 
 all: typical
 
@@ -28,8 +29,12 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run even when the first fails, so that CI prints every verdict.
+signoff: layout
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -58,9 +63,13 @@ plots:
 	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
 	$(PYTHON) design/plot_curves.py
 
-# drawn core, from its schematic
+# drawn core, from its schematic, into build/gds/lna_core.gds
 layout:
 	$(PYTHON) layout/lna_core.py
+
+# picture of the drawn core for the docs
+picture: layout
+	klayout -zz -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png -rd width=560 -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import re
 import subprocess
@@ -25,6 +26,9 @@ MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTORS = {"rppd": "rppd", "rsil": "rsil"}
 CAPACITORS = {"cap_cmim": "cmim"}
 
+# estimated wire loads, which the drawn wires replace
+WIRE_LOADS = {"cparasitic"}
+
 # RF groups matched in one common-centroid block of their row
 CENTROID = {"nmos": ["Mn2", "Mn3"], "pmos": ["Mp2"]}
 
@@ -41,9 +45,9 @@ BAND_GAP = 2.0
 MOS_GAP = 0.25
 RESISTOR_GAP = 0.6
 CAP_GAP = 3.0
-ROW_WIDTH = 80.0
-CAP_BAND_WIDTH = 90.0
+CAP_MARGIN = 6.0
 MAX_FINGERS = 40
+MAX_FINGER_WIDTH = 10.0
 
 
 def snap(value):
@@ -551,7 +555,7 @@ def is_power(device):
     return bool(SUPPLY.match(device.nets[0]) and SUPPLY.match(device.nets[2]))
 
 
-def plan_other_rows(kit, devices):
+def plan_other_rows(kit, devices, band_width):
     """Rows of the MOS that are not RF, by kind and body, split where a PCell grows long."""
     others = {}
     for device in devices:
@@ -560,28 +564,43 @@ def plan_other_rows(kit, devices):
     for (kind, body), members in others.items():
         parts = []
         for device in members:
-            fingers, width = device.fingers, device.size("w") / device.fingers
+            # Split a finger wider than MAX_FINGER_WIDTH into equal ones; LVS
+            # merges the parallel fingers back into the schematic's width.
+            total = device.size("w")
+            fingers = max(device.fingers, math.ceil(total / MAX_FINGER_WIDTH - 1e-9))
+            width = snap(total / fingers)
+            if abs(width * fingers - total) > 0.005 * total:
+                raise ValueError(f"{device.name}: w={total:g}u does not split into {fingers} fingers on the grid")
             while fingers:
                 chunk = min(fingers, MAX_FINGERS)
                 parts.append(mos_part(kit, kind, width, device.size("l"), chunk, tuple(device.nets[:3]), device.name))
                 fingers -= chunk
-        rows += [(row, body, kind == "pmos") for row in wrap(parts, ROW_WIDTH)]
+        rows += [(row, body, kind == "pmos") for row in wrap(parts, band_width)]
     return rows
 
 
 def priority(device):
     """Rank a device by the most sensitive RF net that it touches; lower is nearer the channel."""
     ranks = [RF_NETS.index(net) for net in device.nets if net in RF_NETS]
+    if all(SUPPLY.match(net) for net in device.nets):
+        return len(RF_NETS) + 1
     return min(ranks) if ranks else len(RF_NETS)
 
 
-def plan_caps(devices):
-    """Capacitors in bands no wider than CAP_BAND_WIDTH, the most sensitive nearest the channel."""
+def band_width(caps, least):
+    """Width of the capacitor bands and the other rows, for a layout near square."""
+    area = sum((device.size("w") + CAP_GAP) * (device.size("l") + CAP_MARGIN) for device in caps)
+    widest = max((device.size("w") + CAP_GAP for device in caps), default=0.0)
+    return max(least, widest, 1.1 * math.sqrt(area))
+
+
+def plan_caps(devices, width):
+    """Capacitors in bands no wider than width, the most sensitive nearest the channel."""
     bands = []
     for device in sorted(devices, key=priority):
         size = device.size("w") + CAP_GAP
         for band in bands:
-            if band[1] + size <= CAP_BAND_WIDTH:
+            if band[1] + size <= width:
                 band[0].append(device)
                 band[1] += size
                 break
@@ -592,6 +611,10 @@ def plan_caps(devices):
 
 def build(netlist, out, pcells):
     ports, devices = read_subcircuit(netlist, "lna_core")
+    for device in devices:
+        if device.model in WIRE_LOADS:
+            print(f"lna_core: {device.name} is an estimated wire load and is not drawn", flush=True)
+    devices = [device for device in devices if device.model not in WIRE_LOADS]
     check_devices(devices)
     ground = [port for port in ports if re.fullmatch(r"VSS", port, re.I)]
     if len(ground) != 1:
@@ -607,17 +630,18 @@ def build(netlist, out, pcells):
     mos = [device for device in devices if device.kind in ("nmos", "pmos") and not device.rf]
     resistors = sorted((device for device in devices if device.kind in ("rppd", "rsil")), key=lambda device: device.group == FEEDBACK)
     caps = [device for device in devices if device.kind == "cmim"]
-    decoupling = [device for device in caps if all(SUPPLY.match(net) for net in device.nets)]
 
     # order the bands from the bottom up: RF rows, resistors, switches,
-    # coupling capacitors, then the supply devices that no RF net reaches
+    # capacitors (coupling first, decoupling last), then the header and footer
     bands = [("row", row) for row in plan_rows(kit, devices)]
     if resistors:
         bands.append(("row", ([resistor_part(kit, device.kind, device) for device in resistors], None, False)))
-    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)])]
-    bands += [("caps", band) for band in plan_caps([device for device in caps if device not in decoupling])]
-    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)])]
-    bands += [("caps", band) for band in plan_caps(decoupling)]
+    least = max(sum(part.box[2] - part.box[0] + part.gap for part in band[1][0]) for band in bands)
+    width = band_width(caps, least)
+    print(f"lna_core: bands {width:.1f} um wide", flush=True)
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)], width)]
+    bands += [("caps", band) for band in plan_caps(caps, width)]
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)], width)]
 
     # draw them right-aligned to the channel
     right, y = 0.0, 0.0
