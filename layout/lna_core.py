@@ -48,6 +48,7 @@ CAP_GAP = 3.0
 CAP_MARGIN = 6.0
 MAX_FINGERS = 40
 MAX_FINGER_WIDTH = 10.0
+WIDTH_STEP = 5.0
 
 
 def snap(value):
@@ -259,8 +260,8 @@ def mos_part(kit, kind, width, length, fingers, nets, name, dummy=False):
 def resistor_part(kit, kind, device):
     cell = kit.cell(kind, w=device.size("w"), l=device.size("l"), b=int(device.params.get("b", "0")))
     heads = sorted(boxes(cell, METAL[1]), key=lambda b: b[1])
-    implant = boxes(cell, PSD) or boxes(cell, (28, 0))
-    box = (min(b[0] for b in implant), min(b[1] for b in implant), max(b[2] for b in implant), max(b[3] for b in implant))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    box = (snap(x0), snap(y0), snap(x1), snap(y1))
     low, high = heads[0], heads[-1]
     middle = (low[0] + low[2]) / 2
     terminals = [Terminal(middle, (low[1] + low[3]) / 2, device.nets[0], False),
@@ -308,7 +309,7 @@ class Track:
     start: float  # leftmost via
 
 
-class Router:
+class Channel:
     """Horizontal second-metal tracks in each band, joined by one third-metal spine a net in a channel."""
 
     def __init__(self, drawing):
@@ -349,7 +350,7 @@ class Router:
         return x
 
 
-def draw_row(drawing, router, parts, right, bottom, body=None, well=False):
+def draw_row(drawing, channel, parts, right, bottom, body=None, well=False):
     """Place parts in a row that ends at x = right, above y = bottom; return the row's top."""
     width = sum(part.box[2] - part.box[0] for part in parts) + sum(part.gap for part in parts[:-1])
     down_nets = list(dict.fromkeys(t.net for part in parts for t in part.terminals if not t.up and t.net != body))
@@ -361,7 +362,7 @@ def draw_row(drawing, router, parts, right, bottom, body=None, well=False):
     floor = min(part.bottom for part in parts)
     depth, below = 0.45, {}
     for net in down_nets:
-        size = router.width(net)
+        size = channel.width(net)
         below[net] = (depth + size / 2, size)
         depth += size + TRACK_SPACE
     depth -= TRACK_SPACE
@@ -385,7 +386,7 @@ def draw_row(drawing, router, parts, right, bottom, body=None, well=False):
     ceiling = max(part.top for part in parts) + origin_y
     height, above = 0.45, {}
     for net in up_nets:
-        size = router.width(net)
+        size = channel.width(net)
         above[net] = (ceiling + height + size / 2, size)
         height += size + TRACK_SPACE
     top = ceiling + height - TRACK_SPACE if up_nets else ceiling
@@ -431,11 +432,11 @@ def draw_row(drawing, router, parts, right, bottom, body=None, well=False):
             y, size = above[net]
         else:
             y, size = origin_y + floor - below[net][0], below[net][1]
-        router.tracks.append(Track(net, y, size, start))
+        channel.tracks.append(Track(net, y, size, start))
     return top, width
 
 
-def cap_band(drawing, router, kit, devices, right, bottom):
+def cap_band(drawing, channel, kit, devices, right, bottom):
     """Capacitors side by side over a strip of their tracks; return the band's top."""
     cells = []
     for device in reversed(devices):
@@ -443,7 +444,10 @@ def cap_band(drawing, router, kit, devices, right, bottom):
         (mim,) = boxes(cell, MIM)
         if mim[2] - mim[0] < 8.0:
             raise ValueError(f"{device.name}: capacitors narrower than 8 um are not drawn")
-        cells.append((device, cell, mim))
+        plate = [box for box in boxes(cell, METAL[6]) if overlaps(box, mim)]
+        if len(plate) != 1:
+            raise RuntimeError(f"{device.name}: the kit's MIM cell has {len(plate)} top-metal plates")
+        cells.append((device, cell, mim, plate[0]))
     nets = list(dict.fromkeys(net for device in devices for net in device.nets[::-1]))
 
     # give each net a track in the strip, the first under the plates
@@ -452,10 +456,10 @@ def cap_band(drawing, router, kit, devices, right, bottom):
         tracks[net] = y + 0.5
         y += 1.6
     plates = y + 1.7
-    width = sum(mim[2] - mim[0] for _, _, mim in cells) + CAP_GAP * (len(cells) - 1)
+    width = sum(mim[2] - mim[0] for _, _, mim, _ in cells) + CAP_GAP * (len(cells) - 1)
     x = right - width - 0.6
     starts = {}
-    for device, cell, mim in cells:
+    for device, cell, mim, plate in cells:
         shift = x - mim[0]
         drawing.place(cell, shift, plates - mim[1])
         x0, x1 = mim[0] + shift, mim[2] + shift
@@ -472,9 +476,9 @@ def cap_band(drawing, router, kit, devices, right, bottom):
         stack(drawing, bx, by, 5)
 
         # take the top plate down on the top metal, then through a fifth-metal pad
-        tx = x1 - 1.5
+        tx = plate[2] + shift - 1.0
         ty = tracks[top_net]
-        drawing.rect(METAL[6], tx - 1.0, ty - 1.0, tx + 1.0, plate_bottom + 0.5)
+        drawing.rect(METAL[6], tx - 1.0, ty - 1.0, tx + 1.0, plate[1] + plates - mim[1] + 1.0)
         drawing.rect(METAL[5], tx - 0.5, ty - 0.5, tx + 0.5, ty + 0.5)
         drawing.vias(5, tx - 0.5, ty - 0.5, tx + 0.5, ty + 0.5, margin=0.04)
         stack(drawing, tx, ty, 5)
@@ -482,8 +486,8 @@ def cap_band(drawing, router, kit, devices, right, bottom):
             starts[net] = min(starts.get(net, px), px - 0.5)
         x += mim[2] - mim[0] + CAP_GAP
     for net, y in tracks.items():
-        router.tracks.append(Track(net, y, router.width(net, cap=True), starts[net]))
-    return plates + max(mim[3] - mim[1] for _, _, mim in cells) + 0.6, width + 1.2
+        channel.tracks.append(Track(net, y, channel.width(net, cap=True), starts[net]))
+    return plates + max(mim[3] - mim[1] for _, _, mim, _ in cells) + 0.6, width + 1.2
 
 
 def stack(drawing, x, y, level):
@@ -506,7 +510,7 @@ def wrap(parts, width):
     return rows + [row] if row else rows
 
 
-def plan_rows(kit, devices):
+def plan_rows(kit, devices, log):
     """The rows of MOS parts: [(parts, body net, in a well)]."""
     rows = []
     for kind in ("nmos", "pmos"):
@@ -537,8 +541,8 @@ def plan_rows(kit, devices):
                 device = pool[group].pop(0)
                 parts.append(unit(device, device.name))
             for group in matched:
-                print(f"lna_core: {group} centroid offset {centroid(order, group):+.2f} fingers in {len(order)}", flush=True)
-            print(f"lna_core: {kind} centroid row {' '.join(order)}", flush=True)
+                log(f"lna_core: {group} centroid offset {centroid(order, group):+.2f} fingers in {len(order)}")
+            log(f"lna_core: {kind} centroid row {' '.join(order)}")
             last = groups[order[-1]][0]
         for group in beside:
             parts.append(unit(groups[group][0], "dummy", True))
@@ -609,7 +613,8 @@ def plan_caps(devices, width):
     return [band for band, _ in bands]
 
 
-def build(netlist, out, pcells):
+def read_core(netlist):
+    """The core's ports and the devices to draw, checked."""
     ports, devices = read_subcircuit(netlist, "lna_core")
     for device in devices:
         if device.model in WIRE_LOADS:
@@ -622,43 +627,67 @@ def build(netlist, out, pcells):
     for device in devices:
         if device.kind == "nmos" and device.nets[3] != ground[0]:
             raise ValueError(f"{device.name}: NMOS bodies must be the substrate, {ground[0]}")
-    print(f"lna_core: {len(devices)} devices, ports {' '.join(ports)}", flush=True)
+    return ports, devices
 
+
+def draw(ports, devices, pcells, width=None, log=lambda text: None):
+    """The core drawn with bands of the given width (None: from the capacitor area)."""
     drawing = Drawing("lna_core")
     kit = Kit(pcells, drawing.library)
-    router = Router(drawing)
+    channel = Channel(drawing)
     mos = [device for device in devices if device.kind in ("nmos", "pmos") and not device.rf]
     resistors = sorted((device for device in devices if device.kind in ("rppd", "rsil")), key=lambda device: device.group == FEEDBACK)
     caps = [device for device in devices if device.kind == "cmim"]
 
     # order the bands from the bottom up: RF rows, resistors, switches,
     # capacitors (coupling first, decoupling last), then the header and footer
-    bands = [("row", row) for row in plan_rows(kit, devices)]
+    bands = [("row", row) for row in plan_rows(kit, devices, log)]
     if resistors:
         bands.append(("row", ([resistor_part(kit, device.kind, device) for device in resistors], None, False)))
-    least = max(sum(part.box[2] - part.box[0] + part.gap for part in band[1][0]) for band in bands)
-    width = band_width(caps, least)
-    print(f"lna_core: bands {width:.1f} um wide", flush=True)
-    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)], width)]
-    bands += [("caps", band) for band in plan_caps(caps, width)]
-    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)], width)]
+    drawing.least = max(sum(part.box[2] - part.box[0] + part.gap for part in band[1][0]) for band in bands)
+    drawing.width = max(drawing.least, width) if width else band_width(caps, drawing.least)
+    log(f"lna_core: bands {drawing.width:.1f} um wide")
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)], drawing.width)]
+    bands += [("caps", band) for band in plan_caps(caps, drawing.width)]
+    bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)], drawing.width)]
 
     # draw them right-aligned to the channel
     right, y = 0.0, 0.0
     for kind, band in bands:
         if kind == "row":
             parts, body, well = band
-            top, width = draw_row(drawing, router, parts, right, y, body, well)
-            print(f"lna_core: row of {len(parts)} parts, {width:.1f} um wide", flush=True)
+            top, used = draw_row(drawing, channel, parts, right, y, body, well)
+            log(f"lna_core: row of {len(parts)} parts, {used:.1f} um wide")
         else:
-            top, width = cap_band(drawing, router, kit, band, right, y)
-            print(f"lna_core: capacitors {' '.join(device.name for device in band)}, {width:.1f} um wide", flush=True)
+            top, used = cap_band(drawing, channel, kit, band, right, y)
+            log(f"lna_core: capacitors {' '.join(device.name for device in band)}, {used:.1f} um wide")
         y = top + BAND_GAP
-    router.finish(right + 1.5, ports)
+    channel.finish(right + 1.5, ports)
+    return drawing
 
-    # report and write
+
+def extent(drawing):
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
-    print(f"lna_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
+    return x1 - x0, y1 - y0
+
+
+def build(netlist, out, pcells):
+    ports, devices = read_core(netlist)
+    print(f"lna_core: {len(devices)} devices, ports {' '.join(ports)}", flush=True)
+
+    # try band widths from the widest RF row up, and keep the squarest outline
+    first = draw(ports, devices, pcells)
+    candidates = [first.least + step * WIDTH_STEP for step in range(int(3 * first.width / WIDTH_STEP))]
+    scores = []
+    for width in candidates:
+        sizes = extent(draw(ports, devices, pcells, width))
+        scores.append((max(sizes), sizes[0] * sizes[1], width))
+    best = min(scores)[2]
+
+    # draw the chosen one and report it
+    drawing = draw(ports, devices, pcells, best, log=lambda text: print(text, flush=True))
+    width, height = extent(drawing)
+    print(f"lna_core: {width:.1f} x {height:.1f} um, {width * height:.0f} um2", flush=True)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     drawing.library.write_gds(str(out))
     print(f"lna_core: wrote {out}", flush=True)
