@@ -318,10 +318,10 @@ class Channel:
     def width(self, net, cap=False):
         if SUPPLY.match(net):
             return 1.0 if cap else 0.8
-        return 0.5 if cap else 0.4
+        return 0.4 if cap else 0.3
 
     def spine_width(self, net):
-        return 2.0 if SUPPLY.match(net) else 0.6
+        return 2.0 if SUPPLY.match(net) else 0.4
 
     def finish(self, channel, ports):
         """Draw every track to its spine, the spines and the port labels; the right edge of the channel."""
