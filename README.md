@@ -21,7 +21,7 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.6c), with every block simulated from its schematic at trim code 8, because the core is not drawn yet and the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
+The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.6c), with every block simulated from its schematic at trim code 8. That run came before the core was drawn, and the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -40,11 +40,13 @@ The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.
 | IIP3 after trim, and its mismatch and stretch rows | at least -8 dBm | | | | model not built |
 | Model S21 against the transistors | at most 0.7 dB | | | | model not built |
 | Power-down current at 85 C (stretch) | at most 2 uA | 0.33 | 1.39 | ff_cold | met |
-| Drawn core area (reported) | | | | | layout not built |
+| Drawn core area (reported) | | 30,815 um2 | | | reported, drawn layout (166.3 by 185.2 um) |
 
 Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
+
+The core (`lna_core`) is drawn by `layout/lna_core.py` from its schematic and judged as drawn: `signoff/lna_core.toml` holds it to DRC, LVS and its own gain row on the extracted netlist, and `signoff/lna.toml` simulates every transistor row with the extracted core. Its floorplan, wiring and extracted figures are in `doc/layout.md`.
 
 The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
 
@@ -55,7 +57,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench at the typical corner and prints the results table. |
-| `make test` | CI's check: the project's own tests, then `signoff run signoff/lna.toml` whole, then the pending list. |
+| `make test` | CI's check: the project's own tests, the core's layout, then `signoff run` whole on `signoff/lna_core.toml` and `signoff/lna.toml`, then the pending list. |
+| `make layout` | Draws the core from `ip/lna_core.sp` into `build/gds/lna_core.gds` (needs gdstk, and KLayout's Python module in `$PYTHON_EXE` for the kit's PCells). |
+| `make picture` | Redraws `doc/layout.png` from that GDS (needs `klayout`). |
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
 | `make blocks` | Runs the DAC, bias and output block benches at the four corners and the crossings. |
 | `make plots` | Redraws `doc/curves.png` from the sparam and noise benches at the four corners (needs matplotlib). |
@@ -70,7 +74,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `benches/` | ngspice decks that sign-off runs, the wake-up envelope measurement, and block benches in `benches/blocks/` |
 | `design/` | gm/ID sweeps and the corner headers used by the block benches |
 | `trim/codes.sp` | The trim code of each corner |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, design trades and the datasheet curves |
+| `layout/` | The core's layout script, its PCell helper and the picture script |
+| `signoff/` | Sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
+| `doc/` | Design review table, design failures, design trades, the core layout and the datasheet curves |
 | `runs/` | Recorded results of runs that CI does not repeat |
-| `tests/` | Tests of the project's own measurements and scripts |
+| `tests/` | Tests of the project's own measurements and scripts, their cases, and the planted faults in `tests/faults/` |

@@ -120,3 +120,27 @@ Cause: with `rfmode=1` and `ng` above 1, the kit's wrapper gives a gate resistan
 Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core in `doc/trades.md`, not by gate resistance.
 
 The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise --corner tt --samples 0` and `loop --corner tt`. The sparam bench reads Mn3's operating point by instance name, so the single-finger run used a copy of it that reads the first of Mn3's fingers. The loop bench's 116.8 deg belong to its 0 dB crossing at 0.20 GHz, which Cblk and the bias networks set. In band the loop gain stays below -9 dB, and the bench does not print the gain margin, so its margin row is judged on the wrong crossing. The gain margin above was read from the bench's loop curve.
+
+## MIM top plate left open on a narrower capacitor
+
+A test core with a 30 um by 30 um coupling capacitor failed LVS with one `cap_cmim` top plate on a net of its own, and DRC with a TopMetal1 notch (TM1.b) at the same place.
+
+Cause: the layout script took each top plate down on TopMetal1 from a fixed 0.5 um above the MIM's edge. The kit's PCell insets its TopMetal1 plate by 0.51 um on that size, so the drop stopped 10 nm short of the plate.
+
+Fix: the drop now starts from the PCell's own TopMetal1 plate and overlaps it by 1 um, whatever the capacitor's size.
+
+## Gain from X to Z lower with the extracted core
+
+With the core extracted, the gain from X to Z at 5.2 GHz is 4.06 dB at tt and 1.84 dB at ss_cold, against 4.99 and 2.66 dB from the schematic with its wire loads (`signoff sim signoff/lna_core.toml core_gain`, code 8).
+
+Cause: the schematic allowed 15 fF on Y and W, 10 fF on G3 and nothing on Z. The extraction finds 68 fF on Y, 91 fF on W and 85 fF on Z. Each single-finger device carries about 1.5 fF in its drain strip and Metal1 stub, over 40 fingers on W, and Cw's bottom plate adds 44 fF on Z. Narrowing the signal tracks and spines from 0.4 and 0.6 um to 0.3 and 0.4 um removed only 2 to 4 fF a net.
+
+Fix: none in the layout yet. The extracted core replaces the estimates in every transistor row, so the rows now carry this loss.
+
+## Stability lower with the extracted core
+
+With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GHz) and S11 rises from -4.62 to -4.18 dB, while S21 in band stays at 10.0 to 14.9 dB (`signoff sim signoff/lna.toml sparam --corner tt`, code 8, on a copy of the bench that does not read Mn3's operating point by instance name).
+
+Cause: the extracted devices are simulated with the kit's `pre_layout=0`, which drops the model's own allowance for gate fringe and overlap capacitance, and the extracted wiring puts back less of it at X (422 fF at 10 GHz against 477 fF). In copies of the extracted netlist, removing every coupling between the core's signal nets left K at 0.24, and removing all of its wiring capacitance lowered K to 0.05, so the loss comes from the devices' extracted form and not from a coupling of the drawn wires.
+
+Fix: none yet. The match and the stability are left to the redesign of the core, now judged with its extracted layout.
