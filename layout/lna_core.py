@@ -513,18 +513,16 @@ def wrap(parts, width):
 def plan_rows(kit, devices, log):
     """The rows of MOS parts: [(parts, body net, in a well)]."""
     rows = []
-    for kind in ("nmos", "pmos"):
-        rf = [device for device in devices if device.kind == kind and device.rf]
-        if not rf:
-            continue
-        bodies = {device.nets[3] for device in rf}
-        if len(bodies) != 1:
-            raise ValueError(f"RF {kind} devices sit on more than one body net: {sorted(bodies)}")
-        body = bodies.pop()
+    rf = [device for device in devices if device.kind in ("nmos", "pmos") and device.rf]
+    for kind, body in dict.fromkeys((device.kind, device.nets[3]) for device in rf):
         groups = {}
         for device in rf:
-            groups.setdefault(device.group, []).append(device)
+            if device.kind == kind and device.nets[3] == body:
+                groups.setdefault(device.group, []).append(device)
         matched = [group for group in CENTROID[kind] if group in groups]
+        apart = [group for group in CENTROID[kind] if group not in groups and any(device.group == group for device in rf)]
+        if matched and apart:
+            raise ValueError(f"matched groups {' '.join(matched + apart)} sit on more than one body net")
         beside = [group for group in groups if group not in matched]
 
         def unit(device, name, dummy=False):
@@ -642,11 +640,14 @@ def draw(ports, devices, pcells, width=None, log=lambda text: None):
     # order the bands from the bottom up: RF rows, resistors, switches,
     # capacitors (coupling first, decoupling last), then the header and footer
     bands = [("row", row) for row in plan_rows(kit, devices, log)]
-    if resistors:
-        bands.append(("row", ([resistor_part(kit, device.kind, device) for device in resistors], None, False)))
-    drawing.least = max(sum(part.box[2] - part.box[0] + part.gap for part in band[1][0]) for band in bands)
+    ladder = [resistor_part(kit, device.kind, device) for device in reversed(resistors)]
+    widths = [sum(part.box[2] - part.box[0] + part.gap for part in band[1][0]) for band in bands]
+    drawing.least = max(widths + [part.box[2] - part.box[0] + part.gap for part in ladder])
     drawing.width = max(drawing.least, width) if width else band_width(caps, drawing.least)
     log(f"lna_core: bands {drawing.width:.1f} um wide")
+
+    # RF goes at the channel end of the first resistor row
+    bands += [("row", (row[::-1], None, False)) for row in wrap(ladder, drawing.width)]
     bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if not is_power(device)], drawing.width)]
     bands += [("caps", band) for band in plan_caps(caps, drawing.width)]
     bands += [("row", row) for row in plan_other_rows(kit, [device for device in mos if is_power(device)], drawing.width)]
