@@ -224,7 +224,7 @@ class Part:
     extra: list = dataclasses.field(default_factory=list)  # (layer, box) drawn with the part
 
 
-def mos_part(kit, kind, width, length, fingers, nets, name, dummy=False):
+def mos_part(kit, kind, width, length, fingers, nets, name, dummy=False, flip=False):
     """A MOS PCell with a contacted gate on each finger. nets is (drain, gate, source)."""
     cell = kit.cell(kind, w=width * fingers, l=length, ng=fingers)
     activ = boxes(cell, ACTIV)
@@ -248,7 +248,7 @@ def mos_part(kit, kind, width, length, fingers, nets, name, dummy=False):
 
     # take sources and drains down, alternating along the fingers
     for index, (x0, _, x1, _) in enumerate(strips):
-        net = source if index % 2 == 0 else drain
+        net = source if (index + flip) % 2 == 0 else drain
         terminals.append(Terminal((x0 + x1) / 2, active[1] + 0.3, net, False))
 
     # tie a dummy's gate to its source and drain
@@ -525,9 +525,12 @@ def plan_rows(kit, devices, log):
             raise ValueError(f"matched groups {' '.join(matched + apart)} sit on more than one body net")
         beside = [group for group in groups if group not in matched]
 
+        # Every other finger has its drain on the left, so that neighbours face
+        # each other drain to drain and source to source; a single finger is
+        # symmetric, and the drain strips lose half their coupling to the sources.
         def unit(device, name, dummy=False):
             nets = (body, body, body) if dummy else tuple(device.nets[:3])
-            return mos_part(kit, kind, device.size("w"), device.size("l"), 1, nets, name, dummy)
+            return mos_part(kit, kind, device.size("w"), device.size("l"), 1, nets, name, dummy, flip=len(parts) % 2 == 1)
 
         parts, last = [], None
         if matched:
