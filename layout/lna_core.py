@@ -35,11 +35,16 @@ CENTROID = {"nmos": ["Mn2", "Mn3"], "pmos": ["Mp2"]}
 # feedback resistor, drawn next to the channel end of the resistor row
 FEEDBACK = "RF"
 
-# nets whose capacitance costs the most, first; their devices sit nearest the channel
+# nets whose capacitance costs the most, first; their capacitors sit nearest the rows and the channel
 RF_NETS = ["Y", "Z", "W", "X", "G3", "GN2", "GP2"]
 
+# The same nets in the order of their tracks from each row and of their spines
+# from the bands. W comes first because it has the most fingers, so its stubs
+# stay short; this order gave the most gain from X to Z of those tried.
+TRACK_ORDER = ["W", "Y", "Z", "X", "G3", "GN2", "GP2"]
+
 SUPPLY = re.compile(r"^(VDD|VSS)\w*$", re.I)
-TRACK_SPACE = 0.3
+TRACK_SPACE = 0.6
 SPINE_SPACE = 1.0
 BAND_GAP = 2.0
 MOS_GAP = 0.25
@@ -49,6 +54,10 @@ CAP_MARGIN = 6.0
 MAX_FINGERS = 40
 MAX_FINGER_WIDTH = 10.0
 WIDTH_STEP = 5.0
+
+
+def track_rank(net):
+    return TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER)
 
 
 def snap(value):
@@ -325,7 +334,7 @@ class Channel:
 
     def finish(self, channel, ports):
         """Draw every track to its spine, the spines and the port labels; the right edge of the channel."""
-        nets = sorted({track.net for track in self.tracks}, key=lambda net: (bool(SUPPLY.match(net)), net not in ports, net))
+        nets = sorted({track.net for track in self.tracks}, key=lambda net: (bool(SUPPLY.match(net)), track_rank(net), net not in ports, net))
         x, spines = channel, {}
         for net in nets:
             spines[net] = (x, x + self.spine_width(net))
@@ -355,6 +364,8 @@ def draw_row(drawing, channel, parts, right, bottom, body=None, well=False):
     width = sum(part.box[2] - part.box[0] for part in parts) + sum(part.gap for part in parts[:-1])
     down_nets = list(dict.fromkeys(t.net for part in parts for t in part.terminals if not t.up and t.net != body))
     up_nets = list(dict.fromkeys(t.net for part in parts for t in part.terminals if t.up))
+    down_nets.sort(key=track_rank)
+    up_nets.sort(key=track_rank)
     if body:
         down_nets.append(body)
 
