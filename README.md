@@ -40,7 +40,7 @@ The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.
 | IIP3 after trim, and its mismatch and stretch rows | at least -8 dBm | | | | model not built |
 | Model S21 against the transistors | at most 0.7 dB | | | | model not built |
 | Power-down current at 85 C (stretch) | at most 2 uA | 0.33 | 1.39 | ff_cold | met |
-| Drawn core area (reported) | | 30,815 um2 | | | reported, drawn layout (166.3 by 185.2 um) |
+| Drawn core area (reported) | | 31,613 um2 | | | reported, drawn layout (166.3 by 190.0 um) |
 
 Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).
 

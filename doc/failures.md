@@ -131,15 +131,15 @@ Fix: the drop now starts from the PCell's own TopMetal1 plate and overlaps it by
 
 ## Gain from X to Z lower with the extracted core
 
-With the core extracted, the gain from X to Z at 5.2 GHz is 4.06 dB at tt and 1.84 dB at ss_cold, against 4.99 and 2.66 dB from the schematic with its wire loads (`signoff sim signoff/lna_core.toml core_gain`, code 8).
+With the core first extracted, the gain from X to Z at 5.2 GHz was 4.06 dB at tt and 1.84 dB at ss_cold, against 4.99 and 2.66 dB from the schematic with its wire loads (`signoff sim signoff/lna_core.toml core_gain`, code 8).
 
-Cause: the schematic allowed 15 fF on Y and W, 10 fF on G3 and nothing on Z. The extraction finds 68 fF on Y, 91 fF on W and 85 fF on Z. Each single-finger device carries about 1.5 fF in its drain strip and Metal1 stub, over 40 fingers on W, and Cw's bottom plate adds 44 fF on Z. Narrowing the signal tracks and spines from 0.4 and 0.6 um to 0.3 and 0.4 um removed only 2 to 4 fF a net.
+Cause: the schematic allowed 15 fF on Y and W, 10 fF on G3 and nothing on Z. The extraction found 68 fF on Y, 91 fF on W and 85 fF on Z. Each single-finger device carries about 1.5 fF in its drain strip and Metal1 stub, over 40 fingers on W, and Cw's bottom plate adds 44 fF on Z. Narrowing the signal tracks and spines from 0.4 and 0.6 um to 0.3 and 0.4 um removed only 2 to 4 fF a net.
 
-Fix: none in the layout yet. The extracted core replaces the estimates in every transistor row, so the rows now carry this loss.
+Fix: neighbouring fingers now face drain to drain and source to source, the tracks of W, Y and Z lie nearest their rows and their spines nearest the bands, and the tracks are 0.6 um apart. Y, W and Z now carry 50, 62 and 78 fF, and the gain is 4.45 dB at tt and 2.15 dB at ss_cold, 0.5 dB under the schematic. The rest is the fingers' own strips and Cw's bottom plate.
 
 ## Stability lower with the extracted core
 
-With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GHz) and S11 rises from -4.62 to -4.18 dB, while S21 in band stays at 10.0 to 14.9 dB (`signoff sim signoff/lna.toml sparam --corner tt`, code 8, on a copy of the bench that does not read Mn3's operating point by instance name).
+With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GHz) and S11 rises from -4.62 to -4.18 dB, while S21 in band stays at 10.0 to 14.9 dB (0.31, -4.14 dB and 10.2 to 15.5 dB with the final wiring) (`signoff sim signoff/lna.toml sparam --corner tt`, code 8, on a copy of the bench that does not read Mn3's operating point by instance name).
 
 Cause: the extracted devices are simulated with the kit's `pre_layout=0`, which drops the model's own allowance for gate fringe and overlap capacitance, and the extracted wiring puts back less of it at X (422 fF at 10 GHz against 477 fF). In copies of the extracted netlist, removing every coupling between the core's signal nets left K at 0.24, and removing all of its wiring capacitance lowered K to 0.05, so the loss comes from the devices' extracted form and not from a coupling of the drawn wires.
 
