@@ -7,7 +7,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -19,7 +18,7 @@ ACTIV, GATPOLY, CONT, PSD, NWELL, SUBSTRATE = (1, 0), (5, 0), (6, 0), (14, 0), (
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 MIM = (36, 0)
-PIN, TEXT = 2, 25
+PIN = 2
 
 # device models that the script draws
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
