@@ -31,23 +31,19 @@ xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
 .control
 * read the operating point
-* Inner nodes and devices are named here and in the probed nodes below.
+* Inner nodes are named here and in the probed nodes below. The core's devices
+* are renumbered once it is extracted, so only its labelled nets are read.
 op
 let z_dc = v(xdut.z)
 let w_dc = v(xdut.xcore.w)
 let x_dc = v(xdut.x)
 let nbias_dc = v(xdut.nbias)
 let supply_ma = -i(vdd)*1000
-* Mn3's fingers are identical, so its first finger gives gm/ID.
-let mn3_gm_id = @n.xdut.xcore.xmn3_01.nsg13_lv_nmos[gm]/@n.xdut.xcore.xmn3_01.nsg13_lv_nmos[ids]
-let mn3_finger_ua = @n.xdut.xcore.xmn3_01.nsg13_lv_nmos[ids]*1e6
 echo "z_dc_v = $&z_dc"
 echo "w_dc_v = $&w_dc"
 echo "x_dc_v = $&x_dc"
 echo "nbias_v = $&nbias_dc"
 echo "idd_ma = $&supply_ma"
-echo "mn3_gm_id = $&mn3_gm_id"
-echo "mn3_finger_ua = $&mn3_finger_ua"
 
 * S-parameters in the band and from 0.1 to 30 GHz
 set filetype=ascii

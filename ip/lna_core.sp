@@ -117,9 +117,4 @@ XMn3_02 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_03 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_04 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn3_05 VDD G3 Z VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
-
-* estimated wire loads
-XwY Y VSS cparasitic c=15f
-XwW W VSS cparasitic c=15f
-XwG3 G3 VSS cparasitic c=10f
 .ends lna_core
