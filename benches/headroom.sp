@@ -26,17 +26,44 @@ CPADOUT RFOUT 0 100f
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
+* replicas of the core's current sources
+* The extracted core renumbers its devices, so their operating point can't be
+* read by name. Each replica is one finger of the same kit device, whose four
+* terminals copy the voltages of the core's nets through unity buffers, so it
+* sits at exactly that bias and gives its Vdsat. It draws its current from
+* the buffers and loads the core with nothing. The nets must be labelled in
+* the core's layout. One finger stands for every finger of a group that shares
+* gate, drain and source.
+.subckt headroom_nmos d g s b w=1u l=0.13u
+Ed dc 0 d 0 1
+Eg gc 0 g 0 1
+Es sc 0 s 0 1
+Eb bc 0 b 0 1
+XM dc gc sc bc sg13_lv_nmos w={w} l={l} ng=1 rfmode=1
+.ends headroom_nmos
+.subckt headroom_pmos d g s b w=1u l=0.13u
+Ed dc 0 d 0 1
+Eg gc 0 g 0 1
+Es sc 0 s 0 1
+Eb bc 0 b 0 1
+XM dc gc sc bc sg13_lv_pmos w={w} l={l} ng=1 rfmode=1
+.ends headroom_pmos
+
+* core current sources, one line each: drain, gate, source, body and finger size
+XREP_MN2 xdut.xcore.w xdut.xcore.gn2 0 0 headroom_nmos w=3u l=0.13u
+XREP_MP2 xdut.xcore.w xdut.xcore.gp2 xdut.xcore.vdds xdut.xcore.vdds headroom_pmos w=4u l=0.13u
+XREP_MN3 VDD xdut.xcore.g3 xdut.z 0 headroom_nmos w=3u l=0.13u
+
 .control
 op
 
 * current sources
-* The list holds one finger or unit of each group that shares
-* gate, drain and source, since they share their bias: Mn2, Mp2 and Mn3, the
-* DAC's fixed part and one unit of each slice, M4, and the bias block's
-* mirror outputs (the reference's output pair, the NBIAS and VB4 legs).
-* PSP gives vds and vdss (its drain saturation voltage) with the sign of an
-* NMOS for both types.
-foreach device xdut.xcore.xmn2_01.nsg13_lv_nmos xdut.xcore.xmp2_01.nsg13_lv_pmos xdut.xcore.xmn3_01.nsg13_lv_nmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
+* The core's are read from their replicas, the other blocks' directly: one
+* finger or unit of each group that shares gate, drain and source, the DAC's
+* fixed part and one unit of each slice, M4, and the bias block's mirror
+* outputs (the reference's output pair, the NBIAS and VB4 legs). PSP gives vds
+* and vdss (its drain saturation voltage) with the sign of an NMOS for both types.
+foreach device xrep_mn2.xm.nsg13_lv_nmos xrep_mp2.xm.nsg13_lv_pmos xrep_mn3.xm.nsg13_lv_nmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
   let vds = @n.{$device}[vds]
   let vdsat = @n.{$device}[vdss]
   echo "current source $device vds $&vds vdsat $&vdsat"
@@ -45,7 +72,7 @@ end
 * header
 * The header is a switch and runs in triode by design, so its drop is printed
 * and it is left out of the least margin.
-let header_drop = 1000 * @n.xdut.xcore.xmsw.nsg13_lv_pmos[vds]
+let header_drop = 1000 * (v(vdd) - v(xdut.xcore.vdds))
 echo "header_drop_mv = $&header_drop"
 .endc
 

@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import netlist
 import post
 import spice_raw
 
@@ -20,24 +21,44 @@ CURVE_FILE = "noise_curve.dat"
 REPORTED = ((3.1e9, "3g1"), (10.6e9, "10g6"))
 BALANCE = 1e-3
 
-# contributor groups
-# Each pattern is matched against the instance path (xdut.xcore.xmn1.nsg13_lv_nmos),
-# first group first. A device that matches none is counted under "other", which
-# is printed too, so the shares always add up to F - 1. Edit this list when the
-# circuit gains or renames devices.
+CELLS_FILE = "cells.spice"
+CORE_CELL = "lna_core"
+CORE_PATH = "xdut.xcore"
+
+# contributors outside the core, by instance path
+# These blocks are simulated from their schematics, so their instance names hold.
 GROUPS = (
-    ("input_pair", ("xdut.xcore.xmn1*", "xdut.xcore.xmp1*")),
-    ("rf", ("xdut.xcore.xrf*",)),
-    ("cancelling", ("xdut.xcore.xmn2*", "xdut.xcore.xmp2*")),
-    ("follower", ("xdut.xcore.xmn3*",)),
     ("dac", ("xdut.xdac.*",)),
     ("output", ("xdut.xoutput.xm*", "xdut.xoutput.xrs*", "xdut.xoutput.xrd*")),
     ("coils", ("xdut.xinput.r1", "xdut.xinput.r2", "xdut.xoutput.rlg", "xdut.xoutput.rld")),
-    ("gate_bias", ("xdut.xcore.xrgn*", "xdut.xcore.xrgp*", "xdut.xcore.xrb3*", "xdut.xoutput.xrb*")),
-    ("bias", ("xdut.xbias.*", "xdut.xcore.xmsw*", "xdut.xcore.xmft*", "xen.*")),
+    ("gate_bias", ("xdut.xoutput.xrb*",)),
+    ("bias", ("xdut.xbias.*", "xen.*")),
     ("capacitors", ("xdut.*.xc*.r1",)),
 )
+
+# contributors inside the core, by kind and nets
+# The extracted core renumbers its devices, so they are told apart by what they
+# connect to, read from the netlist that was simulated. The first rule that fits
+# wins. A MOS's channel is its drain or source, since the extraction may swap
+# them; a resistor's ends are its two terminals in either order. Nets are the
+# core's own, lower case, and may hold shell wildcards.
+CORE_RULES = (
+    ("dummies", "mos", "shorted", ""),
+    ("bias", "mos", "gate", "pwr pwr_n settle nbias"),
+    ("cancelling", "mos", "gate", "gn2 gp2"),
+    ("follower", "mos", "gate", "g3"),
+    ("input_pair", "mos", "gate", "x gn1 gp1"),
+    ("input_pair", "mos", "channel", "y"),
+    ("rf", "resistor", "between", "f y"),
+    ("gate_bias", "resistor", "end", "gn[0-9]* gp[0-9]* g3 g4"),
+    ("z_load", "resistor", "end", "z rz*"),
+    ("floating", "resistor", "end", "0"),
+    ("capacitors", "capacitor", "any", ""),
+)
+ORDER = ("input_pair", "rf", "cancelling", "follower", "z_load", "dac", "output", "coils", "gate_bias", "bias",
+         "capacitors", "dummies", "floating")
 OTHER = "other"
+UNASSIGNED_SHOWN = 5
 
 
 class MeasureError(Exception):
@@ -68,14 +89,69 @@ def device_spectra(plot):
     return devices
 
 
-def group_of(path, groups):
+def _matches(net, names):
+    return any(fnmatch.fnmatchcase(net, pattern) for pattern in names.split())
+
+
+def core_group(device, rules=CORE_RULES):
+    """Return the group of a core device from its kind and nets, or OTHER."""
+    for group, kind, test, names in rules:
+        if device.kind != kind:
+            continue
+        if kind == "mos":
+            drain, gate, source, _ = device.nets
+            if (test == "shorted" and drain == source or test == "gate" and _matches(gate, names)
+                    or test == "channel" and (_matches(drain, names) or _matches(source, names))):
+                return group
+            continue
+        first, second = device.nets[:2]
+        if test == "between":
+            one, other = names.split()
+            if _matches(first, one) and _matches(second, other) or _matches(first, other) and _matches(second, one):
+                return group
+        elif test == "any" or test == "end" and (_matches(first, names) or _matches(second, names)):
+            return group
+    return OTHER
+
+
+def core_device(path, core):
+    """Return (name, Device) of the core device that an instance path in the spectra belongs to."""
+    if core is None:
+        raise MeasureError(f"the spectra hold the core device {path}, but {CELLS_FILE} has no {CORE_CELL} to classify it by")
+    parts = path[len(CORE_PATH) + 1:].split(".")
+    for count in range(len(parts), 0, -1):
+        name = ".".join(parts[:count])
+        if name in core:
+            return name, core[name]
+    raise MeasureError(f"the core device {path} is not in {CELLS_FILE}, so that netlist is not the one simulated")
+
+
+def group_of(path, groups=GROUPS, core=None, rules=CORE_RULES):
+    """Return the group of a device in the spectra: by its nets inside the core, by its path elsewhere."""
+    if path.startswith(CORE_PATH + "."):
+        return core_group(core_device(path, core)[1], rules)
     for group, patterns in groups:
         if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
             return group
     return OTHER
 
 
-def measure(plot, groups=GROUPS):
+def group_names(groups, rules):
+    names = [group for group, _ in groups] + [rule[0] for rule in rules]
+    ordered = [group for group in ORDER if group in names]
+    ordered += [group for group in dict.fromkeys(names) if group not in ordered]
+    return ordered + [OTHER]
+
+
+def describe(path, core):
+    """Return a device's path, with its model and nets when it is in the core."""
+    if not path.startswith(CORE_PATH + "."):
+        return path
+    name, device = core_device(path, core)
+    return f"{CORE_PATH}.{name} ({device.describe()})"
+
+
+def measure(plot, groups=GROUPS, core=None, rules=CORE_RULES):
     """Return (frequency, F, {group: excess noise factor per point}, {device: excess per point})."""
     frequency = plot.scale
     input_density = plot["inoise_spectrum"].real
@@ -95,10 +171,9 @@ def measure(plot, groups=GROUPS):
                            "so a device is missing or counted twice")
 
     # add up the groups
-    shares = {group: np.zeros_like(frequency) for group, _ in groups}
-    shares[OTHER] = np.zeros_like(frequency)
+    shares = {group: np.zeros_like(frequency) for group in group_names(groups, rules)}
     for path, excess in devices.items():
-        shares[group_of(path, groups)] += excess
+        shares[group_of(path, groups, core, rules)] += excess
     return frequency, factor, shares, devices
 
 
@@ -109,10 +184,11 @@ def index_of(frequency, wanted):
     return index
 
 
-def report(plot, groups=GROUPS):
-    """Return the printed lines: figures as 'name = value', and one text line per reported frequency."""
-    frequency, factor, shares, devices = measure(plot, groups)
+def report(plot, groups=GROUPS, core=None, rules=CORE_RULES):
+    """Return the printed lines: figures as 'name = value', and text lines naming the unassigned devices."""
+    frequency, factor, shares, devices = measure(plot, groups, core, rules)
     nf = 10.0 * np.log10(factor)
+    unassigned = [path for path in devices if group_of(path, groups, core, rules) == OTHER]
     lines = [f"nf_max_db = {np.max(nf):.4f}"]
     for wanted, label in REPORTED:
         index = index_of(frequency, wanted)
@@ -120,10 +196,20 @@ def report(plot, groups=GROUPS):
         lines.append(f"excess_total_{label} = {factor[index] - 1.0:.4f}")
         for group in shares:
             lines.append(f"excess_{group}_{label} = {shares[group][index]:.4f}")
-        unassigned = sorted(((excess[index], path) for path, excess in devices.items() if group_of(path, groups) == OTHER), reverse=True)
-        named = ", ".join(f"{path} {excess:.4f}" for excess, path in unassigned[:3]) or "none"
-        lines.append(f"largest unassigned contributors at {wanted / 1e9:g} GHz: {named}")
+        largest = sorted(unassigned, key=lambda path: devices[path][index], reverse=True)
+        lines.append(f"unassigned devices at {wanted / 1e9:g} GHz: {len(largest)}")
+        lines += [f"  {describe(path, core)} {devices[path][index]:.4f}" for path in largest[:UNASSIGNED_SHOWN]]
     return lines, frequency, nf
+
+
+def read_core(path):
+    """Return the core's devices from the netlist that was simulated, or None when it holds no core."""
+    try:
+        if CORE_CELL not in netlist.subcircuits(path):
+            return None
+        return netlist.read_devices(path, CORE_CELL)
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from None
 
 
 def write_curve(path, frequency, nf):
@@ -134,10 +220,13 @@ def write_curve(path, frequency, nf):
 def main():
     folder = post.run_folder("noise_shares")
     path = pathlib.Path(folder) / SPECTRA_FILE
-    print(f"noise_shares: reading {path}", file=sys.stderr)
+    cells = pathlib.Path(folder) / CELLS_FILE
+    print(f"noise_shares: reading {path} and {cells}", file=sys.stderr)
     try:
         plot = spice_raw.find(spice_raw.read(path), "noise spectral density")
-        lines, frequency, nf = report(plot)
+        core = read_core(cells)
+        print(f"noise_shares: {CORE_CELL} holds {len(core) if core else 0} devices", file=sys.stderr)
+        lines, frequency, nf = report(plot, core=core)
     except (spice_raw.RawError, MeasureError) as error:
         sys.exit(f"noise_shares: {error}")
     if not all(math.isfinite(value) for value in nf):

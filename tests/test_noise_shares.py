@@ -12,9 +12,13 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "noise_shares.py"
-ATTENUATOR = ROOT / "tests" / "cases" / "noise_attenuator.sp"
+CASES = ROOT / "tests" / "cases"
+ATTENUATOR = CASES / "noise_attenuator.sp"
+SCHEMATIC_CORE = CASES / "noise_core_schematic.sp"
+EXTRACTED_CORE = CASES / "noise_core_extracted.sp"
 sys.path.insert(0, str(SCRIPT.parent))
 
+import netlist  # noqa: E402
 import noise_shares  # noqa: E402
 import spice_raw  # noqa: E402
 
@@ -25,6 +29,7 @@ ATTENUATOR_GROUPS = (("series_in", ("rseriesin",)), ("shunt", ("rshunt",)), ("se
 def simulate(folder, deck_text):
     deck = pathlib.Path(folder) / "attenuator.sp"
     deck.write_text(deck_text)
+    (pathlib.Path(folder) / noise_shares.CELLS_FILE).write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return pathlib.Path(folder) / noise_shares.SPECTRA_FILE
@@ -46,7 +51,7 @@ def synthetic(input_density, frequency=None, devices=None):
     """A noise plot with unit gain, whose devices share the output noise as given."""
     frequency = np.linspace(3.1e9, 10.6e9, 16) if frequency is None else frequency
     input_density = np.broadcast_to(np.asarray(input_density, dtype=float), frequency.shape)
-    devices = {"onoise_r.xdut.xcore.xrf.r1": np.ones_like(frequency)} if devices is None else devices
+    devices = {"onoise_r.xdut.xinput.r1": np.ones_like(frequency)} if devices is None else devices
     weight = sum(share for share in devices.values())
     names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
     columns = [frequency, input_density, input_density]
@@ -114,10 +119,10 @@ def test_greatest_noise_figure_in_both_orders(peak):
 
 def test_groups_take_the_first_match():
     print("checking that a device goes to the first group that matches it")
-    groups = (("first", ("xdut.xcore.xmn2*",)), ("second", ("xdut.xcore.*",)))
-    assert noise_shares.group_of("xdut.xcore.xmn2_03.nsg13_lv_nmos", groups) == "first"
-    assert noise_shares.group_of("xdut.xcore.xmn3.nsg13_lv_nmos", groups) == "second"
-    assert noise_shares.group_of("xdut.xdac.xuf_01.xm.nsg13_lv_nmos", groups) == "other"
+    groups = (("first", ("xdut.xdac.xuf*",)), ("second", ("xdut.xdac.*",)))
+    assert noise_shares.group_of("xdut.xdac.xuf_03.xm.nsg13_lv_nmos", groups) == "first"
+    assert noise_shares.group_of("xdut.xdac.xu3_01.xm.nsg13_lv_nmos", groups) == "second"
+    assert noise_shares.group_of("xdut.xoutput.xm4_01.nsg13_lv_nmos", groups) == "other"
 
 
 def test_parts_are_not_devices():
@@ -129,12 +134,11 @@ def test_parts_are_not_devices():
 
 
 def test_bench_groups_cover_the_block_devices():
-    print("checking the bench's grouping of one device from each group")
-    cases = {"xdut.xcore.xmp1.nsg13_lv_pmos": "input_pair", "xdut.xcore.xrf.nr1": "rf", "xdut.xcore.xmn2.nsg13_lv_nmos": "cancelling",
-             "xdut.xcore.xmn3.nsg13_lv_nmos": "follower", "xdut.xdac.xuf_01.xm.nsg13_lv_nmos": "dac",
-             "xdut.xoutput.xm4.nsg13_lv_nmos": "output", "xdut.xoutput.xrd.nr1": "output", "xdut.xinput.r2": "coils",
-             "xdut.xoutput.rlg": "coils", "xdut.xcore.xrgp.nr1": "gate_bias", "xdut.xoutput.xrb.nr1": "gate_bias",
-             "xdut.xbias.xmpv.nsg13_lv_pmos": "bias", "xdut.xcore.xmsw.nsg13_lv_pmos": "bias", "xdut.xcore.xcw.r1": "capacitors"}
+    print("checking the grouping by path of one device from each block outside the core")
+    cases = {"xdut.xdac.xuf_01.xm.nsg13_lv_nmos": "dac", "xdut.xoutput.xm4.nsg13_lv_nmos": "output",
+             "xdut.xoutput.xrd.nr1": "output", "xdut.xinput.r2": "coils", "xdut.xoutput.rlg": "coils",
+             "xdut.xoutput.xrb.nr1": "gate_bias", "xdut.xbias.xmpv.nsg13_lv_pmos": "bias", "xen.xn0.nsg13_lv_nmos": "bias",
+             "xdut.xoutput.xco.r1": "capacitors", "xdut.xinput.xcblk.r1": "capacitors"}
     for path, group in cases.items():
         assert noise_shares.group_of(path, noise_shares.GROUPS) == group, path
 
@@ -199,3 +203,133 @@ def test_truncated_file_fails(attenuator_290, tmp_path):
 def test_ngspice_is_there():
     print("checking that ngspice can be found, since the attenuator cases need it")
     assert shutil.which("ngspice")
+
+
+# core devices, classified by their nets
+SCHEMATIC_GROUPS = {
+    "xmsw_01": "bias", "xmsw_02": "bias", "xmft": "bias", "xsg1": "bias", "xsgn": "bias", "xsgp": "bias", "xsb3": "bias",
+    "xhold.xm": "bias", "xmn1_01": "input_pair", "xmn1_02": "input_pair", "xmp1_01": "input_pair", "xmp1_02": "input_pair",
+    "xrf": "rf", "xmn2_01": "cancelling", "xmn2_02": "cancelling", "xmp2_01": "cancelling", "xmp2_02": "cancelling",
+    "xmn3_01": "follower", "xmn3_02": "follower", "xrg1": "gate_bias", "xrgn": "gate_bias", "xrgp": "gate_bias",
+    "xrb3": "gate_bias", "xrz": "z_load", "xcdec": "capacitors", "xcg1": "capacitors", "xcgn": "capacitors",
+    "xcgp": "capacitors", "xcw": "capacitors", "xcy": "capacitors", "xcz": "capacitors", "xwy": "capacitors",
+}
+
+
+def core_groups(path):
+    devices = netlist.read_devices(path, noise_shares.CORE_CELL)
+    return devices, {name: noise_shares.core_group(device) for name, device in devices.items()}
+
+
+def noisy_counts(path):
+    devices, groups = core_groups(path)
+    counts = {}
+    for name, group in groups.items():
+        if devices[name].kind in ("mos", "resistor"):
+            counts[group] = counts.get(group, 0) + 1
+    return counts
+
+
+def core_plot(path, weights):
+    """Spectra named as ngspice names them for every noisy device of a core case, each at its group's weight."""
+    devices, groups = core_groups(path)
+    spectra = {}
+    for name, device in devices.items():
+        if device.model == "c":
+            continue
+        if device.model == "r":
+            spectra[f"onoise_r.{noise_shares.CORE_PATH}.{name}"] = weights[groups[name]]
+            continue
+        leaf = {"mos": f"n{device.model}", "resistor": "nr1", "capacitor": "r1"}[device.kind]
+        prefix = "r" if device.kind == "capacitor" else "n"
+        spectra[f"onoise_{prefix}.{noise_shares.CORE_PATH}.{name}.{leaf}"] = weights[groups[name]]
+    return spectra
+
+
+def test_schematic_core_groups():
+    print("checking each device of the schematic core case against its intended group")
+    _, groups = core_groups(SCHEMATIC_CORE)
+    assert groups == SCHEMATIC_GROUPS
+
+
+def test_extracted_core_gives_the_schematic_groups():
+    print("checking that the extracted form of the core case gives the same groups, and dummies and ties apart")
+    schematic, extracted = noisy_counts(SCHEMATIC_CORE), noisy_counts(EXTRACTED_CORE)
+    print(f"schematic {schematic}")
+    print(f"extracted {extracted}")
+    assert extracted.pop("dummies") == 2
+    assert extracted.pop("floating") == 2
+    assert extracted == schematic
+    assert schematic == {"bias": 8, "input_pair": 4, "rf": 1, "cancelling": 4, "follower": 2, "gate_bias": 4, "z_load": 1}
+
+
+@pytest.mark.parametrize("case", [SCHEMATIC_CORE, EXTRACTED_CORE], ids=["schematic", "extracted"])
+def test_core_shares_through_the_spectra(case):
+    print(f"checking the group shares of the {case.stem} case from spectra named as ngspice names them")
+    weights = {"input_pair": 0.05, "rf": 0.4, "cancelling": 0.25, "follower": 0.1, "gate_bias": 0.03, "z_load": 0.2,
+               "bias": 0.01, "capacitors": 0.001, "dummies": 1e-6, "floating": 1e-6, "other": 1.0}
+    spectra = core_plot(case, weights)
+    excess = sum(spectra.values())
+    devices = {path: np.full(16, share) for path, share in spectra.items()}
+    plot = synthetic(np.sqrt(excess * SOURCE), devices=devices)
+    _, factor, shares, _ = noise_shares.measure(plot, core=netlist.read_devices(case, noise_shares.CORE_CELL))
+    expected = {"input_pair": 4 * 0.05, "rf": 0.4, "cancelling": 4 * 0.25, "follower": 2 * 0.1, "gate_bias": 4 * 0.03,
+                "z_load": 0.2, "bias": 8 * 0.01, "other": 0.0}
+    for group, value in expected.items():
+        assert shares[group] == pytest.approx(np.full(16, value), rel=1e-9, abs=1e-12), group
+    assert sum(shares.values()) == pytest.approx(factor - 1, rel=1e-9)
+
+
+def test_unknown_core_device_goes_to_other_with_its_nets(tmp_path):
+    print("checking that a core device on no known net is counted under other and named with its connections")
+    text = EXTRACTED_CORE.read_text().replace(".ends lna_core", "X40 q1 gnd q2 VSS sg13_lv_nmos w=1u l=0.13u\n.ends lna_core")
+    case = tmp_path / "unknown.sp"
+    case.write_text(text)
+    core = netlist.read_devices(case, noise_shares.CORE_CELL)
+    assert noise_shares.core_group(core["x40"]) == "other"
+    devices = {"onoise_n.xdut.xcore.x40.nsg13_lv_nmos": np.full(16, 0.3), "onoise_n.xdut.xcore.x7.nsg13_lv_nmos": np.full(16, 0.7)}
+    lines, _, _ = noise_shares.report(synthetic(np.sqrt(SOURCE), devices=devices), core=core)
+    assert "excess_other_3g1 = 0.3000" in lines
+    assert "excess_input_pair_3g1 = 0.7000" in lines
+    assert "unassigned devices at 3.1 GHz: 1" in lines
+    assert "  xdut.xcore.x40 (sg13_lv_nmos drain q1, gate gnd, source q2, body vss) 0.3000" in lines
+
+
+def test_core_device_missing_from_the_netlist_fails():
+    print("checking that a core device in the spectra but not in the netlist fails")
+    core = netlist.read_devices(EXTRACTED_CORE, noise_shares.CORE_CELL)
+    devices = {"onoise_n.xdut.xcore.x99.nsg13_lv_nmos": np.ones(16)}
+    with pytest.raises(noise_shares.MeasureError, match="not the one simulated"):
+        noise_shares.measure(synthetic(np.sqrt(SOURCE), devices=devices), core=core)
+
+
+def test_core_spectra_without_a_core_netlist_fail():
+    print("checking that core devices in the spectra fail when the netlist holds no core")
+    devices = {"onoise_n.xdut.xcore.x7.nsg13_lv_nmos": np.ones(16)}
+    with pytest.raises(noise_shares.MeasureError, match="has no lna_core"):
+        noise_shares.measure(synthetic(np.sqrt(SOURCE), devices=devices), core=None)
+
+
+def test_missing_netlist_fails(attenuator_290, tmp_path):
+    print("checking that a run folder without the simulated netlist fails")
+    shutil.copy(attenuator_290 / noise_shares.SPECTRA_FILE, tmp_path)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "no netlist" in done.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends lna_core", "", "ends inside"),
+    ("X7 vsss gn1 y VSS sg13_lv_nmos", "X7 vsss gn1 y sg13_lv_nmos", "has 3 nets"),
+    ("X11 y F VSS rppd", "X11 rppd", "not an instance"),
+    (".subckt lna_core X F Z NBIAS VDD VSS PWR_N PWR SETTLE", ".subckt", "without a name"),
+], ids=["unended", "three_terminal_mos", "instance_without_nets", "nameless_subckt"])
+def test_garbled_netlist_fails(attenuator_290, tmp_path, old, new, message):
+    print(f"checking that a garbled core netlist fails ({message})")
+    text = EXTRACTED_CORE.read_text()
+    assert old in text
+    shutil.copy(attenuator_290 / noise_shares.SPECTRA_FILE, tmp_path)
+    (tmp_path / noise_shares.CELLS_FILE).write_text(text.replace(old, new))
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
