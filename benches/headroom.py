@@ -6,10 +6,21 @@ import pathlib
 import re
 import sys
 
+import netlist
 import post
 
 LOG_FILE = "run.log"
+DECK_FILE = "run.sp"
+CELLS_FILE = "cells.spice"
 LINE = re.compile(r"^current source (\S+) vds (\S+) vdsat (\S+)\s*$")
+
+# replicas of the core's current sources
+TOP_CELL = "lna_top"
+CORE_CELL = "lna_core"
+TOP_INSTANCE = "xdut"
+CORE_INSTANCE = "xcore"
+REPLICA_CELLS = ("headroom_nmos", "headroom_pmos")
+SIZE_TOLERANCE = 1e-3
 
 
 class MeasureError(Exception):
@@ -44,6 +55,84 @@ def short_name(device):
     return re.sub(r"\.n?sg13_lv_[np]mos$", "", device)
 
 
+def core_nets(deck, core_ports):
+    """Return {bench net: core net} for every net of the deck that reaches the core's ports."""
+    table, top = netlist.sections(deck)
+    if TOP_CELL not in table:
+        raise MeasureError(f"{deck} holds no subcircuit {TOP_CELL}")
+    top_ports, body = table[TOP_CELL]
+    instances = {}
+    for scope, statements in (("bench", top), (TOP_CELL, body)):
+        for line, text in statements:
+            if text.startswith("x"):
+                name, nets, model, _ = netlist.split(deck, line, text)
+                instances[scope, model] = nets
+    if ("bench", TOP_CELL) not in instances or (TOP_CELL, CORE_CELL) not in instances:
+        raise MeasureError(f"{deck} does not place {CORE_CELL} inside {TOP_CELL} inside the bench")
+    bench_to_top = dict(zip(instances["bench", TOP_CELL], top_ports))
+    top_to_core = dict(zip(instances[TOP_CELL, CORE_CELL], core_ports))
+    nets = {f"{TOP_INSTANCE}.{net}": port for net, port in top_to_core.items() if net not in top_ports}
+    nets.update({net: top_to_core[port] for net, port in bench_to_top.items() if port in top_to_core})
+    return nets
+
+
+def replicas(deck):
+    """Return {instance: (kit model, w, l, bench nets)} of the deck's replica lines."""
+    table, top = netlist.sections(deck)
+    found = {}
+    for line, text in top:
+        if not text.startswith("x"):
+            continue
+        name, nets, model, params = netlist.split(deck, line, text)
+        if model not in REPLICA_CELLS:
+            continue
+        if model not in table:
+            raise MeasureError(f"{deck} uses {model} but does not define it")
+        inner = [device for device in netlist.read_devices(deck, model).values() if device.kind == "mos"]
+        if len(inner) != 1:
+            raise MeasureError(f"{model} in {deck} holds {len(inner)} MOS devices, not one")
+        size = dict(params)
+        width, length = netlist.number(size.get("w", "")), netlist.number(size.get("l", ""))
+        if width is None or length is None or len(nets) != 4:
+            raise MeasureError(f"the replica {name} in {deck} needs four nets and a numeric w and l")
+        found[name] = (inner[0].model, width, length, tuple(nets))
+    if not found:
+        raise MeasureError(f"{deck} holds no replica of the core's current sources")
+    return found
+
+
+def check_replicas(deck, cells, read):
+    """Check that each replica copies real fingers of the simulated core and is read; return one line for each."""
+    try:
+        core_ports = netlist.subcircuits(cells).get(CORE_CELL, (None,))[0]
+        if core_ports is None:
+            raise MeasureError(f"{cells} holds no subcircuit {CORE_CELL}")
+        core = netlist.read_devices(cells, CORE_CELL)
+        nets = core_nets(deck, core_ports)
+        copies = replicas(deck)
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from None
+    inner = f"{TOP_INSTANCE}.{CORE_INSTANCE}."
+    lines = []
+    for name, (model, width, length, bench_nets) in copies.items():
+        local = [net[len(inner):] if net.startswith(inner) else nets.get(net) for net in bench_nets]
+        if None in local:
+            raise MeasureError(f"the replica {name} names {bench_nets[local.index(None)]}, which is no net of the core")
+        drain, gate, source, body = local
+        fingers = [device for device in core.values()
+                   if device.kind == "mos" and device.model == model and device.nets[1] == gate and device.nets[3] == body
+                   and {device.nets[0], device.nets[2]} == {drain, source}
+                   and abs(device.param("w") / width - 1) < SIZE_TOLERANCE
+                   and abs(device.param("l") / length - 1) < SIZE_TOLERANCE]
+        label = f"{model} w {width * 1e6:g} um l {length * 1e6:g} um, drain {drain}, gate {gate}, source {source}, body {body}"
+        if not fingers:
+            raise MeasureError(f"the replica {name} ({label}) matches no device of the simulated core")
+        if not any(device.startswith(f"{name}.") for device in read):
+            raise MeasureError(f"the replica {name} is placed but its operating point is not read")
+        lines.append(f"replica {name} copies {len(fingers)} fingers of {label}")
+    return lines
+
+
 def report(devices):
     """Return the printed lines: the least margin as a figure, then one text line per device, worst first."""
     margins = sorted(((vds - vdsat, name) for name, (vds, vdsat) in devices.items()))
@@ -62,7 +151,9 @@ def main():
     if not path.is_file():
         sys.exit(f"headroom: no log {path}")
     try:
-        lines = report(read_devices(path.read_text(errors="replace")))
+        devices = read_devices(path.read_text(errors="replace"))
+        print(f"headroom: checking the replicas in {DECK_FILE} against the core in {CELLS_FILE}", file=sys.stderr)
+        lines = report(devices) + check_replicas(pathlib.Path(folder) / DECK_FILE, pathlib.Path(folder) / CELLS_FILE, devices)
     except MeasureError as error:
         sys.exit(f"headroom: {error}")
     print("\n".join(lines))
