@@ -144,3 +144,20 @@ With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GH
 Cause: the extracted devices are simulated with the kit's `pre_layout=0`, which drops the model's own allowance for gate fringe and overlap capacitance, and the extracted wiring puts back less of it at X (422 fF at 10 GHz against 477 fF). In copies of the extracted netlist, removing every coupling between the core's signal nets left K at 0.24, and removing all of its wiring capacitance lowered K to 0.05, so the loss comes from the devices' extracted form and not from a coupling of the drawn wires.
 
 Fix: none yet. The match and the stability are left to the redesign of the core, now judged with its extracted layout.
+
+## Noise contributors lost with the extracted core
+
+With the core extracted, `signoff sim signoff/lna.toml noise --corner tt --samples 0` counted 1.90 of F - 1 at 3.1 GHz (2.14 at 10.6 GHz) under `other`, and the input pair, RF, cancelling and follower groups read zero.
+
+Cause: the post script grouped the devices by instance path, and the extraction renumbers the core's devices.
+
+Fix: the script now groups each core device by its kind and nets, read from the netlist that was simulated (the noise contributors section of the measurements document). The same run then puts nothing under `other`.
+
+## Headroom bench stopped with the extracted core
+
+With the core extracted, `signoff sim signoff/lna.toml headroom --corner ss_hot` stopped on "no such device or model name n.xdut.xcore.xmn2_01.nsg13_lv_nmos", so the headroom row was not measured.
+
+Cause: the bench read the operating point of the core's current sources by instance name.
+
+Fix: the bench reads each of them through a replica finger whose terminals copy the core's labelled nets, and the post script checks every replica against the fingers of the simulated core (the headroom section of the measurements document).
+
