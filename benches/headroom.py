@@ -77,7 +77,7 @@ def core_nets(deck, core_ports):
 
 
 def replicas(deck):
-    """Return {instance: (kit model, w, l, bench nets)} of the deck's replica lines."""
+    """Return {instance: (kit model, w, l, rfmode, bench nets)} of the deck's replica lines."""
     table, top = netlist.sections(deck)
     found = {}
     for line, text in top:
@@ -95,36 +95,40 @@ def replicas(deck):
         width, length = netlist.number(size.get("w", "")), netlist.number(size.get("l", ""))
         if width is None or length is None or len(nets) != 4:
             raise MeasureError(f"the replica {name} in {deck} needs four nets and a numeric w and l")
-        found[name] = (inner[0].model, width, length, tuple(nets))
+        found[name] = (inner[0].model, width, length, inner[0].param("rfmode") or 0, tuple(nets))
     if not found:
         raise MeasureError(f"{deck} holds no replica of the core's current sources")
     return found
 
 
+def same(value, wanted):
+    return value is not None and abs(value / wanted - 1) < SIZE_TOLERANCE
+
+
 def check_replicas(deck, cells, read):
     """Check that each replica copies real fingers of the simulated core and is read; return one line for each."""
     try:
-        core_ports = netlist.subcircuits(cells).get(CORE_CELL, (None,))[0]
-        if core_ports is None:
+        table = netlist.subcircuits(cells)
+        if CORE_CELL not in table:
             raise MeasureError(f"{cells} holds no subcircuit {CORE_CELL}")
         core = netlist.read_devices(cells, CORE_CELL)
-        nets = core_nets(deck, core_ports)
+        nets = core_nets(deck, table[CORE_CELL][0])
         copies = replicas(deck)
     except netlist.NetlistError as error:
         raise MeasureError(str(error)) from None
     inner = f"{TOP_INSTANCE}.{CORE_INSTANCE}."
     lines = []
-    for name, (model, width, length, bench_nets) in copies.items():
+    for name, (model, width, length, rfmode, bench_nets) in copies.items():
         local = [net[len(inner):] if net.startswith(inner) else nets.get(net) for net in bench_nets]
         if None in local:
             raise MeasureError(f"the replica {name} names {bench_nets[local.index(None)]}, which is no net of the core")
         drain, gate, source, body = local
         fingers = [device for device in core.values()
                    if device.kind == "mos" and device.model == model and device.nets[1] == gate and device.nets[3] == body
-                   and {device.nets[0], device.nets[2]} == {drain, source}
-                   and abs(device.param("w") / width - 1) < SIZE_TOLERANCE
-                   and abs(device.param("l") / length - 1) < SIZE_TOLERANCE]
-        label = f"{model} w {width * 1e6:g} um l {length * 1e6:g} um, drain {drain}, gate {gate}, source {source}, body {body}"
+                   and {device.nets[0], device.nets[2]} == {drain, source} and same(device.param("w"), width)
+                   and same(device.param("l"), length) and (device.param("rfmode") or 0) == rfmode]
+        label = (f"{model} w {width * 1e6:g} um l {length * 1e6:g} um rfmode {rfmode:g}, "
+                 f"drain {drain}, gate {gate}, source {source}, body {body}")
         if not fingers:
             raise MeasureError(f"the replica {name} ({label}) matches no device of the simulated core")
         if not any(device.startswith(f"{name}.") for device in read):

@@ -27,13 +27,9 @@ CPADOUT RFOUT 0 100f
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
 * replicas of the core's current sources
-* The extracted core renumbers its devices, so their operating point can't be
-* read by name. Each replica is one finger of the same kit device, whose four
-* terminals copy the voltages of the core's nets through unity buffers, so it
-* sits at exactly that bias and gives its Vdsat. It draws its current from
-* the buffers and loads the core with nothing. The nets must be labelled in
-* the core's layout. One finger stands for every finger of a group that shares
-* gate, drain and source.
+* The extraction renumbers the core's devices, so each current source is read
+* from one finger of the same kit device whose terminals copy the core's
+* labelled nets through unity buffers, which load the core with nothing.
 .subckt headroom_nmos d g s b w=1u l=0.13u
 Ed dc 0 d 0 1
 Eg gc 0 g 0 1

@@ -32,7 +32,8 @@ xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 .control
 * sweep the band in 0.5 GHz steps with every device's share
 * The last argument makes ngspice keep each device's output spectrum, which
-* noise_shares.py refers to the input and groups by block.
+* noise_shares.py refers to the input and groups by block, and inside the
+* core by the nets of each device.
 noise v(RFOUT) VSOURCE lin 16 3.1g 10.6g 1
 setplot noise1
 set filetype=ascii

@@ -37,11 +37,9 @@ GROUPS = (
 )
 
 # contributors inside the core, by kind and nets
-# The extracted core renumbers its devices, so they are told apart by what they
-# connect to, read from the netlist that was simulated. The first rule that fits
-# wins. A MOS's channel is its drain or source, since the extraction may swap
-# them; a resistor's ends are its two terminals in either order. Nets are the
-# core's own, lower case, and may hold shell wildcards.
+# The extraction renumbers the core's devices, so each is grouped by what it
+# connects to in the netlist that was simulated. The first rule that fits wins.
+# A channel is the drain or the source, because the extraction may swap them.
 CORE_RULES = (
     ("dummies", "mos", "shorted", ""),
     ("bias", "mos", "gate", "pwr pwr_n settle nbias"),

@@ -131,10 +131,10 @@ def test_replicas_copy_fingers_of_both_core_forms(tmp_path, cells):
     print(f"checking each replica against the fingers of the {cells.stem} case")
     done = run_script(tmp_path, log(), cells=cells)
     assert done.returncode == 0, done.stderr
-    assert "replica xrep_mn1 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um, drain y, gate gn1, source vsss, body vss" in done.stdout
-    assert "replica xrep_mn2 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um, drain w, gate gn2, source vsss, body vss" in done.stdout
-    assert "replica xrep_mp2 copies 2 fingers of sg13_lv_pmos w 4 um l 0.13 um, drain w, gate gp2, source vdds, body vdds" in done.stdout
-    assert "replica xrep_mn3 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um, drain vdd, gate g3, source z, body vss" in done.stdout
+    assert "replica xrep_mn1 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um rfmode 1, drain y, gate gn1, source vsss, body vss" in done.stdout
+    assert "replica xrep_mn2 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um rfmode 1, drain w, gate gn2, source vsss, body vss" in done.stdout
+    assert "replica xrep_mp2 copies 2 fingers of sg13_lv_pmos w 4 um l 0.13 um rfmode 1, drain w, gate gp2, source vdds, body vdds" in done.stdout
+    assert "replica xrep_mn3 copies 2 fingers of sg13_lv_nmos w 3 um l 0.13 um rfmode 1, drain vdd, gate g3, source z, body vss" in done.stdout
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -145,7 +145,8 @@ def test_replicas_copy_fingers_of_both_core_forms(tmp_path, cells):
     ("XREP_MN3 VDD xdut.xcore.g3 xdut.z 0", "XREP_MN3 VDD xdut.xcore.g3 xdut.q 0", "no net of the core"),
     ("XREP_MN3 VDD xdut.xcore.g3 xdut.z 0 headroom_nmos w=3u l=0.13u", "XREP_MN3 VDD xdut.xcore.g3 xdut.z 0 headroom_nmos w=3u",
      "numeric w and l"),
-], ids=["wrong_size", "footer_missed", "wrong_type", "unknown_net", "no_length"])
+    ("XM dc gc sc bc sg13_lv_nmos w={w} l={l} ng=1 rfmode=1", "XM dc gc sc bc sg13_lv_nmos w={w} l={l} ng=1", "matches no device"),
+], ids=["wrong_size", "footer_missed", "wrong_type", "unknown_net", "no_length", "not_rf"])
 def test_replica_that_copies_no_finger_fails(tmp_path, old, new, message):
     print(f"checking that a replica which copies no finger of the core fails ({message})")
     text = DECK_CASE.read_text()

@@ -51,7 +51,7 @@ A one-off comparison on the schematic's tt run found every core device in the sa
 
 The DAC, the output stage and the bias block are read directly by instance name. The core's current sources (Mn2, Mp2 and Mn3) are read through replicas. A replica is one finger of the same kit device and size, placed in the bench itself, whose drain, gate, source and body are driven by unity voltage-controlled sources that copy the voltages of the core's nets (`xdut.xcore.w`, `xdut.xcore.gn2`, ...). It sits at exactly the bias of that device and gives its Vdsat. The controlling inputs draw no current, so the core's operating point does not move. Because the extraction has no wire resistance, every finger of a group sees the same four voltages.
 
-The replicas are one line each in the bench, under "core current sources", with their four nets and their finger's w and l. When the core's sizes or nets change, edit those lines. `benches/headroom.py` then checks each replica against the netlist that was simulated: it must copy at least one finger of the core with the same model, w and l (within 0.1%), gate, body and drain and source, and its operating point must be read. Otherwise the run fails, as it does when the bench holds no replica. The check reads `run.sp` and `cells.spice` in the run folder. A new current source in the core (for example Mn1 once its gate is biased from a mirror) needs a replica line of its own, because the check cannot tell that one is missing.
+The replicas are one line each in the bench, under "core current sources", with their four nets and their finger's w and l. When the core's sizes or nets change, edit those lines. `benches/headroom.py` then checks each replica against the netlist that was simulated: it must copy at least one finger of the core with the same model, w and l (within 0.1%), `rfmode`, gate, body, and drain and source, and its operating point must be read. Otherwise the run fails, as it does when the bench holds no replica. The check reads `run.sp` and `cells.spice` in the run folder. A new current source in the core (for example Mn1 once its gate is biased from a mirror) needs a replica line of its own, because the check cannot tell that one is missing.
 
 Every net that a replica copies must be labelled in the core's layout, or the extraction gives it another name. The present layout labels w, gn2, gp2, g3 and vdds, and Z is a port. The planned core will need vsss (the footer's rail, the source of Mn1 and Mn2) and gn1 labelled as well.
 
