@@ -12,8 +12,10 @@ VEN en_drive 0 {vdd}
 xen EN en_drive VDD 0 sg13g2_buf_1
 
 * bias and its loads
-xbias EN NBIAS VB4 PWR_N VDD 0 lna_bias
-xload_pwr_n PWR_N 0 cparasitic c=1.5p
+xbias EN NBIAS VB4 VCASN PWR_N SETTLE VDD 0 lna_bias
+xload_pwr_n PWR_N 0 cparasitic c=2.3p
+xload_settle SETTLE 0 cparasitic c=50f
+xload_vcasn VCASN 0 cparasitic c=20f
 xload_vb4 VB4 0 cparasitic c=150f
 xwire_nbias NBIAS 0 cparasitic c=30f
 

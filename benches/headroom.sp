@@ -30,13 +30,13 @@ xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 op
 
 * current sources
-* The list holds one finger or unit of each group that shares
-* gate, drain and source, since they share their bias: Mn2, Mp2 and Mn3, the
-* DAC's fixed part and one unit of each slice, M4, and the bias block's
-* mirror outputs (the reference's output pair, the NBIAS and VB4 legs).
+* The list holds one finger or unit of each group that shares gate, drain
+* and source, since they share their bias: Mn1 and its mirror, Mn2, Mp2, Mn3, the DAC's reference, its fixed part and one unit of
+* each slice, M4 and its cascode, and the bias block's mirror outputs (the
+* reference's output pair, the NBIAS and VB4 legs).
 * PSP gives vds and vdss (its drain saturation voltage) with the sign of an
 * NMOS for both types.
-foreach device xdut.xcore.xmn2_01.nsg13_lv_nmos xdut.xcore.xmp2_01.nsg13_lv_pmos xdut.xcore.xmn3_01.nsg13_lv_nmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
+foreach device xdut.xcore.xmn1_01.nsg13_lv_nmos xdut.xcore.xmb1_s.nsg13_lv_nmos xdut.xcore.xmb1_pm.nsg13_lv_pmos xdut.xcore.xmn2_01.nsg13_lv_nmos xdut.xcore.xmp2_01.nsg13_lv_pmos xdut.xcore.xmn3_01.nsg13_lv_nmos xdut.xdac.xmref_s.nsg13_lv_nmos xdut.xdac.xmref_pm.nsg13_lv_pmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xoutput.xmc_001.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
   let vds = @n.{$device}[vds]
   let vdsat = @n.{$device}[vdss]
   echo "current source $device vds $&vds vdsat $&vdsat"

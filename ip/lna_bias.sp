@@ -1,9 +1,9 @@
 * kotare-lna bias and enable
-.subckt lna_bias EN NBIAS VB4 PWR_N VDD VSS
+.subckt lna_bias EN NBIAS VB4 VCASN PWR_N SETTLE VDD VSS
 
 * enable buffers
 * Three stages give ENB (high in power-down), ENI (high when running) and PWR_N.
-* The last stage is sized for 1.5 pF of header gate in under 1 ns at ss_cold.
+* The last stage drives the 1.8 mm header's gate, about 2.3 pF.
 XMena_n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMena_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMenb_n ENI ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -18,10 +18,10 @@ XMdrv_p PWR_N ENI VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 XMn1 VN VN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 XMn2 VP VN SREF VSS sg13_lv_nmos w=16u l=1u ng=8
 XRref SREF VSS VSS rppd w=1u l=10u b=0
-* PMOS unit is 2u/0.5u per 12.5 uA (gm/ID about 7 at L 0.5, tt table) for a
-* low Vsd,sat, because the VB4 leg has only about 0.25 V of headroom at ss_hot.
-XMp1 VP VP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XMp2 VN VP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+* PMOS unit is 6u/0.5u per 12.5 uA (gm/ID about 10 at L 0.5) for a low
+* Vsd,sat, because VB4 leaves its leg only about 0.3 V at ss_hot.
+XMp1 VP VP VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+XMp2 VN VP VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 
 * start-up
 * SU is NOR(VN, ENB). It pulls VP low while VN sits near ground with the
@@ -35,18 +35,37 @@ XMsu SUK SU VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XRsu VP SUK VSS rppd w=0.5u l=4u b=0
 
 * NBIAS leg
-* Four times the branch current, 200 uA at tt, into the reference diode that
-* Mn2 and the DAC mirror.
-XMpn NBIAS VP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
-XMnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* 4.75 branches (238 uA at tt) into one 3 um finger, which sets NBIAS at
+* Mn2's own density of 80 uA/um (gm/ID 6).
+XMpn NBIAS VP VDD VDD sg13_lv_pmos w=114u l=0.5u ng=57
+XMnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XCnb NBIAS VSS cap_cmim w=18u l=18u
 
 * VB4 leg
-* One finger of M4 (1/40) with 40 times its degeneration, fed 225 uA
-* (4.5 times a branch), so M4 carries 8.5 mA at tt.
-XMpv VB4 VP VDD VDD sg13_lv_pmos w=36u l=0.5u ng=18
+* One 2 um finger of M4 (1/53) with 53 times its 4 ohm, fed 3.5 branches
+* (175 uA), so M4 carries about 8.6 mA at tt.
+XMpv VB4 VP VDD VDD sg13_lv_pmos w=84u l=0.5u ng=42
 XMr4 VB4 VB4 SR4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XRr4 SR4 VSS VSS rsil w=0.5u l=5.4u b=0
+XRr4 SR4 VSS VSS rsil w=0.5u l=14.4u b=0
+
+* cascode gate
+* VCASN is VDD through 2 kohm. lna_output decouples it to VDD, so it never
+* has to charge at wake-up and sits at VDD in power-down too.
+XRcas VCASN VDD VSS rppd w=1u l=7.5u b=0
+
+* settle pulse
+* SETTLE is high in power-down and falls about 10 ns after the EN edge, when
+* the reference (4 ns) and the bypassed gates have settled. DLY charges
+* through 20 kohm into 0.73 pF and is emptied at once by ENB.
+XRdly ENI DLY VSS rppd w=0.5u l=38u b=0
+XCdly DLY VSS cap_cmim w=22u l=22u
+XMdly DLY ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMst1_n DLY1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMst1_p DLY1 DLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMst2_n DLY2 DLY1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMst2_p DLY2 DLY1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMst3_n SETTLE DLY2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMst3_p SETTLE DLY2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * power-down clamps
 XMoff_vp VP ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -1,89 +1,101 @@
 * kotare-lna trim DAC
 
 * sink unit
-* Every unit carries I3nom/60, about 25 uA at tt with Z at 0.4 V, so the
+* Every unit carries I3nom/60, about 23 uA at tt with Z at 0.35 V, so the
 * fixed part (0.75 I3nom) is 45 units and the slices are 2, 4, 8 and 16 units.
-* The unit runs near the reference diode's 50 uA/um with the same L and no
-* degeneration, so I3 keeps a fixed ratio to Mn2's current over corners. At
-* I3 of about 1.5 mA the whole sink is about 12 mS (gm/ID about 8, L 0.13,
-* tt table), inside its noise budget.
+* The units are left undegenerated: Z sits near 0.30 V at ss_hot, which
+* leaves no room for a drop under them. At 33 uA/um (gm/ID about 8.5) the
+* whole sink is about 12 mS at code 8.
 .subckt lna_dac_unit D G VSS
 XM D G VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
 .ends lna_dac_unit
 
 * slice switch
-* The transmission gate passes NBIAS (0.65 to 0.8 V), where its NMOS is nearly
-* off, so the PMOS is the wide one.
-.subckt lna_dac_switch G NBIAS TRIM VDD VSS
+* The transmission gate passes DG (0.45 to 0.6 V).
+.subckt lna_dac_switch G DG TRIM VDD VSS
 XMinv_n TRIMB TRIM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMinv_p TRIMB TRIM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMtg_n G TRIM NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMtg_p G TRIMB NBIAS VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XMtg_n G TRIM DG VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMtg_p G TRIMB DG VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XMpd G TRIMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lna_dac_switch
 
 .subckt lna_dac Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
+* unit reference
+* NBIAS is filtered (1 kohm, 2 pF), mirrored once through a p pair and
+* returned into two units as a diode, so the units run at their own
+* density while I3 keeps its ratio to Mn2's current. DG is decoupled because
+* its diode's noise would otherwise reach Z through every unit's gm.
+XRf NBIAS NBF VSS rppd w=1u l=3.6u b=0
+XCf NBF VSS cap_cmim w=37u l=37u
+XMref_s PREF NBF VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+XMref_pd PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XMref_pm DG PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XD_01 DG DG VSS lna_dac_unit
+XD_02 DG DG VSS lna_dac_unit
+XCdg DG VSS cap_cmim w=26u l=26u
+
 * slice gates
 * Each slice gate carries about 5 fF of decap per unit. Without it the
 * switch's thermal noise reaches Z through the slice's gm and raises the
 * sink's noise current at 3.1 GHz from 16.4 to 18.9 pA/rtHz (code 8, tt).
-* More decap gains little and slows the slice, since it shares charge with NBIAS.
-XS0 G0 NBIAS TRIM0 VDD VSS lna_dac_switch
-XS1 G1 NBIAS TRIM1 VDD VSS lna_dac_switch
-XS2 G2 NBIAS TRIM2 VDD VSS lna_dac_switch
-XS3 G3 NBIAS TRIM3 VDD VSS lna_dac_switch
+* More decap gains little and slows the slice, since it shares charge with DG.
+XS0 G0 DG TRIM0 VDD VSS lna_dac_switch
+XS1 G1 DG TRIM1 VDD VSS lna_dac_switch
+XS2 G2 DG TRIM2 VDD VSS lna_dac_switch
+XS3 G3 DG TRIM3 VDD VSS lna_dac_switch
 XC0 G0 VSS cap_cmim w=2.6u l=2.6u
 XC1 G1 VSS cap_cmim w=3.6u l=3.6u
 XC2 G2 VSS cap_cmim w=5.1u l=5.1u
 XC3 G3 VSS cap_cmim w=7.2u l=7.2u
 
 * fixed part, 45 units
-XUF_01 Z NBIAS VSS lna_dac_unit
-XUF_02 Z NBIAS VSS lna_dac_unit
-XUF_03 Z NBIAS VSS lna_dac_unit
-XUF_04 Z NBIAS VSS lna_dac_unit
-XUF_05 Z NBIAS VSS lna_dac_unit
-XUF_06 Z NBIAS VSS lna_dac_unit
-XUF_07 Z NBIAS VSS lna_dac_unit
-XUF_08 Z NBIAS VSS lna_dac_unit
-XUF_09 Z NBIAS VSS lna_dac_unit
-XUF_10 Z NBIAS VSS lna_dac_unit
-XUF_11 Z NBIAS VSS lna_dac_unit
-XUF_12 Z NBIAS VSS lna_dac_unit
-XUF_13 Z NBIAS VSS lna_dac_unit
-XUF_14 Z NBIAS VSS lna_dac_unit
-XUF_15 Z NBIAS VSS lna_dac_unit
-XUF_16 Z NBIAS VSS lna_dac_unit
-XUF_17 Z NBIAS VSS lna_dac_unit
-XUF_18 Z NBIAS VSS lna_dac_unit
-XUF_19 Z NBIAS VSS lna_dac_unit
-XUF_20 Z NBIAS VSS lna_dac_unit
-XUF_21 Z NBIAS VSS lna_dac_unit
-XUF_22 Z NBIAS VSS lna_dac_unit
-XUF_23 Z NBIAS VSS lna_dac_unit
-XUF_24 Z NBIAS VSS lna_dac_unit
-XUF_25 Z NBIAS VSS lna_dac_unit
-XUF_26 Z NBIAS VSS lna_dac_unit
-XUF_27 Z NBIAS VSS lna_dac_unit
-XUF_28 Z NBIAS VSS lna_dac_unit
-XUF_29 Z NBIAS VSS lna_dac_unit
-XUF_30 Z NBIAS VSS lna_dac_unit
-XUF_31 Z NBIAS VSS lna_dac_unit
-XUF_32 Z NBIAS VSS lna_dac_unit
-XUF_33 Z NBIAS VSS lna_dac_unit
-XUF_34 Z NBIAS VSS lna_dac_unit
-XUF_35 Z NBIAS VSS lna_dac_unit
-XUF_36 Z NBIAS VSS lna_dac_unit
-XUF_37 Z NBIAS VSS lna_dac_unit
-XUF_38 Z NBIAS VSS lna_dac_unit
-XUF_39 Z NBIAS VSS lna_dac_unit
-XUF_40 Z NBIAS VSS lna_dac_unit
-XUF_41 Z NBIAS VSS lna_dac_unit
-XUF_42 Z NBIAS VSS lna_dac_unit
-XUF_43 Z NBIAS VSS lna_dac_unit
-XUF_44 Z NBIAS VSS lna_dac_unit
-XUF_45 Z NBIAS VSS lna_dac_unit
+XUF_01 Z DG VSS lna_dac_unit
+XUF_02 Z DG VSS lna_dac_unit
+XUF_03 Z DG VSS lna_dac_unit
+XUF_04 Z DG VSS lna_dac_unit
+XUF_05 Z DG VSS lna_dac_unit
+XUF_06 Z DG VSS lna_dac_unit
+XUF_07 Z DG VSS lna_dac_unit
+XUF_08 Z DG VSS lna_dac_unit
+XUF_09 Z DG VSS lna_dac_unit
+XUF_10 Z DG VSS lna_dac_unit
+XUF_11 Z DG VSS lna_dac_unit
+XUF_12 Z DG VSS lna_dac_unit
+XUF_13 Z DG VSS lna_dac_unit
+XUF_14 Z DG VSS lna_dac_unit
+XUF_15 Z DG VSS lna_dac_unit
+XUF_16 Z DG VSS lna_dac_unit
+XUF_17 Z DG VSS lna_dac_unit
+XUF_18 Z DG VSS lna_dac_unit
+XUF_19 Z DG VSS lna_dac_unit
+XUF_20 Z DG VSS lna_dac_unit
+XUF_21 Z DG VSS lna_dac_unit
+XUF_22 Z DG VSS lna_dac_unit
+XUF_23 Z DG VSS lna_dac_unit
+XUF_24 Z DG VSS lna_dac_unit
+XUF_25 Z DG VSS lna_dac_unit
+XUF_26 Z DG VSS lna_dac_unit
+XUF_27 Z DG VSS lna_dac_unit
+XUF_28 Z DG VSS lna_dac_unit
+XUF_29 Z DG VSS lna_dac_unit
+XUF_30 Z DG VSS lna_dac_unit
+XUF_31 Z DG VSS lna_dac_unit
+XUF_32 Z DG VSS lna_dac_unit
+XUF_33 Z DG VSS lna_dac_unit
+XUF_34 Z DG VSS lna_dac_unit
+XUF_35 Z DG VSS lna_dac_unit
+XUF_36 Z DG VSS lna_dac_unit
+XUF_37 Z DG VSS lna_dac_unit
+XUF_38 Z DG VSS lna_dac_unit
+XUF_39 Z DG VSS lna_dac_unit
+XUF_40 Z DG VSS lna_dac_unit
+XUF_41 Z DG VSS lna_dac_unit
+XUF_42 Z DG VSS lna_dac_unit
+XUF_43 Z DG VSS lna_dac_unit
+XUF_44 Z DG VSS lna_dac_unit
+XUF_45 Z DG VSS lna_dac_unit
 
 * slice 0, 2 units
 XU0_01 Z G0 VSS lna_dac_unit

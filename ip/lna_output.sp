@@ -1,78 +1,232 @@
 * kotare-lna output stage
-.subckt lna_output Z VB4 RFOUT VDD VSS
+.subckt lna_output Z VB4 VCASN RFOUT SETTLE VDD VSS
 
-* input coupling and gate bias
-* Cz is large against M4's gate (3.5 pF) to keep the divider loss near 0.4 dB.
-* Cz times Rb is 2.1 ns at wcs (3.5 pF and 0.5 kohm, both +10%).
+* input coupling
 XCz Z GC cap_cmim w=48u l=48u
-XRb VB4 G VSS rppd w=1u l=1.8u b=0
 
 * gate coil LG, 1.5 nH, Q of 10 at 6 GHz, 25 fF/nH to substrate
-* LG hides M4's gate capacitance from Z at the top of the band (series
-* peaking), which lifts S21 at 10.6 GHz by about 3.5 dB at tt.
+* LG hides M4's gate capacitance from Z at the top of the band.
 LG GC GL 1.5n
 RLG GL G 5.65
 CLGA GC VSS 18.8f
 CLGB G VSS 18.8f
 
+* gate bias, bypassed during SETTLE
+* 5 kohm keeps the bias path's noise and loading off Z. Alone it would
+* settle with Cz in 18 ns, so a transmission gate shorts it while SETTLE is high.
+XRb G VB4 VSS rppd w=1u l=19u b=0
+XMst_n SETTLE_N SETTLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMst_p SETTLE_N SETTLE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMbp_n G SETTLE VB4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMbp_p G SETTLE_N VB4 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+
 * output device
-* 8.5 mA over 80 um is about 106 uA/um, gm/ID about 5 at L 0.13 (tt table),
-* chosen for linearity and a moderate gate capacitance. Fingers of 2 um keep the gate
-* resistance low and match the one-finger replica in lna_bias.
-* M4, 40 single fingers of 2 um, one instance per finger as drawn
-XM4_01 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_02 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_03 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_04 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_05 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_06 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_07 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_08 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_09 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_10 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_11 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_12 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_13 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_14 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_15 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_16 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_17 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_18 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_19 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_20 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_21 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_22 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_23 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_24 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_25 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_26 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_27 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_28 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_29 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_30 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_31 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_32 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_33 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_34 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_35 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_36 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_37 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_38 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_39 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XM4_40 D G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
-XRs S VSS VSS rsil w=10u l=2u b=0
+* 53 x 2 um at 8.6 mA (gm/ID 6, 51 mS) with 4 ohm of rsil, which brings the
+* effective gm to about 42 mS for OIP3. The replica in lna_bias is one finger.
+XM4_01 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_02 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_03 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_04 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_05 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_06 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_07 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_08 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_09 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_10 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_11 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_12 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_13 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_14 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_15 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_16 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_17 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_18 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_19 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_20 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_21 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_22 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_23 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_24 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_25 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_26 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_27 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_28 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_29 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_30 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_31 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_32 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_33 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_34 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_35 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_36 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_37 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_38 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_39 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_40 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_41 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_42 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_43 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_44 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_45 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_46 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_47 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_48 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_49 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_50 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_51 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_52 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XM4_53 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XRs S VSS VSS rsil w=10u l=4.4u b=0
+
+* cascode
+* 196 x 2 um at gm/ID 10, with its gate at VDD: its low VGS leaves M4 about
+* 70 mV above Vdsat at ss_cold, where a replica-biased gate would not fit.
+XMc_001 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_002 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_003 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_004 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_005 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_006 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_007 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_008 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_009 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_010 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_011 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_012 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_013 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_014 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_015 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_016 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_017 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_018 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_019 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_020 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_021 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_022 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_023 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_024 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_025 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_026 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_027 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_028 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_029 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_030 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_031 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_032 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_033 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_034 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_035 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_036 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_037 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_038 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_039 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_040 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_041 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_042 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_043 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_044 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_045 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_046 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_047 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_048 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_049 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_050 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_051 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_052 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_053 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_054 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_055 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_056 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_057 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_058 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_059 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_060 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_061 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_062 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_063 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_064 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_065 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_066 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_067 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_068 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_069 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_070 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_071 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_072 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_073 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_074 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_075 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_076 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_077 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_078 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_079 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_080 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_081 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_082 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_083 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_084 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_085 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_086 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_087 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_088 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_089 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_090 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_091 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_092 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_093 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_094 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_095 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_096 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_097 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_098 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_099 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_100 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_101 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_102 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_103 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_104 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_105 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_106 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_107 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_108 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_109 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_110 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_111 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_112 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_113 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_114 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_115 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_116 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_117 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_118 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_119 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_120 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_121 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_122 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_123 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_124 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_125 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_126 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_127 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_128 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_129 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XMc_130 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+XCcas VCASN VDD cap_cmim w=52u l=52u
 
 * drain load
-* LD is a lumped 1.6 nH coil: Q of 10 at 6 GHz gives 6.03 ohm, and 25 fF/nH of
-* substrate capacitance is split between its ends. RD (44 ohm at tt) with LD
-* peaks the top of the band against the pad and drain capacitance.
-CLDa D VSS 20f
-LD D LDm 1.6n
-RLD LDm LDb 6.03
-CLDb LDb VSS 20f
-XRd LDb VDD VSS rsil w=4u l=24u b=0
+* LD, 2 nH, Q of 10 at 6 GHz, its supply end's substrate capacitance
+* left out as decoupling. LD carries M4's current and resonates the drain
+* with the pad near 5 GHz. RD across it sets the Q and drops no DC voltage.
+CLDa D VSS 25f
+LD D LDm 1.4n
+RLD LDm VDD 5.28
+XRd D VDD VSS rsil w=1u l=41u b=0
 
 * output coupling
-* Co of 3.8 pF is 13.5 ohm at 3.1 GHz in series with the 50 ohm load.
 XCo D RFOUT cap_cmim w=50u l=50u
+
+* estimated wire loads
+XwD D VSS cparasitic c=30f
+XwG G VSS cparasitic c=15f
+XwDM DM VSS cparasitic c=20f
 .ends lna_output

@@ -17,7 +17,7 @@ VDDO vddo 0 {vdd}
 * raise EN at 50 ns and drop it at 200 ns through a kit buffer
 VEN enin 0 pwl(0 0 50n 0 50.1n {vdd} 200n {vdd} 200.1n 0)
 xen en enin vddl 0 sg13g2_buf_1
-xdut en nbias vb4 pwr_n vdd 0 lna_bias
+xdut en nbias vb4 vcasn pwr_n settle vdd 0 lna_bias
 
 * loads
 * Mn2 through its bias resistor and the DAC gates stand on NBIAS, the real
@@ -27,10 +27,13 @@ xdac_gates nbias 0 cparasitic c=100f
 xrn2 nbias gn2 0 rppd w=1u l=8u b=0
 xmn2 vddl gn2 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
 xwire_pwr_n pwr_n 0 cparasitic c=30f
-xheader pwr_n 0 cparasitic c=1.5p
+xheader pwr_n 0 cparasitic c=2.3p
+xwire_vcasn vcasn 0 cparasitic c=20f
+xwire_settle settle 0 cparasitic c=30f
+xsettle_gates settle 0 cparasitic c=20f
 xwire_vb4 vb4 0 cparasitic c=20f
 RSOURCE z 0 40
-xoutput z vb4 rfout vddo 0 lna_output
+xoutput z vb4 vcasn rfout settle vddo 0 lna_output
 xpad rfout 0 cparasitic c=100f
 RLOAD rfout 0 50
 

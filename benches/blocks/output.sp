@@ -12,10 +12,12 @@ kotare-lna output stage: gain, input capacitance and two-tone
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
 xen en vdd vdd 0 sg13g2_buf_1
-xbias en nbias vb4 pwr_n vdd 0 lna_bias
+xbias en nbias vb4 vcasn pwr_n settle vdd 0 lna_bias
 xwire_nbias nbias 0 cparasitic c=30f
 xwire_vb4 vb4 0 cparasitic c=20f
-xwire_pwr_n pwr_n 0 cparasitic c=1.5p
+xwire_pwr_n pwr_n 0 cparasitic c=2.3p
+xwire_vcasn vcasn 0 cparasitic c=20f
+xwire_settle settle 0 cparasitic c=30f
 
 * drive Z from the follower's 40 ohm with two tones 10 MHz apart
 * 0.1 V a tone puts about -10 dBm a tone at the output, well inside
@@ -25,7 +27,7 @@ VTONE2 src src1 dc 0 sin(0 0.1 5.21g)
 RSOURCE src z 40
 xwire_z z 0 cparasitic c=20f
 VPROBE z zin 0
-xdut zin vb4 rfout vddo 0 lna_output
+xdut zin vb4 vcasn rfout settle vddo 0 lna_output
 xpad rfout 0 cparasitic c=100f
 RLOAD rfout 0 50
 
