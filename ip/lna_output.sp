@@ -216,14 +216,22 @@ XCcas VCASN VDD cap_cmim w=52u l=52u
 * drain load
 * LD, 2 nH, Q of 10 at 6 GHz, its supply end's substrate capacitance
 * left out as decoupling. LD carries M4's current and resonates the drain
-* with the pad near 5 GHz. RD across it sets the Q and drops no DC voltage.
+* in the low band. RD (about 1.2 kohm) across it sets the Q and drops no DC
+* voltage.
 CLDa D VSS 25f
-LD D LDm 1.4n
-RLD LDm VDD 5.28
-XRd D VDD VSS rsil w=1u l=41u b=0
+LD D LDm 2n
+RLD LDm VDD 7.54
+XRd D VDD VSS rsil w=1u l=164u b=0
 
-* output coupling
-XCo D RFOUT cap_cmim w=50u l=50u
+* output coupling and series peaking
+* Co (1.5 pF) and LO (1 nH, Q of 10 at 6 GHz) step the 50 ohm load up
+* at the drain, Co in the low band and LO with the drain capacitance at the
+* top, which gives about 5 dB more at 10.6 GHz than a plain Co.
+XCo D DO cap_cmim w=32u l=32u
+LO DO DOL 1n
+RLO DOL RFOUT 3.77
+CLOA DO VSS 12.5f
+CLOB RFOUT VSS 12.5f
 
 * estimated wire loads
 XwD D VSS cparasitic c=30f
