@@ -34,7 +34,7 @@ XMref_pd PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XMref_pm DG PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XD_01 DG DG VSS lna_dac_unit
 XD_02 DG DG VSS lna_dac_unit
-XCdg DG VSS cap_cmim w=26u l=26u
+XCdg DG VSS cap_cmim w=14u l=14u
 
 * slice gates
 * Each slice gate carries about 5 fF of decap per unit. Without it the

@@ -120,3 +120,51 @@ Cause: with `rfmode=1` and `ng` above 1, the kit's wrapper gives a gate resistan
 Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core in `doc/trades.md`, not by gate resistance.
 
 The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise --corner tt --samples 0` and `loop --corner tt`. The sparam bench reads Mn3's operating point by instance name, so the single-finger run used a copy of it that reads the first of Mn3's fingers. The loop bench's 116.8 deg belong to its 0 dB crossing at 0.20 GHz, which Cblk and the bias networks set. In band the loop gain stays below -9 dB, and the bench does not print the gain margin, so its margin row is judged on the wrong crossing. The gain margin above was read from the bench's loop curve.
+
+## Mp2's shift sink in triode at ss_hot
+
+The first build of the redesign set Mp2's gate 0.2 V below W with a 40 uA sink from NBIAS. At ss_hot the sink carried 27 uA with 0 mV of margin, because its drain is Mp2's gate, which sits at VDD less Mp2's VSG (0.23 V at 4 mA).
+
+Cause: the gate voltage is set by Mp2's own current, so no choice of the sink's density leaves it 50 mV above Vdsat there.
+
+Fix: a divider of 5 kohm from W over 7.5 kohm to VSS, in the same poly, with 500 and 750 ohm switched across during SETTLE so that the ratio holds and no step is left when SETTLE falls. W then sits at GP2/0.6.
+
+## Bias mirrors in triode at ss_hot
+
+The VB4 leg's PMOS had 35 mV or less above Vdsat at ss_hot, as in the first-cut review (FC8), and the NBIAS leg 71 mV.
+
+Cause: VB4 sits 0.88 V above VSS at ss_hot, so the PMOS has 0.26 V, while its 6.25 uA/um at L 0.5 um needs about 0.23 V.
+
+Fix: every PMOS of the reference and its legs is three times as wide at the same ratios (gm/ID about 10), and the output cascode has 130 fingers instead of 98, which gives M4 75 mV at ss_hot.
+
+## S21 under 9 dB at the slow corners after the redesign
+
+With RZ at Z, a plain 3.8 pF Co and LD of 1.4 nH, S21 was 7.3 dB at ss_hot and 7.5 dB at ss_cold (schematic, code 8), with the gain falling at both ends of the band.
+
+Cause: RZ took 2 dB from X to Z, and the output stage gave -1 dB at 3.1 GHz (LD shunts the drain) and +3 dB at 10.6 GHz into a bare 50 ohm.
+
+Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 is 10.3 dB least at ss_hot.
+
+## Negative coupling of the input coils costs gain at 10.6 GHz
+
+With k = -0.5 and L2 of 2 nH, S11 was -19.7 dB at tt but the gain from the source to X fell to -5 dB at 10.6 GHz, and S21 to 3.4 dB.
+
+Cause: the coupling cancels L2 for the feedback current, so at the top of the band the source is matched by RF and Y's output more than by X, and the power goes into the feedback path.
+
+Fix: k = -0.3 with L2 of 3 nH, which keeps S11 at -8.6 dB or less at every corner and loses 2.7 dB at 10.6 GHz.
+
+## DAC slow to settle with its reference decoupled
+
+With 1 pF on DG, the DAC bench's 16-unit slice step did not reach 99% within its 15 ns.
+
+Cause: DG is a diode of two units (about 2.5 kohm), so 1 pF gives a 2.6 ns tail.
+
+Fix: 0.3 pF on DG, 23 dB of attenuation of the diode's noise at 3.1 GHz, and the step settles in 7.2 ns at tt.
+
+## Power-down current over 1 uA at ff and 85 C
+
+The amplifier draws 1.91 uA in power-down at ff, 1.14 V and 85 C (crossing), and 2.00 uA at ff, 1.26 V and 85 C. The plan's budget is 1 uA, and the specification's stretch row 2 uA.
+
+Cause: the 1.8 mm header alone leaks 1.30 uA of the 1.91 uA, with VDD across it. M4 leaks 0.19 uA, and the enable buffers and the bias mirrors the rest. At L 0.3 um and 2.4 mm the header still gave 1.57 uA, so its leakage hardly follows L.
+
+Fix: open. A narrower header costs drop at the 6.4 mA that it carries.
