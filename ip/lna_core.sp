@@ -34,8 +34,8 @@ XCnb1 NB1 VSS cap_cmim w=12u l=12u
 * Mn1 gate coupling and bias
 XCg1 X GN1 cap_cmim w=45u l=45u
 XRg1 GN1 NB1 VSS rppd w=1u l=19u b=0
-XMbp1_n GN1 SETTLE NB1 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMbp1_p GN1 SETTLE_N NB1 VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMbp1_n GN1 SETTLE NB1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMbp1_p GN1 SETTLE_N NB1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * input pair
 * Mn1 15 x 3 um at 1.82 mA (gm/ID 8, 14.6 mS) and Mp1 14 x 4 um (gm/ID 6,
@@ -80,8 +80,8 @@ XRF F Y VSS rppd w=4u l=3.13u b=0
 * 4 pF keeps 95% of vX on the gate against its 0.2 pF with the Miller term.
 XCgn X GN2 cap_cmim w=52u l=52u
 XRgn GN2 NBIAS VSS rppd w=1u l=19u b=0
-XMbpn_n GN2 SETTLE NBIAS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMbpn_p GN2 SETTLE_N NBIAS VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XMbpn_n GN2 SETTLE NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMbpn_p GN2 SETTLE_N NBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * Mn2, 19 x 3 um at the NBIAS diode's 80 uA/um (gm/ID 6, 27 mS)
 XMn2_01 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
