@@ -25,6 +25,9 @@ def test_supply_currents_are_positive_into_the_block():
     assert 100 < figures["i_bias_ua"] < 2000
     assert 1 < figures["i_m4_ma"] < 20
     assert abs(figures["i_m4_ma"] + 1e3 * figures["i_m4"]) < 1e-3 * figures["i_m4_ma"]
-    assert 0 <= figures["i_pd_ua"] < 10
+    # VCASN returns to the bias block's VDD through 2 kohm, and in power-down about
+    # 33 nA reaches it from the output stage's supply (VCASN 66 uV above VDD at tt),
+    # so the block's own supply may read a few tens of nA negative there
+    assert -0.1 < figures["i_pd_ua"] < 10
     assert 10 < figures["i_ref_ua"] < 200
     assert figures["t_nbias_ns"] > 0 and figures["t_vb4_ns"] > 0

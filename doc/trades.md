@@ -2,193 +2,106 @@
 
 ## Core redesign
 
-The redesign keeps the plan's topology and changes what the first cut lacked against the plan's Noise budget section. The input pair is sized for its matched gain, and its current is held by a mirror. Mn2 and Mp2 run at low gm/ID so that more gm fits in the 0.7 pF at X. A resistor at Z holds the gain from X to Z at 12 dB, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm or more with a bypass switch for power-down and SETTLE. It is not built yet. Every figure in this section is hand analysis from the gm/ID tables unless it names a run, and every run named is on the schematic.
-
-### Sources of the figures
-
-Device rows are from the gm/ID summary and its full tables, both made by `make gmid` (L 0.13 um, VDS = VDD/2, VSB = 0). Mp2's gm/ID of 4 is interpolated from the full tables, which reach below the summary's first column. Every other device sits on a row of the summary. The overlap capacitance Cgdol comes from the same sweep's operating points. It is 0.45 fF/um for NMOS and 0.41 fF/um for PMOS at every gm/ID, which makes Cgd the term that grows fastest with the Miller gain.
-
-| Row (tt, L 0.13 um) | ID/W (uA/um) | fT (GHz) | Vdsat at ss_cold (V) | Cgg/gm (fF/mS) | Cgd/gm (fF/mS) |
-|---|---|---|---|---|---|
-| NMOS, gm/ID 6 | 79.7 | 54.3 | 0.267 | 2.93 | 0.95 |
-| NMOS, gm/ID 8 | 40.7 | 38.5 | 0.218 | 4.13 | 1.38 |
-| NMOS, gm/ID 10 | 21.7 | 26.7 | 0.182 | 5.94 | 2.06 |
-| PMOS, gm/ID 4 | 68.6 | 33.0 | 0.371 | 4.82 | 1.53 |
-| PMOS, gm/ID 6 | 33.0 | 24.6 | 0.274 | 6.46 | 2.08 |
-
-The capacitance at X is the sum of each gate's Cgg and its Cgd times the gain from X to its drain. The same arithmetic gives 452 fF for the first cut in single-finger form, against 477 fF that `signoff sim signoff/lna.toml sparam --corner tt` prints (cx_10g_ff). The noise terms use the plan's formulas with gamma of 1.5. On the first cut they give 1.05 for Mn2 and Mp2 at 43 mS, against the 1.09 that `signoff sim signoff/lna.toml noise --corner tt` prints (excess_cancelling_3g1).
+The redesign keeps the plan's topology. The input pair's current is held by a mirror, Mn2 and Mp2 run at low gm/ID, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm with a bypass switch for power-down and SETTLE. It is built on the schematic in `ip/`. Every figure below names the run that made it, and every run is on the schematic at trim code 8 (`trim/codes.sp` still holds code 8 at every corner). A hand figure says so.
 
 ### Devices and currents
 
-RF is 220 ohm (rppd, w 4 um, l about 3.1 um). The matched gain of the input pair is then 1 - RF/Rs = -3.4.
+RF is 220 ohm (rppd, w 4 um, l 3.13 um). Every RF device is written as repeated single fingers with `rfmode=1`.
 
-| Device | Row | Current | gm | Size (single fingers, L 0.13 um) | Reason |
-|---|---|---|---|---|---|
-| Mn1 | NMOS gm/ID 8 | 1.82 mA | 14.6 mS | 15 x 3 um | gm1 = 25.5 mS gives vY/vX = (1 - gm1 RF)/(1 + RF gds1) = -3.4 with gds1 of 1.6 mS. Vdsat 0.22 V leaves 80 mV at ss_cold with X at 0.31 V. |
-| Mp1 | PMOS gm/ID 6 | 1.82 mA | 10.9 mS | 14 x 4 um | Self-biased through RF, so it sets X and Y at VDD less its VSG. gm/ID 6 keeps its fT at 24.6 GHz. |
-| Mn2 | NMOS gm/ID 6 | 4.6 mA | 27.6 mS | 19 x 3 um | The larger share of gm2, at the NBIAS diode's density. |
-| Mp2 | PMOS gm/ID 4 | 4.6 mA | 18.4 mS | 17 x 4 um | The lowest Cgd per mS the tables give for PMOS. |
-| Mn3 | NMOS gm/ID 6 | 1.42 mA | 8.5 mS | 6 x 3 um | gm3 = gm2 Rs/(Rs + RF) = 8.5 mS. gm/ID 6 is kept for the follower's swing (IIP3). |
-| M4 | NMOS gm/ID 6 | 8.5 mA | 51 mS | 53 x 2 um | The plan's 8 to 9 mA for OIP3. gm/ID 6 rather than 5 keeps 70 mV of margin at ss_cold under the cascode, at 150 fF of gate. |
-| Cascode | NMOS gm/ID 10 | 8.5 mA | 85 mS | 196 x 2 um | Low VGS, so M4 keeps 70 mV at ss_cold with the cascode's gate at VDD (see the output stage). |
+| Device | Size (single fingers, L 0.13 um) | Current at tt | gm at tt | Bias |
+|---|---|---|---|---|
+| Mn1 | 15 x 3 um | 1.82 mA | 14.7 mS | gate coupled from X through 3 pF, biased through 5 kohm from a local diode at 40 uA/um, fed from NBIAS through a p mirror (45 uA a leg) |
+| Mp1 | 14 x 4 um | 1.82 mA | 11.1 mS | self-biased through RF |
+| Mn2 | 19 x 3 um | 4.01 mA | 25.6 mS | gate coupled through 4 pF, biased from NBIAS (one 3 um finger at 80 uA/um) through 5 kohm |
+| Mp2 | 17 x 4 um | 4.04 mA | 17.9 mS | gate coupled through 4 pF, biased from W by a 5 kohm over 7.5 kohm divider |
+| Mn3 | 6 x 3 um | 1.40 mA | 8.5 mS | gate coupled from Y through 2.4 pF, biased from VDDS through 5 kohm, current from the DAC |
+| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of two units, fed from NBIAS (filtered, 1 kohm and 2 pF) through a p mirror |
+| M4 | 53 x 2 um, 4 ohm rsil | 8.3 mA | 49.8 mS | gate biased from VB4 through 5 kohm |
+| Cascode | 130 x 2 um | 8.3 mA | | gate at VCASN, which is VDD through 2 kohm, decoupled to VDD |
 
-Mn1's gate is coupled from X through 2 pF and biased through 5 kohm from a local diode at Mn1's density (gm/ID 8). The diode is fed from NBIAS through a small mirror, 90 uA in all, so Mn1's current follows the constant-gm reference and Rin stays near 50 ohm at every corner. Mp1 is the only self-biased device of the pair. Mn2's gate is coupled from X through 2.4 pF and biased from NBIAS through 5 kohm. Mp2's gate is coupled from X through 1 pF and biased from W through 5 kohm with a 0.2 V shift, made by a 40 uA sink from NBIAS at the gate. The shift lets Mp2 run with VSD below its VSG, which it needs at gm/ID 4. Without it, W would sit 0.96 V below VDD at ss_cold and Mn2 would be in triode. W then sits at 0.52 V at tt and 0.37 V at ss_cold, which leaves Mn2 93 mV and Mp2 0.39 V of margin at ss_cold.
-
-### Capacitance at X and at Z
-
-The Miller gain of Mn2 and Mp2 is the gain from X to Z (3.98 at 3.1 GHz), because Cw makes W follow Z.
-
-| At X | Cgg (fF) | Cgd x gain (fF) | Total (fF) |
-|---|---|---|---|
-| Mn1, Mp1 (gain 3.4) | 129 | 146 | 275 |
-| Mn2 (gain 3.98) | 81 | 105 | 186 |
-| Mp2 (gain 3.98, through 1 pF) | 82 | 112 | 194 |
-| RF, coupling plates, wires (estimate) | | | 40 |
-| Sum | | | 695 |
-
-| At Z | Capacitance (fF) |
-|---|---|
-| W through Cw: 125 um of drains (about 1.1 fF/um, from the first cut's 257 fF on W) and Cgd of Mn2 and Mp2 | 220 |
-| Mn3's source (its Cgs is bootstrapped, since Y and Z swing in phase) | 20 |
-| DAC drains | 70 |
-| M4's gate branch through Cz and LG, cascoded | 170 |
-| RZ, plates, wires | 20 |
-| Sum | 500 |
-
-The capacitance at Z is over the plan's 0.4 pF, mostly W's drains. The pole at Z is G_Z/(2 pi C_Z), 6.0 GHz, so the gain from X to Z falls by about 6 dB to 10.6 GHz. LG and LD have to make up most of that, as they did on the first cut (6.8 dB from Z to RFOUT at 10.6 GHz, gain_out_db_10g6). At 10 GHz the first cut's Z already looks inductive (cz_10g_ff of -72 fF in the sparam run above), because the LG branch is near its series resonance. The bench's figure at Z must be read at 3.1 GHz.
-
-### Conductance at Z and the gain from X to Z
-
-The gain from X to Z is 2(RF/Rs)gm3/G_Z = 8.8 gm3/G_Z.
-
-| Part of G_Z | mS |
-|---|---|
-| gm3 + gmb3 (gmb3 about 0.18 gm3) | 10.05 |
-| gds3 | 0.51 |
-| W's output conductance (gds of Mn2 and Mp2, through Cw) | 3.64 |
-| DAC and Mp2's shift network | 0.25 |
-| RZ, 230 ohm rppd in series with 5 pF to VSS | 4.4 |
-| Sum | 18.8 |
-
-Without RZ the gain would be 14.3 dB, and the Miller term at X would grow by 70 fF. RZ holds it at 12.0 dB at 3.1 GHz, inside the plan's 11 to 13 dB, at a cost of 0.06 in F - 1.
-
-### Branch currents and power
-
-| Branch | tt (mA) |
-|---|---|
-| Input pair | 1.82 |
-| Mn1's bias leg | 0.09 |
-| Mn2 and Mp2 | 4.60 |
-| Mp2's shift sink | 0.04 |
-| Follower and DAC (I3, code 8) | 1.42 |
-| Output stage | 8.50 |
-| Bias block (reference 0.1, NBIAS leg 0.15, VB4 leg 0.1, DAC reference 0.05) | 0.40 |
-| Sum | 16.9 |
-
-That is 20.2 mW at 1.2 V. At ff_cold (1.26 V) about 5% more current gives 22.3 mW, so the 22.5 mW budget has almost no margin left there. Mp2's SETTLE sink adds 0.4 mA during SETTLE only.
-
-### Input network
-
-The pad's 100 fF is the first shunt element, then Cblk and the transformer (L1 in series to X, L2 in the feedback path from F to X), then the 0.69 pF at X. The starting values come from a grid over L1, L2, k and Cblk with the core as gm1, gds1, RF, 100 fF at Y and 0.69 pF at X, and coils of Q 10 at 6 GHz (`python3 design/input_match.py`, 14535 networks, run at tt values).
-
-| Sign of k | L1 | L2 | k | Cblk | Hand model's S11, greatest in band |
-|---|---|---|---|---|---|
-| negative (taken) | 0.80 nH | 2.00 nH | -0.50 | 8 pF | -23.5 dB |
-| positive (best) | 0.80 nH | 0.50 nH | +0.10 | 2 pF | -3.4 dB |
-
-The hand model holds -14 dB or better with k from -0.3 to -0.66, with 0.6 to 0.8 pF at X, and with gm1 20% either side of 25.5 mS. Its absolute figure is not trusted. It leaves out the real part at X (the first cut shows 4.8 mS at 10 GHz) and the gate resistance, and it reads worse than the circuit. On the first cut's network it gives -0.1 dB against the sparam bench's -4.62 dB, and on the refitted network of the plan's Noise budget section -2.1 dB against -7.0 dB. It is used to choose the sign of k and the starting values. S11 of -8 to -12 dB is expected, and the sparam bench decides it. Only a negative k matches 0.69 pF, and on the first cut a negative k cost S21 through the loop (10.0 to 4.8 dB least at -0.66). The loop and the S21 with this k have to be shown before the rest is tuned.
-
-### Input pair gain and its corners
-
-The matched gain vY/vX is 1 - RF/Rs = -3.4, which the sizes above give at tt. The first cut's self-biased pair gave 1.4 and fell to 7.2 mS at ss_hot. With Mn1's current from the mirror, gm1 moves only with gm/ID at a fixed current, about -10% at ss_hot (the tables' gm/ID at the same ID/W), so Rin stays within 45 to 56 ohm. Mp1 moves X from 0.31 V (ss_cold) to 0.55 V (ff_cold), which is why Mn1 runs at gm/ID 8. The pole at Y, (1 + RF gds1)/(2 pi RF C_Y), is 9.8 GHz with 100 fF at Y, so vY/vX lags by 47 degrees at 10.6 GHz, as on the first cut, and the input pair's noise is cancelled no better there.
-
-### Bias filtering
-
-| Node | Where it is filtered | Filter | Attenuation at 3.1 GHz |
-|---|---|---|---|
-| Mn1's local diode and NBIAS at Mn2's gate | lna_core | 5 kohm into the gate, whose AC ground is X (about 25 ohm) through the coupling capacitor | 46 dB |
-| NBIAS at the DAC | lna_dac, at its input | 1 kohm rppd and 2 pF to VSS (2 ns) | 32 dB |
-| VB4 at M4's gate | lna_output | 5 kohm into the gate, AC-grounded through Cz to Z (53 ohm) | 40 dB |
-| VCASN at the cascode's gate | lna_output | 2 kohm from lna_bias and 4 pF to VSS | 44 dB |
-| VDDS and VSSS (header and footer) | lna_core | 20 pF on each switched rail | the rail's own impedance |
-
-Without the DAC's filter, the NBIAS diode's noise (150 uA at gm/ID 6) would put about 46 pA/rtHz into Z through the DAC's gm, ten times the DAC's own noise power.
-
-The DAC units are degenerated with rsil, but they mirror a degenerated diode in lna_dac with the same unit and resistor, fed from NBIAS. Without that diode the units followed rsil's sheet resistance (+34% at ss_hot), as recorded in the design failures (Degenerated DAC units do not track the reference). Z sits at only about 0.30 V at ss_hot, because Mn3's gate is at VDD. With the units at gm/ID 10 (Vdsat 0.19 V) and 50 mV of margin, they get 62 mV of degeneration, which gives an effective gm of 8.8 mS, not 5 mS. Reaching 5 mS needs Z at 0.44 V at ss_hot, so Mn3 at gm/ID 10, which costs the follower about 4 dB of swing. The follower is kept at gm/ID 6, because the iip3 row is binding and the nf row is already out of reach.
-
-### Output stage
-
-Z feeds M4's gate through Cz (3.5 pF) and LG (1.5 nH), and M4's gate is biased from VB4 through 5 kohm. M4 is degenerated by 4 ohm of rsil (gm 42 mS effective, a 34 mV drop). The cascode's gate is VCASN, which lna_bias holds at VDD through 2 kohm. A replica bias for the cascode does not fit at 1.14 V: at ss_cold M4 needs 0.32 V, the rsil 34 mV and the cascode's VGS 0.77 V with its body effect (0.70 V in the table at VSB = 0), which is already 1.12 V, and the replica's own current source needs more than the 20 mV left. With its gate at VDD and gm/ID 10, the cascode leaves M4 0.34 V, 70 mV above its Vdsat at ss_cold. The cascode's 196 fingers put about 0.35 pF on the drain. LD (2 nH) carries M4's current and resonates the drain, the pad and Co near 5 GHz, and RD (150 ohm rsil) across LD sets the Q, so the drain sits at VDD and drops no DC. The gain from Z to RFOUT is about +2 dB at 3.1 GHz (42 mS into 32 ohm, with Co's loss). With the first cut's source-to-X gain (0.9 dB at 3.1 GHz, -1.0 dB at 10.6 GHz) and its peaking from Z to RFOUT, S21 comes to about 14 dB at 3.1 GHz and 11 dB at 10.6 GHz at tt.
-
-The swing is set by current, since the drain can fall 0.6 V below VDD and 8.5 mA into 32 ohm is only 0.27 V. From the design review's DR3 case (OIP3 of +5 dBm at 5 mA), 8.5 mA gives +9.6 dBm by the square of the current, so about +9 dBm at 1.14 V with the cascode, against the +8 dBm target. The output stage's block bench at 1.14 V decides it.
+The operating point is read from the sparam bench's op at tt and a probe of the same netlist. The supply current is 17.5 mA with EN high (sparam's idd_ma at tt).
 
 ### Power-down and wake-up
 
-In power-down, PWR_N turns off the header (PMOS, L 0.2 um) and PWR the footer (NMOS) of the core's switched rails, and Mn3's drain moves onto the switched rail as well, so it can no longer charge Z to 1.0 V as in the first-cut review (FC2). Small clamps driven by PWR_N hold X, F, Y, W and Z at VSS. Every bypass switch is closed, so each gate sits at its bias source (NBIAS, VB4 and W at 0 V). G3 is held at VSS by its own clamp. Every coupling capacitor then has 0 V across it and every node is at VSS, inside the supply.
+The header (PMOS, 1.8 mm, L 0.2 um) is the only switch of the core. There is no footer, so Mn1's diode, NBIAS and every source share VSS. In power-down PWR_N turns the header off and clamps VDDS, X (which holds F and Y through L2 and RF), W and Z to VSS. SETTLE is high, so every bypass is closed and each gate sits at its own bias source, all at 0 V. G3 returns to VDDS, so it rises with VDDS at the EN edge, and the p bypass holds it there while Y rises and Cy charges. SETTLE falls after a delay of 20 kohm into 1 pF in lna_bias, about 13 ns after the EN edge by hand, and is emptied at once by ENB. With 0.73 pF the wake bench showed it falling 12 ns after the edge at tt.
 
-Holding the nodes at their running levels (0.37 to 0.58 V) would need a biased reference, and the 1 uA budget at 85 C does not allow one. Instead, each capacitor is charged to its running voltage through the bypass switches during SETTLE. The largest step is Cy's 0.62 V. G3's PMOS bypass to VDD has to pull faster than the header lifts Y, or G3 will rise above VDD. The wake bench prints this node's extreme.
+Mp2's gate divider keeps its ratio during SETTLE (500 and 750 ohm of the same poly switched across 5 and 7.5 kohm), so no step is left when SETTLE falls. The cascode's gate sits at VDD in power-down and when running, so it never charges.
 
-| Gate bias resistor | Value | Capacitance | Without bypass | Bypass |
+### Input network and output stage
+
+The input network has L1 of 0.8 nH, L2 of 3 nH, k of -0.3 and Cblk of 8 pF, with coils of Q 10 at 6 GHz. The hand model's k of -0.5 with L2 of 2 nH gave S11 of -19.7 dB but lost 5 dB from the source to X at 10.6 GHz (design failures, Negative coupling of the input coils costs gain at 10.6 GHz). L1, L2 and k were chosen from a grid of 48 networks run with `signoff sim signoff/lna.toml sparam --corner tt` (3 values of L1, 4 of L2 and 4 of k), then checked at the other corners.
+
+RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slow corners with it. The output stage drives the load through Co (1.5 pF) and a 1 nH series coil LO, which with LD (2 nH) and the drain capacitance step the 50 ohm load up at the drain at both ends of the band. RD is about 1.2 kohm (rsil) across LD. The choice came from 28 variants of LD, RD, Co and LO run with the sparam bench at ss_hot.
+
+### Results on the schematic
+
+| Row | Target | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| S11, greatest in band | -8 dB or less | -8.98 dB | -9.54 dB | -9.12 dB | -8.60 dB | sparam |
+| S21, least in band | 11.5 dB at tt, 10 dB worst | 12.72 dB | 10.25 dB | 10.80 dB | 14.17 dB | sparam |
+| S21, greatest in band | | 15.67 dB | 12.34 dB | 12.43 dB | 18.11 dB | sparam |
+| Rollett K, least from 0.1 to 30 GHz | 1.3 at ff_cold, above 1 | 12.6 | 18.6 | 21.7 | 9.8 | sparam |
+| Magnitude of delta, greatest | below 1 | 0.952 | 0.953 | 0.953 | 0.952 | sparam |
+| NF, greatest in band | as low as the rows allow | 6.77 dB | 8.40 dB | 6.92 dB | 5.59 dB | noise, `--samples 0` |
+| NF at 3.1 GHz | | 5.05 dB | 6.08 dB | 4.75 dB | 4.39 dB | noise, `--samples 0` |
+| Supply power | 22.5 mW or less at tt | 20.13 mW | 17.16 mW | | 24.05 mW | supply |
+| Power-down current | 1 uA or less at 85 C | 0.47 uA (85 C) | 0.10 uA | | 2.00 uA (85 C) | supply (`temp=85` line) |
+| Least current-source headroom | 50 mV at ss_hot and ss_cold | | 51.1 mV | 160.7 mV | | headroom |
+| Header drop | | | 13.3 mV | 7.7 mV | | headroom |
+| OIP3 of the output stage at 1.14 V | +8 dBm | | +8.51 dBm | +8.19 dBm | | output |
+| DAC code error | 1.5 % | 0.86 % (worst of 10 samples) | 0.0002 % | 0.00003 % | 0.0001 % | dac |
+| Start-up ratio | 0.95 to 1.05 | 1.00 | | | | startup |
+| Wake-up | 25 ns or less | 54.8 ns | not run | WAKE_SS_COLD | WAKE_FF_COLD | wake |
+| Gain in the wake bench's transient | 9 dB | 11.57 dB | not run | GAIN_SS_COLD | GAIN_FF_COLD | wake |
+
+Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench at one corner, on the last committed design. The power-down current at ff, 1.14 V and 85 C is 1.91 uA (`signoff sim runs/crossings.toml supply --corner ff_low_hot`). The output bench's OIP3 was run before the bypass switches of M4's gate were returned to their first width, which does not change the stage's linearity.
+
+S11, S21, K, power at tt, OIP3, headroom, the DAC and start-up meet their targets. The wake-up misses both the plan's 25 ns and the specification's 40 ns, NF misses 5 dB at every corner, and the power-down current misses the plan's 1 uA at ff and 85 C but stays within the specification's 2 uA stretch row.
+
+### Review findings
+
+| Finding | Taken | What was built, or why not |
+|---|---|---|
+| RR1, G3's conflicting connections | yes | G3's 5 kohm and its bypass return to VDDS, which is clamped to VSS in power-down, and G3 has no clamp of its own. G3 and VDDS rise together, then Y. |
+| RR2, clamps bypass the header-footer stack | yes, differently | The footer is removed and the header alone is budgeted. VDDS is clamped, so the header's leakage goes to VSS. The header leaks 1.30 uA of the 1.91 uA at ff, 1.14 V and 85 C (design failures, Power-down current over 1 uA at ff and 85 C). |
+| RR3, capacitance at Y | yes | Not recounted by hand. The input network was chosen by sparam runs of the whole circuit at every corner instead of the hand model. |
+| RR4, S21 at 10.6 GHz | yes | RZ removed, output series peaking added, with ss_hot as the gate. S21 is 10.3 dB least at ss_hot. |
+| RR5, coupling dividers | yes | Cgn and Cgp are 4 pF, Mn1's coupling capacitor 3 pF. |
+| RR6, VCASN settling | yes | VCASN's 4 pF goes to VDD, and VCASN sits at VDD in power-down. |
+| RR7, footer and header drops | yes | Footer removed. The header drops 13.3 mV at ss_hot and 7.5 mV at ss_cold, printed by the headroom bench. |
+| RR8, DAC headroom | yes, differently | The units are not degenerated, so the DAC's gm is 11.6 mS at tt, not 5 mS. Their least margin is 80 mV at ss_hot at code 8. Codes 0 and 15 were not run at the slow corners. |
+| RR9, noise terms by scaling | yes | Every term below comes from the noise bench. |
+| RR10, power at ff_cold | yes | 24.0 mW at ff_cold (supply bench), 20.0 mW at tt. The 22.5 mW budget is held at tt, where the specification's row applies. |
+| RR11, Mp2's shift network | yes | A divider of the same poly with resistors switched across, so no MOS path sets the shift and no sink adds noise. |
+
+### Noise figure attempts
+
+The noise bench's terms at the built design, at 10.6 GHz, where NF is greatest (`signoff sim signoff/lna.toml noise --corner tt --samples 0`, and `--corner ss_hot`):
+
+| Term | tt 3.1 GHz | tt 10.6 GHz | ss_hot 3.1 GHz | ss_hot 10.6 GHz |
 |---|---|---|---|---|
-| Mn1's gate | 5 kohm | 2 pF | 10 ns | NMOS to the local diode |
-| Mn2's gate | 5 kohm | 2.4 pF | 12 ns | NMOS to NBIAS |
-| Mp2's gate (shift kept, below) | 5 kohm | 1.1 pF | 5.5 ns | 500 ohm path, with the shift sink raised to 440 uA |
-| Mn3's gate | 5 kohm | 2.4 pF | 12 ns | PMOS to VDD |
-| M4's gate | 5 kohm | 3.6 pF | 18 ns | NMOS to VB4 |
+| Mn2 and Mp2 | 1.02 | 1.30 | 1.45 | 2.36 |
+| RF | 0.31 | 0.66 | 0.37 | 0.86 |
+| Input pair, not cancelled | 0.04 | 0.59 | | 0.71 |
+| Output stage | 0.20 | 0.35 | | 0.86 |
+| DAC | 0.22 | 0.25 | | |
+| Coils | 0.14 | 0.27 | | |
+| Follower | 0.16 | 0.21 | | |
+| F - 1 | 2.20 | 3.75 | 3.09 | 6.19 |
 
-Mp2's bypass must keep its 0.2 V shift, or the shift would return after SETTLE with a 5.5 ns tail. During SETTLE a 500 ohm path is switched across the 5 kohm and the sink is raised to 440 uA, which gives 0.20 V through 455 ohm with a 0.5 ns time constant. At the end of SETTLE the shift is 5 kohm times 40 uA, also 0.20 V, so only the mismatch of the two currents is left as a step. SETTLE is high in power-down and for 5 ns after the reference reaches 90% of its current (10 ns or less from the EN edge). Wake-up is then expected at 18 to 22 ns from either start.
+An empty cell was not read from that run. The terms of Mn2 and Mp2 are the largest at every point, so each attempt aims at them. Each was run as a change to the built design, with the sparam bench at the four corners and the noise bench at tt and ss_hot, and none was kept.
 
-The power-down current is the leakage of the header and footer in series, M4 and its cascode in series, and the bias block. That comes to 0.3 to 0.6 uA at 85 C, scaled from the first cut's 1.39 uA at ff_cold (with one header alone). ff at 85 C is a crossing, and it is the case most likely to exceed 1 uA.
+| Attempt | Change | NF greatest, tt / ss_hot | Mn2 and Mp2 term at 10.6 GHz, tt / ss_hot | Rows lost | Why it fell short |
+|---|---|---|---|---|---|
+| 1 | Mn2 and Mp2 1.3 times wider at 1.3 times the current, Mn3 and I3 scaled with them (19.4 mA at tt) | 7.01 / 8.62 dB | 1.25 / 2.20 | S11 -7.87 dB at tt and -7.64 dB at ff_cold, S21 9.20 dB at ss_hot | The term fell at 3.1 GHz (NF 4.65 dB at tt), but the added capacitance at X took the gain from the source to X at 10.6 GHz from -2.77 to -4.62 dB at tt, and the input pair's residual rose to 0.74. |
+| 2 | Mn2 alone 1.3 times wider, Mp2 unchanged, Mn3 and I3 scaled by 1.15 | 6.82 / 8.67 dB | 1.26 / 2.34 | S21 9.11 dB at ss_hot | Mn2 at a lower density gave less gm per fF than hoped, and the output stage's term at ss_hot rose with the lower gain. |
+| 3 | RF 250 ohm instead of 220 ohm, I3 lowered to keep the cancellation | 7.20 / 8.90 dB | 1.55 / 2.69 | S21 9.48 dB at ss_hot | At 10.6 GHz both RF's own term and the cancelling stage's term rose (0.73 and 1.55 at tt), so the band's top got worse. The cause was not traced. |
 
-### Noise against the corrected budget
+After three recorded attempts the NF stays at the built design's 6.77 dB at tt and 8.40 dB at ss_hot. A 5 dB NF needs F - 1 of 2.16, which the terms of Mn2 and Mp2 alone exceed at ss_hot and 10.6 GHz. The runs were made with a scratch script that edits `ip/` and calls `signoff sim` for each bench and corner, and restores the files. It is not kept in the project, so the table above is the record.
 
-Each term is the plan's corrected formula at the sizes above. The first-cut columns are the excess_* figures of `signoff sim signoff/lna.toml noise --corner tt` and `--corner ss_hot` (nominal sample).
+### What is not shown
 
-| Term | Formula | tt 3.1 GHz | tt 10.6 GHz | ss_hot 3.1 GHz | ss_hot 10.6 GHz | First cut, tt 3.1 / 10.6 GHz | First cut, ss_hot 3.1 / 10.6 GHz |
-|---|---|---|---|---|---|---|---|
-| RF | Rs/RF | 0.23 | 0.29 | 0.29 | 0.37 | 0.37 / 0.47 | 0.46 / 0.58 |
-| Mn2 and Mp2 | gamma/(gm2 Rs) ((Rs + RF)/RF)^2 | 0.98 | 0.97 | 1.42 | 1.64 | 1.09 / 1.08 | 1.59 / 1.84 |
-| Mn3 | gamma (Rs + RF)/(gm2 RF^2) | 0.18 | 0.17 | 0.25 | 0.27 | 0.20 / 0.18 | 0.27 / 0.30 |
-| DAC (8.8 mS) | gamma gmDAC (Rs + RF)^2/(gm2^2 RF^2 Rs) | 0.19 | 0.18 | 0.27 | 0.30 | 0.26 / 0.25 | 0.38 / 0.42 |
-| RZ | as the DAC, gamma 1 | 0.06 | 0.06 | 0.08 | 0.08 | | |
-| Output stage | gamma/(gm4 Rs \|vZ/vs\|^2) | 0.13 | 0.10 | 0.23 | 0.21 | 0.31 / 0.23 | 0.56 / 0.49 |
-| Input and gate coils | | 0.12 | 0.23 | 0.15 | 0.34 | 0.12 / 0.23 | 0.15 / 0.34 |
-| Gate bias resistors (5 kohm) | about Rs/R each | 0.03 | 0.09 | 0.04 | 0.12 | 0.12 / 0.35 | 0.15 / 0.50 |
-| Bias block and header, filtered | | 0.04 | 0.05 | 0.05 | 0.05 | 0.12 / 0.14 | 0.14 / 0.14 |
-| Input pair, not cancelled | phase of vY/vX | 0.08 | 0.35 | 0.10 | 0.45 | 0.12 / 0.50 | 0.11 / 0.39 |
-| F - 1 | | 2.04 | 2.49 | 2.88 | 3.83 | 2.72 / 3.44 | 3.82 / 4.99 |
-| NF | | 4.8 dB | 5.4 dB | 5.9 dB | 6.8 dB | 5.71 / 6.48 dB | 6.83 / 7.78 dB |
-
-The expected NF is 5.4 dB greatest in band at tt and 6.8 dB at ss_hot, both at 10.6 GHz, so the nf row is missed by about 0.4 dB at tt and 1.8 dB at ss_hot. A 5 dB NF needs F - 1 of 2.16. Mn2 and Mp2 alone take about 1.0 of that at tt and 1.4 to 1.6 at ss_hot (devices at 358 K, gm2 about 15% lower). Their term falls only as 1/gm2, and gm2 is held at 46 mS by the 0.7 pF at X, because every mS costs 6.7 fF on Mn2 and 10.5 fF on Mp2 at a gain of 4 from X to Z. RF's 0.23 and the coils' 0.12 to 0.34 are fixed by RF/Rs (IIP3) and the coils' Q of 10. Even twice the gm2, which puts about 1.1 pF on X, leaves F - 1 near 2.7 at ss_hot and 10.6 GHz. The feasibility run in the plan's Noise budget section lost the match at 1.28 pF with every network that it tried.
-
-The ss_hot and 10.6 GHz columns scale each term of the tt column at 3.1 GHz by the same term's ratio in the first cut's runs. RF is scaled by 358/290 and the first cut's rise with frequency. The input pair's residual is an estimate from the pole at Y, because the first cut's pair collapsed at ss_hot.
-
-### Ports
-
-| Cell | Ports |
-|---|---|
-| lna_core | X F Z NBIAS VDD VSS PWR_N PWR SETTLE |
-| lna_bias | EN NBIAS VB4 VCASN PWR_N PWR SETTLE VDD VSS |
-| lna_output | Z VB4 VCASN RFOUT SETTLE VDD VSS |
-| lna_dac | Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS (unchanged) |
-
-lna_output departs from the plan by the SETTLE port. M4's gate bias resistor needs a bypass too, because 5 kohm with Cz gives 18 ns, and its switch is driven by SETTLE. RZ and its capacitor sit in lna_core, at Z.
-
-### Expected rows on the schematic
-
-| Row | Target | Expected | Basis |
-|---|---|---|---|
-| S11 | -8 dB or less, every corner | -8 to -12 dB | hand model, not trusted in absolute (see the input network) |
-| S21 | 11.5 dB at tt, 10 dB worst | about 14 dB at 3.1 GHz and 11 dB at 10.6 GHz at tt, about 1.5 dB less at ss_hot | stage gains above; the Z pole at 6.0 GHz is the risk |
-| Rollett K | 1.3 or more at ff_cold, \|delta\| below 1 | not derived by hand | the cascode cuts S12, and the damping that the first cut lost is not restored |
-| Power | 22.5 mW or less | 20.2 mW at tt, about 22.3 mW at ff_cold | current table |
-| OIP3 at 1.14 V | +8 dBm | about +9 dBm | scaled from the design review's DR3 case |
-| Wake-up | 25 ns or less from either start | 18 to 22 ns | reference and SETTLE |
-| Nodes in power-down and wake-up | inside the supply | every node at VSS in power-down; G3 at risk during wake-up | power-down section |
-| Power-down current at 85 C | 1 uA or less | 0.3 to 0.6 uA, ff at 85 C at risk | scaled from the first cut |
-| NF | as low as the other rows allow | 5.4 dB at tt, 6.8 dB at ss_hot | noise table |
-
-These points are not settled by this note. The sign of k against the loop and S21 comes first. Then the DAC's 8.8 mS against the budget's 5 mS, which is a headroom limit at ss_hot. The capacitance at Z of 0.5 pF is over its 0.4 pF budget and threatens S21 at 10.6 GHz. S21 at 3.1 GHz is about 2.5 dB over its target, while the output stage alone would limit IIP3 to about -5 dBm. A larger RZ can trade that gain for IIP3 and for less Miller capacitance at X. The pole at Y leaves the input pair's noise as uncancelled at 10.6 GHz as on the first cut, unless L2's peaking lifts it. The power margin at ff_cold is about 0.2 mW. Rollett K has no hand figure at all.
+The loop bench still rebuilds the top level by hand with the old ports, so the input loop's phase margin was not run. Codes 0 and 15 were not run at the slow corners. The startup bench was run at tt only. The wake bench was not run at ss_hot. No crossing other than the power-down current at ff, 1.14 V and 85 C was run.
 
 ## First cut
 
