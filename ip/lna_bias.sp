@@ -54,11 +54,11 @@ XRr4 SR4 VSS VSS rsil w=0.5u l=14.4u b=0
 XRcas VCASN VDD VSS rppd w=1u l=7.5u b=0
 
 * settle pulse
-* SETTLE is high in power-down and falls about 13 ns after the EN edge, when
+* SETTLE is high in power-down and falls about 17 ns after the EN edge, when
 * the reference (4 ns) and the bypassed gates have settled. DLY charges
-* through 20 kohm into 1 pF and is emptied at once by ENB.
+* through 20 kohm into 1.35 pF and is emptied at once by ENB.
 XRdly ENI DLY VSS rppd w=0.5u l=38u b=0
-XCdly DLY VSS cap_cmim w=26u l=26u
+XCdly DLY VSS cap_cmim w=30u l=30u
 XMdly DLY ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMst1_n DLY1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMst1_p DLY1 DLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

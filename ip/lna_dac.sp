@@ -23,17 +23,22 @@ XMpd G TRIMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt lna_dac Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * unit reference
-* NBIAS is filtered (1 kohm, 2 pF), mirrored once through a p pair and
-* returned into two units as a diode, so the units run at their own
-* density while I3 keeps its ratio to Mn2's current. DG is decoupled because
+* NBIAS is filtered (1 kohm, 2 pF), mirrored once through a p pair (1:3)
+* and returned into six units as a diode, so the units run at their own
+* density while I3 keeps its ratio to Mn2's current. The 1:3 ratio lets DG
+* come up within a few ns of NBIAS at wake-up, before the follower can hold Z high. DG is decoupled because
 * its diode's noise would otherwise reach Z through every unit's gm.
 XRf NBIAS NBF VSS rppd w=1u l=3.6u b=0
 XCf NBF VSS cap_cmim w=37u l=37u
 XMref_s PREF NBF VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMref_pd PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XMref_pm DG PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XMref_pm DG PREF VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 XD_01 DG DG VSS lna_dac_unit
 XD_02 DG DG VSS lna_dac_unit
+XD_03 DG DG VSS lna_dac_unit
+XD_04 DG DG VSS lna_dac_unit
+XD_05 DG DG VSS lna_dac_unit
+XD_06 DG DG VSS lna_dac_unit
 XCdg DG VSS cap_cmim w=14u l=14u
 
 * slice gates

@@ -15,7 +15,7 @@ RF is 220 ohm (rppd, w 4 um, l 3.13 um). Every RF device is written as repeated 
 | Mn2 | 19 x 3 um | 4.01 mA | 25.6 mS | gate coupled through 4 pF, biased from NBIAS (one 3 um finger at 80 uA/um) through 5 kohm |
 | Mp2 | 17 x 4 um | 4.04 mA | 17.9 mS | gate coupled through 4 pF, biased from W by a 5 kohm over 7.5 kohm divider |
 | Mn3 | 6 x 3 um | 1.40 mA | 8.5 mS | gate coupled from Y through 2.4 pF, biased from VDDS through 5 kohm, current from the DAC |
-| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of two units, fed from NBIAS (filtered, 1 kohm and 2 pF) through a p mirror |
+| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of six units, fed from NBIAS (filtered, 1 kohm and 2 pF) through a 1:3 p mirror |
 | M4 | 53 x 2 um, 4 ohm rsil | 8.3 mA | 49.8 mS | gate biased from VB4 through 5 kohm |
 | Cascode | 130 x 2 um | 8.3 mA | | gate at VCASN, which is VDD through 2 kohm, decoupled to VDD |
 
@@ -23,7 +23,7 @@ The operating point is read from the sparam bench's op at tt and a probe of the 
 
 ### Power-down and wake-up
 
-The header (PMOS, 1.8 mm, L 0.2 um) is the only switch of the core. There is no footer, so Mn1's diode, NBIAS and every source share VSS. In power-down PWR_N turns the header off and clamps VDDS, X (which holds F and Y through L2 and RF), W and Z to VSS. SETTLE is high, so every bypass is closed and each gate sits at its own bias source, all at 0 V. G3 returns to VDDS, so it rises with VDDS at the EN edge, and the p bypass holds it there while Y rises and Cy charges. SETTLE falls after a delay of 20 kohm into 1 pF in lna_bias, about 13 ns after the EN edge by hand, and is emptied at once by ENB. With 0.73 pF the wake bench showed it falling 12 ns after the edge at tt.
+The header (PMOS, 1.8 mm, L 0.2 um) is the only switch of the core. There is no footer, so Mn1's diode, NBIAS and every source share VSS. In power-down PWR_N turns the header off and clamps VDDS, X (which holds F and Y through L2 and RF), W and Z to VSS. SETTLE is high, so every bypass is closed and each gate sits at its own bias source, all at 0 V. G3 returns to VDDS, so it rises with VDDS at the EN edge, and the p bypass holds it there while Y rises and Cy charges. SETTLE falls after a delay of 20 kohm into 1.35 pF in lna_bias, about 17 ns after the EN edge by hand, and is emptied at once by ENB. With 0.73 pF the wake bench showed it falling 12 ns after the edge at tt.
 
 Mp2's gate divider keeps its ratio during SETTLE (500 and 750 ohm of the same poly switched across 5 and 7.5 kohm), so no step is left when SETTLE falls. The cascode's gate sits at VDD in power-down and when running, so it never charges.
 
@@ -37,24 +37,23 @@ RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slo
 
 | Row | Target | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| S11, greatest in band | -8 dB or less | -8.98 dB | -9.54 dB | -9.12 dB | -8.60 dB | sparam |
-| S21, least in band | 11.5 dB at tt, 10 dB worst | 12.72 dB | 10.25 dB | 10.80 dB | 14.17 dB | sparam |
-| S21, greatest in band | | 15.67 dB | 12.34 dB | 12.43 dB | 18.11 dB | sparam |
-| Rollett K, least from 0.1 to 30 GHz | 1.3 at ff_cold, above 1 | 12.6 | 18.6 | 21.7 | 9.8 | sparam |
+| S11, greatest in band | -8 dB or less | -8.98 dB | -9.54 dB | -9.12 dB | -8.61 dB | sparam |
+| S21, least in band | 11.5 dB at tt, 10 dB worst | 12.71 dB | 10.24 dB | 10.80 dB | 14.16 dB | sparam |
+| Rollett K, least from 0.1 to 30 GHz | 1.3 at ff_cold, above 1 | 12.6 | 18.6 | 21.6 | 9.8 | sparam |
 | Magnitude of delta, greatest | below 1 | 0.952 | 0.953 | 0.953 | 0.952 | sparam |
-| NF, greatest in band | as low as the rows allow | 6.77 dB | 8.40 dB | 6.92 dB | 5.59 dB | noise, `--samples 0` |
-| NF at 3.1 GHz | | 5.05 dB | 6.08 dB | 4.75 dB | 4.39 dB | noise, `--samples 0` |
-| Supply power | 22.5 mW or less at tt | 20.13 mW | 17.16 mW | | 24.05 mW | supply |
+| NF, greatest in band | as low as the rows allow | 6.77 dB | 8.41 dB | 6.92 dB | 5.60 dB | noise, `--samples 0` |
+| NF at 3.1 GHz | | 5.11 dB | 6.12 dB | 4.78 dB | 4.47 dB | noise, `--samples 0` |
+| Supply power | 22.5 mW or less at tt | 20.40 mW | 17.16 mW | | 24.05 mW | supply |
 | Power-down current | 1 uA or less at 85 C | 0.47 uA (85 C) | 0.10 uA | | 2.00 uA (85 C) | supply (`temp=85` line) |
 | Least current-source headroom | 50 mV at ss_hot and ss_cold | | 51.1 mV | 160.7 mV | | headroom |
 | Header drop | | | 13.3 mV | 7.7 mV | | headroom |
 | OIP3 of the output stage at 1.14 V | +8 dBm | | +8.51 dBm | +8.19 dBm | | output |
-| DAC code error | 1.5 % | 0.86 % (worst of 10 samples) | 0.0002 % | 0.00003 % | 0.0001 % | dac |
+| DAC code error | 1.5 % | 0.86 % (worst of 10 samples) | 0.00001 % | 0.00004 % | 0.00005 % | dac |
 | Start-up ratio | 0.95 to 1.05 | 1.00 | | | | startup |
 | Wake-up | 25 ns or less | 54.8 ns | not run | WAKE_SS_COLD | WAKE_FF_COLD | wake |
 | Gain in the wake bench's transient | 9 dB | 11.57 dB | not run | GAIN_SS_COLD | GAIN_FF_COLD | wake |
 
-Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench at one corner, on the last committed design. The power-down current at ff, 1.14 V and 85 C is 1.91 uA (`signoff sim runs/crossings.toml supply --corner ff_low_hot`). The output bench's OIP3 was run before the bypass switches of M4's gate were returned to their first width, which does not change the stage's linearity.
+Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench at one corner, on the last committed design. The power-down current at ff, 1.14 V and 85 C is 1.91 uA (`signoff sim runs/crossings.toml supply --corner ff_low_hot`). The output bench's OIP3 was run before the bypass switches of M4's gate were returned to their first width, which does not change the stage's linearity. The DAC's ten mismatch samples, the power at ss_hot and ff_cold, the power-down currents and the start-up ratio were run before the DAC's reference mirror became 1:3 and SETTLE was lengthened, and the other figures after.
 
 S11, S21, K, power at tt, OIP3, headroom, the DAC and start-up meet their targets. The wake-up misses both the plan's 25 ns and the specification's 40 ns, NF misses 5 dB at every corner, and the power-down current misses the plan's 1 uA at ff and 85 C but stays within the specification's 2 uA stretch row.
 
