@@ -171,8 +171,8 @@ Fix: open. A narrower header costs drop at the 6.4 mA that it carries.
 
 ## Wake-up over 40 ns after the redesign
 
-The wake bench gives 57.5 ns at tt for the first build of the redesign and 54.8 ns for the last (`signoff sim signoff/lna.toml wake --corner tt`), against the specification's 40 ns.
+The wake bench gives 57.5 ns at tt for the first build of the redesign and 50.1 ns for the last (`signoff sim signoff/lna.toml wake --corner tt`), against the specification's 40 ns. At ss_cold the envelope had not settled by the end of the bench's 75 ns, before the last change.
 
 Cause: a probe of the bench's netlist at tt showed that G3 rises with VDDS at the EN edge while the DAC's reference is still off, so the follower pulls Z to about 1.05 V and Cw pulls W to 1.15 V. The DAC's diode node DG took until about 30 ns to reach its level with 1 pF on it. Z then fell to 0.4 V after SETTLE had opened the bypasses, and Cz pulled M4's gate from 0.84 to 0.49 V, which returns through 5 kohm and 3.5 pF (17.5 ns). The bypass of Mn2's gate, a 2 um and 4 um transmission gate at 0.6 to 0.75 V, also left GN2 about 0.1 V short of NBIAS when SETTLE fell.
 
-Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC must be up before G3 rises, for example by holding G3 low until NBIAS is up, and the wake-up row stays open.
+Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC's reference mirror was then made 1:3 into six diode units and SETTLE lengthened again, which gave 50.1 ns. The DAC must be up before G3 rises, for example by holding G3 low until NBIAS is up, and the wake-up row stays open.

@@ -50,8 +50,8 @@ RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slo
 | OIP3 of the output stage at 1.14 V | +8 dBm | | +8.51 dBm | +8.19 dBm | | output |
 | DAC code error | 1.5 % | 0.86 % (worst of 10 samples) | 0.00001 % | 0.00004 % | 0.00005 % | dac |
 | Start-up ratio | 0.95 to 1.05 | 1.00 | | | | startup |
-| Wake-up | 25 ns or less | 54.8 ns | not run | WAKE_SS_COLD | WAKE_FF_COLD | wake |
-| Gain in the wake bench's transient | 9 dB | 11.57 dB | not run | GAIN_SS_COLD | GAIN_FF_COLD | wake |
+| Wake-up | 25 ns or less | 50.1 ns | not run | not settled in 75 ns (before the DAC change) | 47.5 ns (before the DAC change) | wake |
+| Gain in the wake bench's transient | 9 dB | 12.10 dB | not run | not read | 14.48 dB (before the DAC change) | wake |
 
 Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench at one corner, on the last committed design. The power-down current at ff, 1.14 V and 85 C is 1.91 uA (`signoff sim runs/crossings.toml supply --corner ff_low_hot`). The output bench's OIP3 was run before the bypass switches of M4's gate were returned to their first width, which does not change the stage's linearity. The DAC's ten mismatch samples, the power at ss_hot and ff_cold, the power-down currents and the start-up ratio were run before the DAC's reference mirror became 1:3 and SETTLE was lengthened, and the other figures after.
 
