@@ -19,7 +19,7 @@ TOP_CELL = "lna_top"
 CORE_CELL = "lna_core"
 TOP_INSTANCE = "xdut"
 CORE_INSTANCE = "xcore"
-REPLICA_CELLS = ("headroom_nmos", "headroom_pmos")
+REPLICA_CELLS = ("headroom_nmos", "headroom_pmos", "headroom_nmos_plain", "headroom_pmos_plain")
 SIZE_TOLERANCE = 1e-3
 
 

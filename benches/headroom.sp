@@ -44,8 +44,25 @@ Es sc 0 s 0 1
 Eb bc 0 b 0 1
 XM dc gc sc bc sg13_lv_pmos w={w} l={l} ng=1 rfmode=1
 .ends headroom_pmos
+.subckt headroom_nmos_plain d g s b w=1u l=0.13u ng=1
+Ed dc 0 d 0 1
+Eg gc 0 g 0 1
+Es sc 0 s 0 1
+Eb bc 0 b 0 1
+XM dc gc sc bc sg13_lv_nmos w={w} l={l} ng={ng}
+.ends headroom_nmos_plain
+.subckt headroom_pmos_plain d g s b w=1u l=0.13u ng=1
+Ed dc 0 d 0 1
+Eg gc 0 g 0 1
+Es sc 0 s 0 1
+Eb bc 0 b 0 1
+XM dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
+.ends headroom_pmos_plain
 
 * core current sources, one line each: drain, gate, source, body and finger size
+XREP_MN1 xdut.xcore.y xdut.xcore.gn1 0 0 headroom_nmos w=3u l=0.13u
+XREP_MB1_S xdut.xcore.pb1 xdut.nbias 0 0 headroom_nmos_plain w=0.7u l=0.13u
+XREP_MB1_PM xdut.xcore.nb1 xdut.xcore.pb1 VDD VDD headroom_pmos_plain w=8u l=0.5u ng=4
 XREP_MN2 xdut.xcore.w xdut.xcore.gn2 0 0 headroom_nmos w=3u l=0.13u
 XREP_MP2 xdut.xcore.w xdut.xcore.gp2 xdut.xcore.vdds xdut.xcore.vdds headroom_pmos w=4u l=0.13u
 XREP_MN3 VDD xdut.xcore.g3 xdut.z 0 headroom_nmos w=3u l=0.13u
@@ -59,7 +76,7 @@ op
 * fixed part and one unit of each slice, M4, and the bias block's mirror
 * outputs (the reference's output pair, the NBIAS and VB4 legs). PSP gives vds
 * and vdss (its drain saturation voltage) with the sign of an NMOS for both types.
-foreach device xrep_mn2.xm.nsg13_lv_nmos xrep_mp2.xm.nsg13_lv_pmos xrep_mn3.xm.nsg13_lv_nmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
+foreach device xrep_mn1.xm.nsg13_lv_nmos xrep_mb1_s.xm.nsg13_lv_nmos xrep_mb1_pm.xm.nsg13_lv_pmos xrep_mn2.xm.nsg13_lv_nmos xrep_mp2.xm.nsg13_lv_pmos xrep_mn3.xm.nsg13_lv_nmos xdut.xdac.xmref_s.nsg13_lv_nmos xdut.xdac.xmref_pm.nsg13_lv_pmos xdut.xdac.xuf_01.xm.nsg13_lv_nmos xdut.xdac.xu0_01.xm.nsg13_lv_nmos xdut.xdac.xu1_01.xm.nsg13_lv_nmos xdut.xdac.xu2_01.xm.nsg13_lv_nmos xdut.xdac.xu3_01.xm.nsg13_lv_nmos xdut.xoutput.xm4_01.nsg13_lv_nmos xdut.xoutput.xmc_001.nsg13_lv_nmos xdut.xbias.xmn2.nsg13_lv_nmos xdut.xbias.xmp2.nsg13_lv_pmos xdut.xbias.xmpn.nsg13_lv_pmos xdut.xbias.xmpv.nsg13_lv_pmos
   let vds = @n.{$device}[vds]
   let vdsat = @n.{$device}[vdss]
   echo "current source $device vds $&vds vdsat $&vdsat"

@@ -161,3 +161,59 @@ Cause: the bench read the operating point of the core's current sources by insta
 
 Fix: the bench reads each of them through a replica finger whose terminals copy the core's labelled nets, and the post script checks every replica against the fingers of the simulated core (the headroom section of the measurements document).
 
+
+## Mp2's shift sink in triode at ss_hot
+
+The first build of the redesign set Mp2's gate 0.2 V below W with a 40 uA sink from NBIAS. At ss_hot the sink carried 27 uA with 0 mV of margin, because its drain is Mp2's gate, which sits at VDD less Mp2's VSG (0.23 V at 4 mA).
+
+Cause: the gate voltage is set by Mp2's own current, so no choice of the sink's density leaves it 50 mV above Vdsat there.
+
+Fix: a divider of 5 kohm from W over 7.5 kohm to VSS, in the same poly, with 500 and 750 ohm switched across during SETTLE so that the ratio holds and no step is left when SETTLE falls. W then sits at GP2/0.6.
+
+## Bias mirrors in triode at ss_hot
+
+The VB4 leg's PMOS had 35 mV or less above Vdsat at ss_hot, as in the first-cut review (FC8), and the NBIAS leg 71 mV.
+
+Cause: VB4 sits 0.88 V above VSS at ss_hot, so the PMOS has 0.26 V, while its 6.25 uA/um at L 0.5 um needs about 0.23 V.
+
+Fix: every PMOS of the reference and its legs is three times as wide at the same ratios (gm/ID about 10), and the output cascode has 130 fingers instead of 98, which gives M4 75 mV at ss_hot.
+
+## S21 under 9 dB at the slow corners after the redesign
+
+With RZ at Z, a plain 3.8 pF Co and LD of 1.4 nH, S21 was 7.3 dB at ss_hot and 7.5 dB at ss_cold (schematic, code 8), with the gain falling at both ends of the band.
+
+Cause: RZ took 2 dB from X to Z, and the output stage gave -1 dB at 3.1 GHz (LD shunts the drain) and +3 dB at 10.6 GHz into a bare 50 ohm.
+
+Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 is 10.3 dB least at ss_hot.
+
+## Negative coupling of the input coils costs gain at 10.6 GHz
+
+With k = -0.5 and L2 of 2 nH, S11 was -19.7 dB at tt but the gain from the source to X fell to -5 dB at 10.6 GHz, and S21 to 3.4 dB.
+
+Cause: the coupling cancels L2 for the feedback current, so at the top of the band the source is matched by RF and Y's output more than by X, and the power goes into the feedback path.
+
+Fix: k = -0.3 with L2 of 3 nH, which keeps S11 at -8.6 dB or less at every corner and loses 2.7 dB at 10.6 GHz.
+
+## DAC slow to settle with its reference decoupled
+
+With 1 pF on DG, the DAC bench's 16-unit slice step did not reach 99% within its 15 ns.
+
+Cause: DG is a diode of two units (about 2.5 kohm), so 1 pF gives a 2.6 ns tail.
+
+Fix: 0.3 pF on DG, 23 dB of attenuation of the diode's noise at 3.1 GHz, and the step settles in 7.2 ns at tt.
+
+## Power-down current over 1 uA at ff and 85 C
+
+The amplifier draws 1.91 uA in power-down at ff, 1.14 V and 85 C (crossing), and 2.00 uA at ff, 1.26 V and 85 C. The plan's budget is 1 uA, and the specification's stretch row 2 uA.
+
+Cause: the 1.8 mm header alone leaks 1.30 uA of the 1.91 uA, with VDD across it. M4 leaks 0.19 uA, and the enable buffers and the bias mirrors the rest. At L 0.3 um and 2.4 mm the header still gave 1.57 uA, so its leakage hardly follows L.
+
+Fix: open. A narrower header costs drop at the 6.4 mA that it carries.
+
+## Wake-up over 40 ns after the redesign
+
+The wake bench gives 57.5 ns at tt for the first build of the redesign and 50.1 ns for the last (`signoff sim signoff/lna.toml wake --corner tt`), against the specification's 40 ns. At ss_cold the envelope had not settled by the end of the bench's 75 ns, before the last change.
+
+Cause: a probe of the bench's netlist at tt showed that G3 rises with VDDS at the EN edge while the DAC's reference is still off, so the follower pulls Z to about 1.05 V and Cw pulls W to 1.15 V. The DAC's diode node DG took until about 30 ns to reach its level with 1 pF on it. Z then fell to 0.4 V after SETTLE had opened the bypasses, and Cz pulled M4's gate from 0.84 to 0.49 V, which returns through 5 kohm and 3.5 pF (17.5 ns). The bypass of Mn2's gate, a 2 um and 4 um transmission gate at 0.6 to 0.75 V, also left GN2 about 0.1 V short of NBIAS when SETTLE fell.
+
+Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC's reference mirror was then made 1:3 into six diode units and SETTLE lengthened again, which gave 50.1 ns. The DAC must be up before G3 rises, for example by holding G3 low until NBIAS is up, and the wake-up row stays open.
