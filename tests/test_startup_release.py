@@ -15,15 +15,15 @@ sys.path.insert(0, str(SCRIPT.parent))
 
 import startup_release  # noqa: E402
 
-RELEASE = 17.5e-6
-STOP = 19.5e-6
+RELEASE = 12.5e-6
+STOP = 13.5e-6
 DESIGN_UA = 50.0
 STUCK = 5e-9
 
 
 def time_points():
     """Simulator-like points: coarse before the release, fine for 50 ns after it, then coarse again."""
-    return np.unique(np.concatenate([np.linspace(16e-6, RELEASE, 300), RELEASE + np.geomspace(1e-13, 50e-9, 2000),
+    return np.unique(np.concatenate([np.linspace(11e-6, RELEASE, 300), RELEASE + np.geomspace(1e-13, 50e-9, 2000),
                                      np.linspace(RELEASE + 50e-9, STOP, 400)]))
 
 
@@ -102,7 +102,7 @@ def test_stuck_reference_prints_the_window(tmp_path):
 def test_late_start_prints_the_window(tmp_path):
     print("checking that a reference that starts by leakage inside the final window is not taken as settled")
     time = time_points()
-    write(tmp_path, time, rise(time, 50e-6, 20e-9, delay=1900e-9))
+    write(tmp_path, time, rise(time, 50e-6, 20e-9, delay=900e-9))
     values = figures(run_script(tmp_path))
     assert values["t_start_ns"] == pytest.approx((STOP - RELEASE) * 1e9, rel=1e-6)
 
@@ -119,11 +119,30 @@ def test_reference_not_held_fails(tmp_path):
 def test_two_releases_fail(tmp_path):
     print("checking that a forcing control with two falling edges fails")
     time = time_points()
-    control = np.where((time > 17.0e-6) & (time < 17.1e-6), 0.0, force(time))
+    control = np.where((time > 12.0e-6) & (time < 12.1e-6), 0.0, force(time))
     write(tmp_path, time, rise(time, 50e-6, 1e-9), control=control)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "falls 2 times" in done.stderr
+
+
+def test_swapped_control_edge_fails(tmp_path):
+    print("checking that a forcing control that rises at the release instead of falling fails")
+    time = time_points()
+    write(tmp_path, time, rise(time, 50e-6, 1e-9), control=1.0 - force(time))
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "falls 0 times" in done.stderr
+
+
+def test_collapsing_start_prints_the_window(tmp_path):
+    print("checking that a reference that rises and falls back to its stuck state is not timed by its rising edge")
+    time = time_points()
+    current = np.where(time < RELEASE + 5e-9, rise(time, 50e-6, 1e-9), STUCK)
+    write(tmp_path, time, current)
+    values = figures(run_script(tmp_path))
+    assert values["t_start_ns"] == pytest.approx((STOP - RELEASE) * 1e9, rel=1e-6)
+    assert values["current_ratio"] < 0.01
 
 
 def test_zero_design_value_fails(tmp_path):

@@ -120,3 +120,11 @@ Cause: with `rfmode=1` and `ng` above 1, the kit's wrapper gives a gate resistan
 Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core in `doc/trades.md`, not by gate resistance.
 
 The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise --corner tt --samples 0` and `loop --corner tt`. The sparam bench reads Mn3's operating point by instance name, so the single-finger run used a copy of it that reads the first of Mn3's fingers. The loop bench's 116.8 deg belong to its 0 dB crossing at 0.20 GHz, which Cblk and the bias networks set. In band the loop gain stays below -9 dB, and the bench does not print the gain margin, so its margin row is judged on the wrong crossing. The gain margin above was read from the bench's loop curve.
+
+## Reference current 32% low at ss_cold
+
+Released from its forced stuck state, the constant-gm reference settles at 34.1 uA a branch at ss_cold, against its design value of 50 uA. It gives 50.0 uA at tt, 51.5 uA at ss_hot and 50.9 uA at ff_cold, and starts in 1.2 to 2.5 ns at every corner (`signoff sim signoff/lna.toml startup --corner ss_cold`, schematic).
+
+Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. At ss_cold the NMOS runs at a lower gm/ID for the same gm, so the current needed for that gm falls, and the wcs rppd raises Rref as well.
+
+Fix: open. The startup_current row stands in the pending list until the bias block holds its current at ss_cold.
