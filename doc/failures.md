@@ -125,6 +125,6 @@ The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise 
 
 Released from its forced stuck state, the constant-gm reference settles at 34.1 uA a branch at ss_cold, against its design value of 50 uA. It gives 50.0 uA at tt, 51.5 uA at ss_hot and 50.9 uA at ff_cold, and starts in 1.2 to 2.5 ns at every corner (`signoff sim signoff/lna.toml startup --corner ss_cold`, schematic).
 
-Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. At ss_cold the NMOS runs at a lower gm/ID for the same gm, so the current needed for that gm falls, and the wcs rppd raises Rref as well.
+Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. The current that gives this gm falls with the higher mobility at -20 C, and the wcs rppd raises Rref as well, as the bias block's own sizing notes say.
 
 Fix: open. The startup_current row stands in the pending list until the bias block holds its current at ss_cold.
