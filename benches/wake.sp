@@ -7,13 +7,21 @@ kotare-lna wake-up from power-down
 .include $ROOT/trim/codes.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* ramp the supply up in 1 ns
-* A supply stepped on with uic stops ff_cold with "timestep too small" in the
-* first picoseconds, so the supply ramps up well before the EN edge instead.
-VDD VDD 0 pwl(0 0 1n {vdd})
+* case timing
+* The settled start begins at the power-down operating point with the supply
+* up, and the discharged start ramps the supply from 0 V in 1 ns. The .control
+* block sets these for each case.
+.param supply_start = {vdd}
+.param supply_ramp = 1n
+.param edge = 100n
+
+* apply the supply
+VDD VDD 0 pwl(0 {supply_start} {supply_ramp} {vdd})
 
 * drive a 5.2 GHz tone of -40 dBm available from 50 ohm
-VRF rf_source 0 sin(0 6.325m 5.2g)
+* The tone starts 1 ns before the EN edge, so the power-down stretch before it
+* can take long steps.
+VRF rf_source 0 sin(0 6.325m 5.2g {edge - 1n})
 RSOURCE rf_source RFIN 50
 CPADIN RFIN 0 100f
 
@@ -21,35 +29,49 @@ CPADIN RFIN 0 100f
 CPADOUT RFOUT 0 100f
 RLOAD RFOUT 0 50
 
-* raise EN at 5 ns through a kit buffer
-VENDRIVE en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+* raise EN through a kit buffer
+VENDRIVE en_drive 0 pwl(0 0 {edge} 0 {edge + 0.1n} {vdd})
 xen EN en_drive VDD 0 sg13g2_buf_1
 
 * set the trim code of this corner
-VTRIM0 TRIM0 0 {vdd*trim_bit0}
-VTRIM1 TRIM1 0 {vdd*trim_bit1}
-VTRIM2 TRIM2 0 {vdd*trim_bit2}
-VTRIM3 TRIM3 0 {vdd*trim_bit3}
+VTRIM0 TRIM0 0 pwl(0 {supply_start*trim_bit0} {supply_ramp} {vdd*trim_bit0})
+VTRIM1 TRIM1 0 pwl(0 {supply_start*trim_bit1} {supply_ramp} {vdd*trim_bit1})
+VTRIM2 TRIM2 0 pwl(0 {supply_start*trim_bit2} {supply_ramp} {vdd*trim_bit2})
+VTRIM3 TRIM3 0 pwl(0 {supply_start*trim_bit3} {supply_ramp} {vdd*trim_bit3})
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
-* start from a discharged state
-* uic starts every node and capacitor at 0 V.
 .option method=gear reltol=1e-4
-.tran 10p 75n 0 10p uic
-.save v(rfout) v(en) v(vdd) v(xdut.z) v(xdut.nbias)
-
-* average the bias levels over the final window
-.meas tran z_dc_v avg v(xdut.z) from=65n to=75n
-.meas tran nbias_v avg v(xdut.nbias) from=65n to=75n
 
 .control
-run
-
-* write the waveform for wake_envelope.py
+* internal nodes read by this bench
+* The coupled nodes are held only by their bias networks or by leakage in
+* power-down. The other nodes join them in the search for the extremes.
+set coupled = ( v(xdut.x) v(xdut.xcore.y) v(xdut.f) v(xdut.xcore.w) v(xdut.z) v(xdut.xcore.g3) v(xdut.xcore.gn2) v(xdut.xcore.gp2) v(xdut.xoutput.g) v(xdut.vb4) v(xdut.nbias) )
+set others = ( v(xdut.xcore.vdds) v(xdut.xoutput.gc) v(xdut.xoutput.s) v(xdut.xoutput.d) )
+save v(rfout) v(en) v(vdd) $coupled $others
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(rfout) v(en) v(vdd)
+
+* settle the power-down state from its operating point
+* The coupled nodes are still moving 1 ms after a supply ramp, because only
+* leakage holds them, so this case starts from the operating point with EN low,
+* which is where that transient ends, and stays in power-down for 100 ns to
+* show that it is at rest.
+let step = 1n
+let stop = 155n
+tran $&step $&stop
+wrdata wake_settled.dat v(rfout) v(en) v(vdd) $coupled
+wrdata wake_settled_nodes.dat $others
+
+* start again with every node at 0 V
+alterparam supply_start = 0
+alterparam edge = 5n
+reset
+let stop = 60n
+tran $&step $&stop uic
+wrdata wake_discharged.dat v(rfout) v(en) v(vdd) $coupled
+wrdata wake_discharged_nodes.dat $others
 .endc
 
 .end

@@ -4,6 +4,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,9 +15,12 @@ LOAD_OHM = 50.0
 FINAL_WINDOW_S = 10e-9
 TOLERANCE_DB = 1.0
 SAMPLES_PER_PERIOD = 64
-WAVEFORM_FILE = "wake.dat"
+CASES = ("settled", "discharged")
 COLUMNS = ("time", "v(rfout)", "v(en)", "v(vdd)")
 MIN_ROWS = 100
+TONE_LEAD_S = 1.5e-9
+MIN_REST_S = 20e-9
+DRIFT_LIMIT_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -28,8 +32,8 @@ def reference_amplitude(dbm=SOURCE_DBM, load=LOAD_OHM):
     return math.sqrt(2.0 * load * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
-def read_waveform(path):
-    """Return {column: array} from a wrdata file with vector names and one time column."""
+def read_waveform(path, required=COLUMNS):
+    """Return {column: array} of every column of a wrdata file with vector names and one time column."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -39,7 +43,9 @@ def read_waveform(path):
 
     # map the header
     names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path} repeats a column in its header {' '.join(lines[0])}")
+    missing = [name for name in required if name not in names]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
 
@@ -58,7 +64,7 @@ def read_waveform(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds NaN or infinite values")
 
-    waveform = {name: table[:, names.index(name)] for name in COLUMNS}
+    waveform = {name: table[:, index] for index, name in enumerate(names)}
     if np.any(np.diff(waveform["time"]) < 0):
         raise MeasureError(f"{path} has time running backwards")
     return waveform
@@ -161,7 +167,7 @@ def settle_time(time, amplitude, final, tolerance_db, edge, window):
 
 
 def measure(path):
-    """Return (t_wake in ns, gain in dB) from a wake waveform file."""
+    """Return (t_wake in ns, gain in dB, EN edge in s, waveform) from one case's waveform file."""
     waveform = read_waveform(path)
     time = waveform["time"]
     vdd = float(np.median(waveform["v(vdd)"]))
@@ -183,21 +189,130 @@ def measure(path):
     gain = 20.0 * math.log10(final / reference_amplitude())
     if not (math.isfinite(wake) and math.isfinite(gain)):
         raise MeasureError("the wake-up time or the gain is not a number")
-    return wake * 1e9, gain
+    return wake * 1e9, gain, edge, waveform
+
+
+def label(column):
+    """Return a figure name for a node vector: v(xdut.xcore.gn2) becomes core_gn2, v(xdut.x) becomes x."""
+    match = re.fullmatch(r"v\((.+)\)", column)
+    if not match:
+        raise MeasureError(f"column {column} is not a node voltage")
+    parts = match.group(1).split(".")
+    if parts[0] == "xdut":
+        parts = parts[1:]
+    parts = [part[1:] if part.startswith("x") else part for part in parts[:-1]] + parts[-1:]
+    return "_".join(parts)
+
+
+def node_columns(waveform):
+    """Return the node voltage columns of a waveform, other than the fixed ones."""
+    return [name for name in waveform if name not in COLUMNS]
+
+
+def rest_levels(waveform, edge):
+    """Return {column: (power-down level, drift over the last half of the power-down stretch)}."""
+    time = waveform["time"]
+    end = edge - TONE_LEAD_S
+    if end - time[0] < MIN_REST_S:
+        raise MeasureError(f"the power-down stretch ends {(end - time[0]) * 1e9:.1f} ns after the start, "
+                           f"shorter than {MIN_REST_S * 1e9:g} ns, so it can't show the nodes at rest")
+    middle = time[0] + (end - time[0]) / 2
+    levels = {}
+    for column in node_columns(waveform):
+        level = float(np.interp(end, time, waveform[column]))
+        levels[column] = (level, level - float(np.interp(middle, time, waveform[column])))
+    return levels
+
+
+def running_levels(waveform):
+    """Return {column: mean over the final window}."""
+    time = waveform["time"]
+    inside = time >= time[-1] - FINAL_WINDOW_S
+    return {column: float(np.mean(waveform[column][inside])) for column in node_columns(waveform)}
+
+
+def extremes(cases):
+    """Return the highest and lowest node voltages from the EN edge on, each as (volts, column, case, s after the edge).
+
+    cases maps a case name to (edge, waveforms), where every waveform shares one time column.
+    """
+    highest = lowest = None
+    for case, (edge, waveforms) in cases.items():
+        for waveform in waveforms:
+            time = waveform["time"]
+            after = time >= edge
+            for column in [name for name in waveform if name not in ("time", "v(en)", "v(vdd)")]:
+                values = waveform[column][after]
+                top, bottom = int(np.argmax(values)), int(np.argmin(values))
+                if highest is None or values[top] > highest[0]:
+                    highest = (float(values[top]), column, case, float(time[after][top] - edge))
+                if lowest is None or values[bottom] < lowest[0]:
+                    lowest = (float(values[bottom]), column, case, float(time[after][bottom] - edge))
+    if highest is None:
+        raise MeasureError("no node voltage to search for extremes")
+    return highest, lowest
+
+
+def report(folder):
+    """Return the printed lines for the two cases in a run folder."""
+    folder = pathlib.Path(folder)
+    results = {}
+    for case in CASES:
+        results[case] = measure(folder / f"wake_{case}.dat")
+    nodes = {case: read_waveform(folder / f"wake_{case}_nodes.dat", required=("time",)) for case in CASES}
+    for case in CASES:
+        if not node_columns(results[case][3]):
+            raise MeasureError(f"wake_{case}.dat holds no coupled node")
+        if not node_columns(nodes[case]):
+            raise MeasureError(f"wake_{case}_nodes.dat holds no node")
+
+    # take the later wake-up and the lower gain
+    wake = max(results[case][0] for case in CASES)
+    gain = min(results[case][1] for case in CASES)
+    lines = [f"t_wake_ns = {wake:.3f}", f"gain_db = {gain:.3f}"]
+    lines += [f"t_wake_{case}_ns = {results[case][0]:.3f}" for case in CASES]
+    lines += [f"gain_{case}_db = {results[case][1]:.3f}" for case in CASES]
+
+    # compare power-down and running levels of the settled start
+    _, _, edge, waveform = results["settled"]
+    rest = rest_levels(waveform, edge)
+    running = running_levels(waveform)
+    worst = max(rest, key=lambda column: abs(rest[column][1]))
+    drift = abs(rest[worst][1])
+    if drift > DRIFT_LIMIT_V:
+        raise MeasureError(f"the settled start is not at rest: {label(worst)} moves {rest[worst][1] * 1e3:.3f} mV "
+                           f"over the last half of power-down, more than {DRIFT_LIMIT_V * 1e3:g} mV")
+    lines.append(f"pd_drift_max_mv = {drift * 1e3:.4f}")
+    for column, (level, _) in rest.items():
+        lines.append(f"pd_{label(column)}_v = {level:.4f}")
+        lines.append(f"run_{label(column)}_v = {running[column]:.4f}")
+
+    # search every saved node for its extremes during wake-up
+    highest, lowest = extremes({case: (results[case][2], (results[case][3], nodes[case])) for case in CASES})
+    lines.append(f"node_max_v = {highest[0]:.4f}")
+    lines.append(f"node_min_v = {lowest[0]:.4f}")
+
+    # describe the levels and extremes in words
+    lines.append("")
+    lines.append("node          power-down  running  drift")
+    for column, (level, change) in rest.items():
+        lines.append(f"{label(column):12s}  {level:9.4f} V {running[column]:7.4f} V {change * 1e3:8.4f} mV")
+    for word, (value, column, case, after) in (("highest", highest), ("lowest", lowest)):
+        lines.append(f"{word} node voltage: {label(column)} at {value:.4f} V, {after * 1e9:.2f} ns after the EN edge "
+                     f"of the {case} start")
+    return lines
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("wake_envelope: SIGNOFF_DIR is not set, so there is no run folder to read")
-    path = pathlib.Path(folder) / WAVEFORM_FILE
-    print(f"wake_envelope: reading {path}", file=sys.stderr)
+    print(f"wake_envelope: reading the {' and '.join(CASES)} starts in {folder}", file=sys.stderr)
     try:
-        wake, gain = measure(path)
+        lines = report(folder)
     except MeasureError as error:
         sys.exit(f"wake_envelope: {error}")
-    print(f"t_wake_ns = {wake:.3f}")
-    print(f"gain_db = {gain:.3f}")
+    print("\n".join(lines))
     return 0
 
 
