@@ -3,10 +3,16 @@
 
 * blocks
 xinput RFIN X F VSS lna_input
-xcore X F Z NBIAS VDD VSS PWR_N lna_core
+xcore X F_CORE Z NBIAS VDD VSS PWR_N lna_core
 xdac Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS lna_dac
 xbias EN NBIAS VB4 PWR_N VDD VSS lna_bias
 xoutput Z VB4 RFOUT VDD VSS lna_output
+
+* loop probe in the feedback net
+* Both sources are zero, so F_CORE and F are one node in every bench but the
+* loop bench, which gives them AC values to break the loop at F (Tian's method).
+VLOOP F_CORE F DC 0 AC 0
+ILOOP VSS F DC 0 AC 0
 
 * estimated wire loads between blocks
 xwire_x X VSS cparasitic c=15f
