@@ -8,19 +8,19 @@ kotare-lna wake-up from power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * case timing
-* The settled start begins at the power-down operating point with the supply
-* up, and the discharged start ramps the supply from 0 V in 1 ns. The .control
-* block sets these for each case.
-.param supply_start = {vdd}
-.param supply_ramp = 1n
-.param edge = 100n
+* The settled start ramps the supply over 1 us and holds EN low for 10 ms. The
+* discharged start ramps it in 1 ns and raises EN 4 ns later. Both begin with
+* every node at 0 V, and the .control block sets these for each case.
+.param supply_ramp = 1u
+.param edge = 10m
 
 * apply the supply
-VDD VDD 0 pwl(0 {supply_start} {supply_ramp} {vdd})
+VDD VDD 0 pwl(0 0 {supply_ramp} {vdd})
 
 * drive a 5.2 GHz tone of -40 dBm available from 50 ohm
 * The tone starts 1 ns before the EN edge, so the power-down stretch before it
-* can take long steps.
+* can take long steps. The EN drive has a breakpoint there, because the sine's
+* delay alone is not one and a long step would pass over the tone's start.
 VRF rf_source 0 sin(0 6.325m 5.2g {edge - 1n})
 RSOURCE rf_source RFIN 50
 CPADIN RFIN 0 100f
@@ -30,14 +30,14 @@ CPADOUT RFOUT 0 100f
 RLOAD RFOUT 0 50
 
 * raise EN through a kit buffer
-VENDRIVE en_drive 0 pwl(0 0 {edge} 0 {edge + 0.1n} {vdd})
+VENDRIVE en_drive 0 pwl(0 0 {edge - 1n} 0 {edge} 0 {edge + 0.1n} {vdd})
 xen EN en_drive VDD 0 sg13g2_buf_1
 
 * set the trim code of this corner
-VTRIM0 TRIM0 0 pwl(0 {supply_start*trim_bit0} {supply_ramp} {vdd*trim_bit0})
-VTRIM1 TRIM1 0 pwl(0 {supply_start*trim_bit1} {supply_ramp} {vdd*trim_bit1})
-VTRIM2 TRIM2 0 pwl(0 {supply_start*trim_bit2} {supply_ramp} {vdd*trim_bit2})
-VTRIM3 TRIM3 0 pwl(0 {supply_start*trim_bit3} {supply_ramp} {vdd*trim_bit3})
+VTRIM0 TRIM0 0 pwl(0 0 {supply_ramp} {vdd*trim_bit0})
+VTRIM1 TRIM1 0 pwl(0 0 {supply_ramp} {vdd*trim_bit1})
+VTRIM2 TRIM2 0 pwl(0 0 {supply_ramp} {vdd*trim_bit2})
+VTRIM3 TRIM3 0 pwl(0 0 {supply_ramp} {vdd*trim_bit3})
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
@@ -53,23 +53,19 @@ save v(rfout) v(en) v(vdd) $coupled $others
 set wr_singlescale
 set wr_vecnames
 
-* settle the power-down state from its operating point
-* The coupled nodes are still moving 1 ms after a supply ramp, because only
-* leakage holds them, so this case starts from the operating point with EN low,
-* which is where that transient ends, and stays in power-down for 100 ns to
-* show that it is at rest.
-let step = 1n
-let stop = 155n
-tran $&step $&stop
+* hold EN low for 10 ms after the supply ramp
+* The coupled nodes are held only by leakage in power-down, so they settle on
+* a millisecond scale. Long steps are allowed until the tone starts.
+set numdgt = 15
+tran 200u 10.000055m uic
 wrdata wake_settled.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_settled_nodes.dat $others
 
 * start again with every node at 0 V
-alterparam supply_start = 0
+alterparam supply_ramp = 1n
 alterparam edge = 5n
 reset
-let stop = 60n
-tran $&step $&stop uic
+tran 1n 60n uic
 wrdata wake_discharged.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_discharged_nodes.dat $others
 .endc

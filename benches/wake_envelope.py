@@ -19,6 +19,7 @@ CASES = ("settled", "discharged")
 COLUMNS = ("time", "v(rfout)", "v(en)", "v(vdd)")
 MIN_ROWS = 100
 TONE_LEAD_S = 1.5e-9
+ENVELOPE_LEAD_S = 3e-9
 MIN_REST_S = 20e-9
 DRIFT_LIMIT_V = 1e-3
 
@@ -178,9 +179,10 @@ def measure(path):
         raise MeasureError(f"the run ends {(time[-1] - edge) * 1e9:.2f} ns after the EN edge, "
                            f"within the final window of {FINAL_WINDOW_S * 1e9:g} ns")
 
-    # demodulate the carrier
+    # demodulate the carrier from shortly before the edge
+    first = max(int(np.searchsorted(time, edge - ENVELOPE_LEAD_S)) - 1, 0)
     step = 1.0 / (CARRIER_HZ * SAMPLES_PER_PERIOD)
-    grid, output = resample(time, waveform["v(rfout)"], step)
+    grid, output = resample(time[first:], waveform["v(rfout)"][first:], step)
     centres, amplitude = envelope(grid, output, CARRIER_HZ, SAMPLES_PER_PERIOD)
 
     # find the settling time and gain
