@@ -84,15 +84,16 @@ def rising_edge(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def resample(time, signal, step):
-    """Return the signal on a uniform grid from the first sample, by cubic Hermite interpolation.
+def resample(time, signal, step, start=None):
+    """Return the signal on a uniform grid from start (default: the first sample), by cubic Hermite interpolation.
 
     Linear interpolation would lose 0.08 dB of a 5.2 GHz tone sampled every
     10 ps, so the slopes are taken from both neighbours of each point.
     """
     time, signal = _distinct(time, signal)
-    count = int(math.floor((time[-1] - time[0]) / step)) + 1
-    grid = time[0] + step * np.arange(count)
+    start = time[0] if start is None else max(start, time[0])
+    count = int(math.floor((time[-1] - start) / step)) + 1
+    grid = start + step * np.arange(count)
 
     # take slopes, second order on an uneven grid
     width = np.diff(time)
@@ -180,9 +181,8 @@ def measure(path):
                            f"within the final window of {FINAL_WINDOW_S * 1e9:g} ns")
 
     # demodulate the carrier from shortly before the edge
-    first = max(int(np.searchsorted(time, edge - ENVELOPE_LEAD_S)) - 1, 0)
     step = 1.0 / (CARRIER_HZ * SAMPLES_PER_PERIOD)
-    grid, output = resample(time[first:], waveform["v(rfout)"][first:], step)
+    grid, output = resample(time, waveform["v(rfout)"], step, start=edge - ENVELOPE_LEAD_S)
     centres, amplitude = envelope(grid, output, CARRIER_HZ, SAMPLES_PER_PERIOD)
 
     # find the settling time and gain

@@ -57,7 +57,7 @@ def write_waveform(folder, time, rfout, en, vdd=None, name="wake_settled.dat", n
 def carrier(time, amplitude, drift=0.05, edge=EN_EDGE):
     """Tone with a phase offset, a small second harmonic and a DC level that decays after the edge."""
     phase = 2 * math.pi * CARRIER_HZ * time + 0.7
-    level = drift * np.where(time > edge, np.exp(-(time - edge) / 2e-9), 1.0)
+    level = drift * np.exp(-np.maximum(time - edge, 0.0) / 2e-9)
     return amplitude * np.sin(phase) + 0.05 * amplitude * np.sin(2 * phase) + level
 
 
@@ -265,16 +265,16 @@ SETTLED_EDGE = 100e-9 + EN_RISE / 2
 DISCHARGED_EDGE = EN_EDGE
 
 
-def case_time(edge, stop):
+def case_time(edge, stop, coarse=1e-9):
     """Coarse steps through power-down, then simulator-like steps from the tone's start."""
-    return np.concatenate([np.arange(0.0, edge - 2e-9, 1e-9), uneven_time(stop=stop, start=edge - 2e-9)])
+    return np.concatenate([np.arange(0.0, edge - 2e-9, coarse), uneven_time(stop=stop, start=edge - 2e-9)])
 
 
 def bump(time, centre, height, width=0.3e-9):
     return height * np.exp(-(((time - centre) / width) ** 2))
 
 
-def write_case(folder, case, edge, wake, amplitude, kick=0.0, dip=0.0, drift=0.0):
+def write_case(folder, case, edge, wake, amplitude, kick=0.0, dip=0.0, drift=0.0, coarse=1e-9):
     """Write one case: a tone that steps up at edge + wake, and coupled and other nodes of known levels.
 
     Z rests at 1.0 V in power-down (moving by drift over the stretch), steps to 0.37 V
@@ -282,7 +282,7 @@ def write_case(folder, case, edge, wake, amplitude, kick=0.0, dip=0.0, drift=0.0
     dips by dip volts below 0 V, 2 ns after the edge.
     """
     stop = edge + 55e-9
-    time = case_time(edge, stop)
+    time = case_time(edge, stop, coarse)
     envelope = np.where(time < edge + wake, 0.05e-3, amplitude)
     rfout = carrier(time, envelope, edge=edge) * (time > edge - 1e-9)
     en = np.clip((time - (edge - EN_RISE / 2)) / EN_RISE, 0.0, 1.0) * VDD
@@ -376,6 +376,15 @@ def test_moving_power_down_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "not at rest: z moves" in done.stderr
+
+
+def test_long_power_down(tmp_path):
+    print("checking a settled start after 10 ms of power-down taken in 200 us steps")
+    write_case(tmp_path, "settled", 10e-3, 22e-9, 10e-3, coarse=200e-6)
+    write_case(tmp_path, "discharged", DISCHARGED_EDGE, 12e-9, 10e-3)
+    _, values = report(tmp_path)
+    assert values["t_wake_settled_ns"] == pytest.approx(22, abs=0.2)
+    assert values["pd_z_v"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_short_power_down_fails(tmp_path):
