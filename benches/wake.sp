@@ -8,11 +8,11 @@ kotare-lna wake-up from power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * case timing
-* The settled start ramps the supply over 1 us and holds EN low for 10 ms. The
+* The settled start ramps the supply over 1 us and holds EN low for 1 s. The
 * discharged start ramps it in 1 ns and raises EN 4 ns later. Both begin with
 * every node at 0 V, and the .control block sets these for each case.
 .param supply_ramp = 1u
-.param edge = 10m
+.param edge = 1
 
 * apply the supply
 VDD VDD 0 pwl(0 0 {supply_ramp} {vdd})
@@ -53,11 +53,12 @@ save v(rfout) v(en) v(vdd) $coupled $others
 set wr_singlescale
 set wr_vecnames
 
-* hold EN low for 10 ms after the supply ramp
-* The coupled nodes are held only by leakage in power-down, so they settle on
-* a millisecond scale. Long steps are allowed until the tone starts.
+* hold EN low for 1 s after the supply ramp
+* Leakage alone holds some coupled nodes in power-down, and at ss_cold they
+* take most of a second to settle. Long steps are allowed until the tone
+* starts, and 15 digits keep picosecond steps apart 1 s into the run.
 set numdgt = 15
-tran 200u 10.000055m uic
+tran 20m 1.00000008 uic
 wrdata wake_settled.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_settled_nodes.dat $others
 

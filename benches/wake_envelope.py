@@ -14,6 +14,7 @@ SOURCE_DBM = -40.0
 LOAD_OHM = 50.0
 FINAL_WINDOW_S = 10e-9
 TOLERANCE_DB = 1.0
+FINAL_SPREAD_DB = 0.2
 SAMPLES_PER_PERIOD = 64
 CASES = ("settled", "discharged")
 COLUMNS = ("time", "v(rfout)", "v(en)", "v(vdd)")
@@ -22,6 +23,7 @@ TONE_LEAD_S = 1.5e-9
 ENVELOPE_LEAD_S = 3e-9
 MIN_REST_S = 20e-9
 DRIFT_LIMIT_V = 1e-3
+DRIFT_SHARE = 0.1
 
 
 class MeasureError(Exception):
@@ -145,6 +147,14 @@ def final_value(time, amplitude, window):
     return float(np.mean(amplitude[inside]))
 
 
+def final_spread(time, amplitude, window):
+    """Return the spread in dB of the amplitude over the last window of the run."""
+    inside = amplitude[time >= time[-1] - window]
+    if not np.min(inside) > 0:
+        raise MeasureError("the output amplitude is zero in the final window")
+    return 20.0 * math.log10(np.max(inside) / np.min(inside))
+
+
 def settle_time(time, amplitude, final, tolerance_db, edge, window):
     """Return the last instant at which the amplitude lies outside the tolerance, less the edge."""
     if not final > 0:
@@ -188,6 +198,10 @@ def measure(path):
     # find the settling time and gain
     final = final_value(centres, amplitude, FINAL_WINDOW_S)
     wake = settle_time(centres, amplitude, final, TOLERANCE_DB, edge, FINAL_WINDOW_S)
+    spread = final_spread(centres, amplitude, FINAL_WINDOW_S)
+    if spread > FINAL_SPREAD_DB:
+        raise MeasureError(f"the envelope still moves {spread:.2f} dB over the final {FINAL_WINDOW_S * 1e9:g} ns, "
+                           f"more than {FINAL_SPREAD_DB:g} dB, so the run ends before its final value")
     gain = 20.0 * math.log10(final / reference_amplitude())
     if not (math.isfinite(wake) and math.isfinite(gain)):
         raise MeasureError("the wake-up time or the gain is not a number")
@@ -212,17 +226,17 @@ def node_columns(waveform):
 
 
 def rest_levels(waveform, edge):
-    """Return {column: (power-down level, drift over the last half of the power-down stretch)}."""
+    """Return {column: (power-down level, drift over the last tenth of the power-down stretch)}."""
     time = waveform["time"]
     end = edge - TONE_LEAD_S
     if end - time[0] < MIN_REST_S:
         raise MeasureError(f"the power-down stretch ends {(end - time[0]) * 1e9:.1f} ns after the start, "
                            f"shorter than {MIN_REST_S * 1e9:g} ns, so it can't show the nodes at rest")
-    middle = time[0] + (end - time[0]) / 2
+    before = end - DRIFT_SHARE * (end - time[0])
     levels = {}
     for column in node_columns(waveform):
         level = float(np.interp(end, time, waveform[column]))
-        levels[column] = (level, level - float(np.interp(middle, time, waveform[column])))
+        levels[column] = (level, level - float(np.interp(before, time, waveform[column])))
     return levels
 
 
@@ -283,7 +297,7 @@ def report(folder):
     drift = abs(rest[worst][1])
     if drift > DRIFT_LIMIT_V:
         raise MeasureError(f"the settled start is not at rest: {label(worst)} moves {rest[worst][1] * 1e3:.3f} mV "
-                           f"over the last half of power-down, more than {DRIFT_LIMIT_V * 1e3:g} mV")
+                           f"over the last tenth of power-down, more than {DRIFT_LIMIT_V * 1e3:g} mV")
     lines.append(f"pd_drift_max_mv = {drift * 1e3:.4f}")
     for column, (level, _) in rest.items():
         lines.append(f"pd_{label(column)}_v = {level:.4f}")

@@ -42,7 +42,7 @@ def write_table(path, time, columns):
     names = ["time"] + list(columns)
     rows = [" ".join(names)]
     values = np.column_stack([time] + [columns[name] for name in columns])
-    rows += [" ".join(f"{value:.9e}" for value in row) for row in values]
+    rows += [" ".join(f"{value:.15e}" for value in row) for row in values]
     path.write_text("\n".join(rows) + "\n")
     return path
 
@@ -218,6 +218,14 @@ def test_never_settles(tmp_path):
     measure_fails(tmp_path, time, carrier(time, amplitude), enable(time), "never settles")
 
 
+def test_creeping_final_window_fails(tmp_path):
+    print("checking that an envelope still creeping up 0.5 dB through the final window fails")
+    time = uneven_time()
+    creep = 10 ** (np.clip((time - 45e-9) / 30e-9, 0.0, 1.0) * 0.75 / 20)
+    amplitude = np.where(time < 20e-9, 0.2e-3, 10e-3 * creep)
+    measure_fails(tmp_path, time, carrier(time, amplitude), enable(time), "still moves")
+
+
 def test_always_on(tmp_path):
     print("checking that an output already on before the edge fails")
     time = uneven_time()
@@ -371,8 +379,8 @@ def test_extremes_name_their_case(tmp_path, case):
 
 
 def test_moving_power_down_fails(tmp_path):
-    print("checking that a settled start whose Z still moves 4 mV in power-down fails")
-    write_folder(tmp_path, settled_drift=8e-3)
+    print("checking that a settled start whose Z still moves 2 mV over the last tenth of power-down fails")
+    write_folder(tmp_path, settled_drift=20e-3)
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "not at rest: z moves" in done.stderr
@@ -385,6 +393,13 @@ def test_long_power_down(tmp_path):
     _, values = report(tmp_path)
     assert values["t_wake_settled_ns"] == pytest.approx(22, abs=0.2)
     assert values["pd_z_v"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_small_drift_is_printed(tmp_path):
+    print("checking that a Z moving 0.5 mV over the last tenth of power-down passes and prints its drift")
+    write_folder(tmp_path, settled_drift=5e-3)
+    _, values = report(tmp_path)
+    assert values["pd_drift_max_mv"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_short_power_down_fails(tmp_path):
