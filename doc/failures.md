@@ -128,3 +128,11 @@ Released from its forced stuck state, the constant-gm reference settles at 34.1 
 Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. The current that gives this gm falls with the higher mobility at -20 C, and the wcs rppd raises Rref as well, as the bias block's own sizing notes say.
 
 Fix: open. The startup_current row stands in the pending list until the bias block holds its current at ss_cold.
+
+## Wake-up over 40 ns at ss_cold from the settled power-down state
+
+From a discharged start the amplifier wakes in 17.9 ns at tt and 26.1 ns at ss_cold, but after 1 s of power-down it takes 29.2 ns at tt and 44.8 ns at ss_cold (`signoff sim signoff/lna.toml wake --corner ss_cold`, schematic). At the EN edge Z is kicked to 1.88 V at tt and 1.73 V at ss_cold, and G3 to 2.00 V at ff_cold, above the supply of an lv device.
+
+Cause: in power-down Mn3's gate is held at VDD and the DAC is off, so Z rests near 1.0 V (0.95 V at ss_cold), while W and GP2 drift down to 0.22 to 0.29 V through leakage. Cw and Cz keep that charge, so the enable edge drives Z above the supply and the output stage's gate recovers slowly.
+
+Fix: open. The coupled nodes must be held near their running levels in power-down, as the plan's footer and bypass switches do. The wakeup row stands in the pending list until then.
