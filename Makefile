@@ -3,10 +3,11 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks plots clean
+.PHONY: all typical test unit signoff pending gmid blocks plots layout picture clean
 
 all: typical
 
@@ -28,8 +29,12 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run even when the first fails, so that CI prints every verdict.
+signoff: layout
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -40,16 +45,20 @@ gmid:
 	$(SIGNOFF) sim $(CONFIG) gmid
 	$(PYTHON) design/gmid.py
 
-# block benches at the signed-off corners and the crossings
-# A missed row makes signoff sim exit 1; every figure is still printed.
-blocks:
-	-$(SIGNOFF) sim $(CONFIG) dac
-	$(SIGNOFF) sim $(CONFIG) bias
-	$(SIGNOFF) sim $(CONFIG) output
-	$(SIGNOFF) sim $(CROSSINGS) dac
-	$(SIGNOFF) sim $(CROSSINGS) bias
-	$(SIGNOFF) sim $(CROSSINGS) output
-	-$(SIGNOFF) sim $(CROSSINGS) sparam
+# block benches at the signed-off corners and the crossings, tabled in runs/blocks.md
+# A missed row makes signoff sim exit 1; every figure is still printed and tabled.
+blocks: layout
+	@mkdir -p build/blocks
+	-$(SIGNOFF) sim $(CONFIG) dac --samples 0 | tee build/blocks/dac.log
+	-$(SIGNOFF) sim $(CONFIG) bias | tee build/blocks/bias.log
+	-$(SIGNOFF) sim $(CONFIG) output | tee build/blocks/output.log
+	-$(SIGNOFF) sim $(CORE_CONFIG) core_gain | tee build/blocks/core_gain.log
+	-$(SIGNOFF) sim $(CROSSINGS) dac | tee build/blocks/dac_crossings.log
+	-$(SIGNOFF) sim $(CROSSINGS) bias | tee build/blocks/bias_crossings.log
+	-$(SIGNOFF) sim $(CROSSINGS) output | tee build/blocks/output_crossings.log
+	-$(SIGNOFF) sim $(CROSSINGS) core_gain | tee build/blocks/core_gain_crossings.log
+	-$(SIGNOFF) sim $(CROSSINGS) sparam | tee build/blocks/sparam_crossings.log
+	$(PYTHON) runs/record_blocks.py build/blocks/*.log > runs/blocks.md
 
 # datasheet curves from the sparam and noise benches at every corner
 # A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.
@@ -57,6 +66,14 @@ plots:
 	-$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
 	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
 	$(PYTHON) design/plot_curves.py
+
+# drawn core, from its schematic, into build/gds/lna_core.gds
+layout:
+	$(PYTHON) layout/lna_core.py
+
+# picture of the drawn core for the docs
+picture: layout
+	klayout -zz -rd gds=build/gds/lna_core.gds -rd png=doc/layout.png -rd width=560 -r layout/picture.py
 
 clean:
 	rm -rf build
