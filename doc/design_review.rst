@@ -72,3 +72,28 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - blocks a fault and the trim range
      - The dac bench steps every code and prints the worst error of the DAC current against 0.75 + code/30, normalised to the mean of codes 0 and 15. The project row dac_code_error holds it to 1.5%.
      - dac_code_error row: 4.4e-5 % worst (met). The planted fault that must fail it, and the model bench's own copy of the figure, are not built yet (pending).
+   * - FC2
+     - The wake bench started with every node at 0 V. After a real power-down Z rests near 1.0 V, is kicked above the supply at the enable edge, and wake-up exceeds 40 ns at ss_cold.
+     - wakeup row missed; overvoltage on lv devices
+     - The wake bench adds a settled start (1 s of power-down after the supply ramp, with each coupled node's drift over the last tenth printed) beside the discharged one, takes the later wake-up, and prints each coupled node's power-down and running level and the node extremes. The design fix, holding the coupled nodes in power-down, is open.
+     - wake bench, see the start-up, wake-up and loop bench notes: the settled start is the later case at every corner and misses 40 ns at ss_cold (pending).
+   * - FC3
+     - With the start-up device's gate grounded the reference still started from leakage before the bench read it, so the ratio row could not fail at three corners.
+     - startup row cannot catch a dead start-up
+     - The startup bench releases the reference from a forced stuck state (VP at VDD, VN at 0 V, EN high) and times it to 90% of its settled current.
+     - startup_time row and the planted fault startup_gate_grounded, caught by signoff's fault run at all four corners (999.95 ns against 10 ns).
+   * - FC7
+     - The loop bench judged the phase margin at one low crossing, printed no gain margin, and rebuilt lna_top by hand.
+     - stability row judged on the wrong crossing
+     - lna_top carries a loop probe at F, with zero values in normal use. The loop bench switches it with alter, and its measurement prints the margin at every 0 dB crossing and every -180 degree crossing, proved on a three-pole loop of known margin.
+     - stability row; gm_db is printed beside pm_deg at every corner.
+   * - FC10
+     - The wake deck ran its transient twice.
+     - CI time
+     - Every deck keeps its analyses in its .control block alone, or in dot lines alone.
+     - all decks in benches/ and benches/blocks/ were checked.
+   * - BR5
+     - The startup ratio divided two readings of the same run, so a reference stuck at one corner alone read 1.00.
+     - blocks startup (cannot fail)
+     - Project rows hold the settled current within 10% of its 50 uA design value and the start-up time from the forced stuck state to 10 ns, at every corner.
+     - startup_current (missed at ss_cold, pending) and startup_time rows.

@@ -48,7 +48,7 @@ Every row that is not met is listed, with its figure and reason, in `signoff/pen
 
 The core (`lna_core`) is drawn by `layout/lna_core.py` from its schematic and judged as drawn: `signoff/lna_core.toml` holds it to DRC, LVS and its own gain row on the extracted netlist, and `signoff/lna.toml` simulates every transistor row with the extracted core. Its floorplan, wiring and extracted figures are in `doc/layout.md`.
 
-The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
+The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. The start-up, wake-up and loop benches, and their figures at the four corners, are described in `doc/benches.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
 
 ## Commands
 
@@ -76,6 +76,6 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `trim/codes.sp` | The trim code of each corner |
 | `layout/` | The core's layout script, its PCell helper and the picture script |
 | `signoff/` | Sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements and the datasheet curves |
+| `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements, the start-up, wake-up and loop benches and the datasheet curves |
 | `runs/` | Recorded results of runs that CI does not repeat |
 | `tests/` | Tests of the project's own measurements and scripts, their cases, and the planted faults in `tests/faults/` |

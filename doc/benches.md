@@ -1,6 +1,6 @@
 # Start-up, wake-up and loop benches
 
-These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is from the schematic at trim code 8, because the core is not drawn yet.
+These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8. The wake-up and loop figures are with the extracted core, and the start-up figures were taken before the core was drawn, with its schematic.
 
 ## Start-up
 
@@ -50,12 +50,12 @@ The coupled nodes are X, Y, F, W, Z, G3, GN2, GP2, M4's gate, VB4 and NBIAS. The
 
 | Corner | t_wake, settled | t_wake, discharged | Gain | Z in power-down | Z running | Highest node |
 |---|---|---|---|---|---|---|
-| tt | 29.15 ns | 17.87 ns | 11.50 dB | 1.014 V | 0.370 V | Z, 1.881 V |
-| ss_hot | 33.42 ns | 21.55 ns | 8.47 dB | 0.959 V | 0.288 V | Z, 1.653 V |
-| ss_cold | 44.82 ns | 26.13 ns | 8.85 dB | 0.954 V | 0.326 V | Z, 1.729 V |
-| ff_cold | 23.61 ns | 13.68 ns | 13.89 dB | 1.072 V | 0.444 V | G3, 2.000 V |
+| tt | 29.25 ns | 18.05 ns | 11.64 dB | 1.014 V | 0.370 V | Z, 1.889 V |
+| ss_hot | 33.54 ns | 21.84 ns | 8.52 dB | 0.959 V | 0.288 V | Z, 1.647 V |
+| ss_cold | 44.91 ns | 26.32 ns | 8.84 dB | 0.954 V | 0.326 V | Z, 1.723 V |
+| ff_cold | 23.72 ns | 13.77 ns | 14.10 dB | 1.072 V | 0.444 V | Z, 2.008 V |
 
-The figures come from `signoff sim signoff/lna.toml wake --corner NAME`. The settled start is the later case at every corner, and it misses the 40 ns row at ss_cold. Every corner drives a node of an lv device above the supply at the edge. The wake bench takes about 4.5 minutes at one corner, most of it in the 135 ns of tone at steps of about 5 ps.
+The figures come from `signoff sim signoff/lna.toml wake --corner NAME`. The settled start is the later case at every corner, and it misses the 40 ns row at ss_cold. Every corner drives a node of an lv device above the supply at the edge. The wake bench takes about 6 minutes at one corner with the extracted core, most of it in the 135 ns of tone at steps of about 5 ps.
 
 ## Input loop
 
@@ -65,9 +65,9 @@ The measurement is proved on `tests/cases/loop_known.sp`, a three-pole loop (10 
 
 | Corner | pm_deg | 0 dB crossing | gm_db | -180 deg crossing | Loop gain in band, greatest |
 |---|---|---|---|---|---|
-| tt | 116.83 | 0.203 GHz | 14.48 | 9.88 GHz | -9.16 dB |
-| ss_hot | 111.10 | 0.105 GHz | 18.65 | 10.03 GHz | -12.82 dB |
-| ss_cold | 106.28 | 0.071 GHz | 22.27 | 10.79 GHz | -15.08 dB |
-| ff_cold | 122.24 | 0.388 GHz | 11.25 | 9.82 GHz | -6.00 dB |
+| tt | 117.44 | 0.202 GHz | 14.21 | 9.99 GHz | -8.92 dB |
+| ss_hot | 111.24 | 0.104 GHz | 18.50 | 10.30 GHz | -12.66 dB |
+| ss_cold | 106.28 | 0.071 GHz | 21.00 | 10.91 GHz | -14.90 dB |
+| ff_cold | 123.25 | 0.392 GHz | 10.71 | 9.87 GHz | -5.65 dB |
 
 The figures come from `signoff sim signoff/lna.toml loop --corner NAME`. The only 0 dB crossing is the low one that Cblk and the bias networks set, so pm_deg does not judge the band. The gain margin near 10 GHz is the figure that does, and it is least at ff_cold.
