@@ -217,3 +217,19 @@ The wake bench gives 57.5 ns at tt for the first build of the redesign and 50.1 
 Cause: a probe of the bench's netlist at tt showed that G3 rises with VDDS at the EN edge while the DAC's reference is still off, so the follower pulls Z to about 1.05 V and Cw pulls W to 1.15 V. The DAC's diode node DG took until about 30 ns to reach its level with 1 pF on it. Z then fell to 0.4 V after SETTLE had opened the bypasses, and Cz pulled M4's gate from 0.84 to 0.49 V, which returns through 5 kohm and 3.5 pF (17.5 ns). The bypass of Mn2's gate, a 2 um and 4 um transmission gate at 0.6 to 0.75 V, also left GN2 about 0.1 V short of NBIAS when SETTLE fell.
 
 Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC's reference mirror was then made 1:3 into six diode units and SETTLE lengthened again, which gave 50.1 ns. The DAC must be up before G3 rises, for example by holding G3 low until NBIAS is up, and the wake-up row stays open.
+
+## Reference current 32% low at ss_cold
+
+Released from its forced stuck state, the constant-gm reference settles at 34.1 uA a branch at ss_cold, against its design value of 50 uA. It gives 50.0 uA at tt, 51.5 uA at ss_hot and 50.9 uA at ff_cold, and starts in 1.2 to 2.5 ns at every corner (`signoff sim signoff/lna.toml startup --corner ss_cold`, schematic).
+
+Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. The current that gives this gm falls with the higher mobility at -20 C, and the wcs rppd raises Rref as well, as the bias block's own sizing notes say.
+
+Fix: open. The startup_current row stands in the pending list until the bias block holds its current at ss_cold.
+
+## Wake-up over 40 ns at ss_cold from the settled power-down state
+
+From a discharged start the amplifier wakes in 17.9 ns at tt and 26.1 ns at ss_cold, but after 1 s of power-down it takes 29.2 ns at tt and 44.8 ns at ss_cold (`signoff sim signoff/lna.toml wake --corner ss_cold`, schematic). At the EN edge Z is kicked to 1.88 V at tt and 1.73 V at ss_cold, and G3 to 2.00 V at ff_cold, above the supply of an lv device.
+
+Cause: in power-down Mn3's gate is held at VDD and the DAC is off, so Z rests near 1.0 V (0.95 V at ss_cold), while W and GP2 drift down to 0.22 to 0.29 V through leakage. Cw and Cz keep that charge, so the enable edge drives Z above the supply and the output stage's gate recovers slowly.
+
+Fix: open. The coupled nodes must be held near their running levels in power-down, as the plan's footer and bypass switches do. The wakeup row stands in the pending list until then.
