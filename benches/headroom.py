@@ -118,6 +118,7 @@ def check_replicas(deck, cells, read):
         raise MeasureError(str(error)) from None
     inner = f"{TOP_INSTANCE}.{CORE_INSTANCE}."
     lines = []
+    # compare one finger's width, since the extraction splits a multi-finger device
     for name, (model, width, length, rfmode, bench_nets) in copies.items():
         local = [net[len(inner):] if net.startswith(inner) else nets.get(net) for net in bench_nets]
         if None in local:
@@ -125,7 +126,7 @@ def check_replicas(deck, cells, read):
         drain, gate, source, body = local
         fingers = [device for device in core.values()
                    if device.kind == "mos" and device.model == model and device.nets[1] == gate and device.nets[3] == body
-                   and {device.nets[0], device.nets[2]} == {drain, source} and same(device.param("w"), width)
+                   and {device.nets[0], device.nets[2]} == {drain, source} and same(device.param("w") / (device.param("ng") or 1), width)
                    and same(device.param("l"), length) and (device.param("rfmode") or 0) == rfmode]
         label = (f"{model} w {width * 1e6:g} um l {length * 1e6:g} um rfmode {rfmode:g}, "
                  f"drain {drain}, gate {gate}, source {source}, body {body}")

@@ -62,7 +62,7 @@ XM dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
 * core current sources, one line each: drain, gate, source, body and finger size
 XREP_MN1 xdut.xcore.y xdut.xcore.gn1 0 0 headroom_nmos w=3u l=0.13u
 XREP_MB1_S xdut.xcore.pb1 xdut.nbias 0 0 headroom_nmos_plain w=0.7u l=0.13u
-XREP_MB1_PM xdut.xcore.nb1 xdut.xcore.pb1 VDD VDD headroom_pmos_plain w=8u l=0.5u ng=4
+XREP_MB1_PM xdut.xcore.nb1 xdut.xcore.pb1 VDD VDD headroom_pmos_plain w=2u l=0.5u
 XREP_MN2 xdut.xcore.w xdut.xcore.gn2 0 0 headroom_nmos w=3u l=0.13u
 XREP_MP2 xdut.xcore.w xdut.xcore.gp2 xdut.xcore.vdds xdut.xcore.vdds headroom_pmos w=4u l=0.13u
 XREP_MN3 VDD xdut.xcore.g3 xdut.z 0 headroom_nmos w=3u l=0.13u

@@ -7,7 +7,9 @@
 * and every NBIAS-referenced gate shares VSS. 1.8 mm at L 0.2 um drops about
 * 10 mV at the 6.5 mA that the input pair and the cancelling stage draw.
 XMsw VDDS PWR_N VDD VDD sg13_lv_pmos w=1800u l=0.2u ng=360
-XCdec VDDS VSS cap_cmim w=82u l=82u
+* decoupling of VDDS in two halves, since the kit allows 75 um by 75 um a MIM
+XCdec_1 VDDS VSS cap_cmim w=58u l=58u
+XCdec_2 VDDS VSS cap_cmim w=58u l=58u
 
 * settle phase, inverted for the p-type bypasses
 XMst_n SETTLE_N SETTLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
