@@ -21,26 +21,34 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run, `signoff run signoff/lna.toml` (signoff 1.6c), with every block simulated from its schematic at trim code 8. That run came before the core was drawn, and the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
+The table is from the last whole run of the redesigned amplifier, `make signoff` (signoff 1.6c), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. Its verdict was SIGNOFF FAIL for lna: the wake bench's settled start at ss_cold did not settle inside its 120 ns window and gave no figure, and its window has since been made 200 ns, which has not been run whole. lna_core's own run was SIGNOFF OPEN (DRC, LVS and the layout fault pass). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.01 | 7.24 | ss_hot | missed |
-| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.38 | -6.13 | ss_cold | missed |
-| Noise figure, greatest in band | at most 5 dB | 6.83 | 8.18 | ss_hot | missed |
-| Noise figure over 10 mismatch samples | at most 5 dB | | 6.87 | tt sample 2 | missed |
-| Rollett K, 0.1 to 30 GHz | above 1 | 5.52 | 4.88 | ff_cold | met |
-| Wake-up, EN edge to envelope within 1 dB | at most 40 ns | 17.1 | 25.6 | ss_cold | met |
-| Supply power | at most 24 mW | 17.35 | | tt only | met |
-| Whole circuit, 5.2 GHz gain in transient, tt | at least 9 dB | 10.69 | | tt only | met |
-| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 10.69 | 7.98 | ss_hot | missed |
-| Input loop phase margin | at least 45 deg | 118 | 107 | ss_cold | met |
-| Bias start-up ratio | 0.95 to 1.05 | 1.00 | 1.00 | every corner | met |
-| Trim DAC code error | at most 1.5 % | | 4.4e-5 | ss_hot | met |
-| IIP3 after trim, and its mismatch and stretch rows | at least -8 dBm | | | | model not built |
-| Model S21 against the transistors | at most 0.7 dB | | | | model not built |
-| Power-down current at 85 C (stretch) | at most 2 uA | 0.33 | 1.39 | ff_cold | met |
-| Drawn core area (reported) | | 31,613 um2 | | | reported, drawn layout (166.3 by 190.0 um) |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.48 | 9.94 | ss_hot | met |
+| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.99 | -8.39 | ff_cold | met |
+| Noise figure, greatest in band | at most 5 dB | 7.09 | 8.77 | ss_hot | missed |
+| Noise figure over 10 mismatch samples | at most 5 dB | | 7.23 | tt sample 3 | missed |
+| Rollett K, 0.1 to 30 GHz | above 1 | 15.2 | 11.2 | ff_cold | met |
+| Input loop phase margin | at least 45 deg | 133.6 | 129.6 | ss_cold | met |
+| Supply power | at most 24 mW | 20.37 | | tt only | met |
+| Whole circuit, 5.2 GHz gain in transient, tt | at least 9 dB | 12.76 | | tt only | met |
+| Wake-up, and the gain at every corner | at most 40 ns, at least 9 dB | | | ss_cold | no figure (see above) |
+| Bias start-up ratio | 0.95 to 1.05 | 1.000 | 1.001 | ss_cold | met |
+| Reference current over its 50 uA design value (own row) | 0.9 to 1.1 | 1.066 | 0.724 | ss_cold | missed |
+| Reference start-up time from its stuck state (own row) | at most 10 ns | 2.54 | 3.71 | ss_hot | met |
+| Least current-source headroom (own row) | at least 50 mV | | 51.1 | ss_hot | met |
+| Trim DAC code error, 10 mismatch samples (own row) | at most 1.5 % | | 0.99 | tt sample 3 | met |
+| Gain from X to Z at 5.2 GHz, extracted core (own row) | 11 to 13 dB | | 4.79 | ss_cold | missed |
+| IIP3 after trim, its mismatch row and the model's agreement | at least -8 dBm, 0.7 dB | | | | model not built |
+| Drawn core area (reported) | | 72,114 um2 (250.5 x 287.9 um) | | | reported |
+
+These rows are reported apart and gate nothing:
+
+| Stretch row | Limit | Status |
+|---|---|---|
+| IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
+| Power-down current at 85 C (stretch) | at most 2 uA | met on the schematic run of the redesign's supply bench (0.47 uA at tt, 2.00 uA at ff_cold) |
 
 Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).
 
