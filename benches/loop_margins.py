@@ -2,11 +2,14 @@
 """Loop gain margins by Tian's method"""
 
 import math
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
 
 LOOP_FILE = "loop.dat"
 COLUMNS = ("frequency", "vu_re", "vu_im", "vd_re", "vd_im", "ip_re", "ip_im")
@@ -14,42 +17,12 @@ MIN_ROWS = 20
 BAND_HZ = (3.1e9, 10.6e9)
 
 
-class MeasureError(Exception):
-    """The probe data can't give a loop gain or its margins."""
-
-
 def read_loop(path):
     """Return {column: array} from the wrdata file that the loop deck writes."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no loop file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
-
-    # parse the rows
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {' '.join(words)[:80]}") from None
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path} has {len(rows)} rows, too short for a loop sweep")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds NaN or infinite values")
-    data = {name: table[:, names.index(name)] for name in COLUMNS}
+    data = post.read_wrdata(path, COLUMNS, MIN_ROWS)
     if not np.all(np.diff(data["frequency"]) > 0) or data["frequency"][0] <= 0:
         raise MeasureError(f"{path} has frequencies that do not rise from above 0 Hz")
     return data
-
 
 def return_ratio(data):
     """Return the loop's return ratio from the voltage and the current injection.
@@ -145,9 +118,7 @@ def report(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("loop_margins: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("loop_margins")
     path = pathlib.Path(folder) / LOOP_FILE
     print(f"loop_margins: reading {path}", file=sys.stderr)
     try:

@@ -18,8 +18,8 @@ def run_folder(tool):
     return pathlib.Path(folder)
 
 
-def read_wrdata(path, columns, min_rows=2):
-    """Return {column: array} for the named columns of a wrdata file with vector names."""
+def read_wrdata(path, columns, min_rows=2, every=False):
+    """Return {column: array} of a wrdata file with vector names: the named columns, or every column."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -29,6 +29,8 @@ def read_wrdata(path, columns, min_rows=2):
 
     # map the header
     names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path} repeats a column in its header {' '.join(lines[0])}")
     missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
@@ -43,11 +45,11 @@ def read_wrdata(path, columns, min_rows=2):
         except ValueError:
             raise MeasureError(f"{path} line {number} holds a field that is not a number") from None
     if len(rows) < min_rows:
-        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {min_rows}")
+        raise MeasureError(f"{path} has {len(rows)} rows, too short (fewer than {min_rows})")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds NaN or infinite values")
-    return {name: table[:, names.index(name)] for name in columns}
+    return {name: table[:, names.index(name)] for name in (names if every else columns)}
 
 
 def print_figures(figures, digits=3):

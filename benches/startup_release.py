@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Reference start-up from its stuck state"""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
 
 WAVEFORM_FILE = "startup.dat"
 COLUMNS = ("time", "i_ref", "v(force)", "v(design_ua)")
@@ -17,40 +20,12 @@ HELD = 0.1
 MIN_ROWS = 20
 
 
-class MeasureError(Exception):
-    """The waveform can't give a start-up time."""
-
-
 def read_waveform(path):
-    """Return {column: array} from a wrdata file with vector names and one time column."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {' '.join(words)[:80]}") from None
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path} has {len(rows)} rows, too short for a start-up run")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds NaN or infinite values")
-    waveform = {name: table[:, names.index(name)] for name in COLUMNS}
+    """Return {column: array} from the start-up deck's wrdata file."""
+    waveform = post.read_wrdata(path, COLUMNS, MIN_ROWS)
     if np.any(np.diff(waveform["time"]) < 0):
         raise MeasureError(f"{path} has time running backwards")
     return waveform
-
 
 def release_time(time, force):
     """Return the instant at which the forcing control last falls through half of its level."""
@@ -95,9 +70,7 @@ def measure(waveform):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("startup_release: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("startup_release")
     path = pathlib.Path(folder) / WAVEFORM_FILE
     print(f"startup_release: reading {path}", file=sys.stderr)
     try:

@@ -2,12 +2,15 @@
 """Wake-up envelope measurement"""
 
 import math
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402
+from post import MeasureError  # noqa: E402
 
 CARRIER_HZ = 5.2e9
 SOURCE_DBM = -40.0
@@ -26,10 +29,6 @@ DRIFT_LIMIT_V = 1e-3
 DRIFT_SHARE = 0.1
 
 
-class MeasureError(Exception):
-    """The waveform can't give a wake-up time or a gain."""
-
-
 def reference_amplitude(dbm=SOURCE_DBM, load=LOAD_OHM):
     """Peak voltage of the available source power across a matched load."""
     return math.sqrt(2.0 * load * 1e-3 * 10.0 ** (dbm / 10.0))
@@ -37,41 +36,10 @@ def reference_amplitude(dbm=SOURCE_DBM, load=LOAD_OHM):
 
 def read_waveform(path, required=COLUMNS):
     """Return {column: array} of every column of a wrdata file with vector names and one time column."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    # map the header
-    names = [name.lower() for name in lines[0]]
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path} repeats a column in its header {' '.join(lines[0])}")
-    missing = [name for name in required if name not in names]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)} in its header {' '.join(lines[0])}")
-
-    # parse the rows
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {' '.join(words)[:80]}") from None
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path} has {len(rows)} rows, too short for a wake-up run")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds NaN or infinite values")
-
-    waveform = {name: table[:, index] for index, name in enumerate(names)}
+    waveform = post.read_wrdata(path, required, MIN_ROWS, every=True)
     if np.any(np.diff(waveform["time"]) < 0):
         raise MeasureError(f"{path} has time running backwards")
     return waveform
-
 
 def rising_edge(time, signal, threshold):
     """Return the single instant at which the signal crosses the threshold upward."""
@@ -320,9 +288,7 @@ def report(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("wake_envelope: SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = post.run_folder("wake_envelope")
     print(f"wake_envelope: reading the {' and '.join(CASES)} starts in {folder}", file=sys.stderr)
     try:
         lines = report(folder)

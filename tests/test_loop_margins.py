@@ -1,7 +1,6 @@
 """Loop margin tests"""
 
 import math
-import os
 import pathlib
 import shutil
 import subprocess
@@ -16,6 +15,7 @@ KNOWN_LOOP = ROOT / "tests" / "cases" / "loop_known.sp"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import loop_margins  # noqa: E402
+import post_script  # noqa: E402
 
 # known loop: 100 (1000/1100) / ((1 + s/p1)(1 + s/p2)(1 + s/p3))
 DC_GAIN = 100 * 1000 / 1100
@@ -64,15 +64,10 @@ def write_loop(folder, frequency, ratio):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    print(done.stdout + done.stderr)
-    return done
+    return post_script.run(SCRIPT, folder)
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+figures = post_script.figures
 
 
 def sweep():
@@ -223,7 +218,7 @@ def test_missing_file_fails(tmp_path):
     print("checking that a missing loop file fails")
     done = run_script(tmp_path)
     assert done.returncode != 0
-    assert "no loop file" in done.stderr
+    assert "no waveform file" in done.stderr and "loop.dat" in done.stderr
 
 
 def test_garbled_file_fails(tmp_path):
@@ -259,9 +254,7 @@ def test_falling_frequency_fails(tmp_path):
 
 def test_no_run_folder_fails():
     print("checking that an unset SIGNOFF_DIR fails")
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    assert done.returncode != 0
+    assert post_script.run_without_folder(SCRIPT).returncode != 0
 
 
 def test_wrapped():

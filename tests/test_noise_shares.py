@@ -1,7 +1,6 @@
 """Noise figure and contributor tests"""
 
 import math
-import os
 import pathlib
 import shutil
 import subprocess
@@ -21,6 +20,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 import netlist  # noqa: E402
 import noise_shares  # noqa: E402
 import spice_raw  # noqa: E402
+import post_script  # noqa: E402
 
 SOURCE = 4 * 1.380649e-23 * 290 * 50
 ATTENUATOR_GROUPS = (("series_in", ("rseriesin",)), ("shunt", ("rshunt",)), ("series_out", ("rseriesout",)))
@@ -36,15 +36,10 @@ def simulate(folder, deck_text):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    print(done.stdout + done.stderr)
-    return done
+    return post_script.run(SCRIPT, folder)
 
 
-def figures(done):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+figures = post_script.figures
 
 
 def synthetic(input_density, frequency=None, devices=None):
@@ -175,9 +170,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_no_run_folder_fails():
     print("checking that an unset SIGNOFF_DIR fails")
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    assert done.returncode != 0
+    assert post_script.run_without_folder(SCRIPT).returncode != 0
 
 
 def test_garbled_file_fails(attenuator_290, tmp_path):

@@ -1,7 +1,6 @@
 """S-parameter, stability and node figure tests"""
 
 import math
-import os
 import pathlib
 import subprocess
 import sys
@@ -16,6 +15,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 
 import spice_raw  # noqa: E402
 import sparam_figures  # noqa: E402
+import post_script  # noqa: E402
 
 Z0 = 50.0
 RIN, X, Z, ROUT = range(4)
@@ -79,15 +79,10 @@ def simulate(folder, text):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    print(done.stdout + done.stderr)
-    return done
+    return post_script.run(SCRIPT, folder)
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+figures = post_script.figures
 
 
 @pytest.fixture(scope="module")
@@ -242,6 +237,4 @@ def test_missing_vector_fails(network, tmp_path):
 
 def test_no_run_folder_fails():
     print("checking that an unset SIGNOFF_DIR fails")
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    assert done.returncode != 0
+    assert post_script.run_without_folder(SCRIPT).returncode != 0

@@ -1,9 +1,7 @@
 """Reference start-up tests"""
 
 import math
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +12,7 @@ SCRIPT = ROOT / "benches" / "startup_release.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
 import startup_release  # noqa: E402
+import post_script  # noqa: E402
 
 RELEASE = 12.5e-6
 STOP = 13.5e-6
@@ -41,15 +40,10 @@ def write(folder, time, current, control=None, design=DESIGN_UA, name="startup.d
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    print(done.stdout + done.stderr)
-    return done
+    return post_script.run(SCRIPT, folder)
 
 
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+figures = post_script.figures
 
 
 def rise(time, settled, tau, delay=0.0):
@@ -195,6 +189,4 @@ def test_short_run_fails(tmp_path):
 
 def test_no_run_folder_fails():
     print("checking that an unset SIGNOFF_DIR fails")
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
-    assert done.returncode != 0
+    assert post_script.run_without_folder(SCRIPT).returncode != 0

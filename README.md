@@ -82,7 +82,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `benches/` | ngspice decks that sign-off runs, the wake-up envelope measurement, and block benches in `benches/blocks/` |
 | `design/` | gm/ID sweeps and the corner headers used by the block benches |
 | `trim/codes.sp` | The trim code of each corner |
-| `layout/` | The core's layout script, its PCell helper and the picture script |
+| `layout/` | The core's layout script, the reader of the kit's PCells and the picture script |
 | `signoff/` | Sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
 | `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements, the start-up, wake-up and loop benches and the datasheet curves |
 | `runs/` | Recorded results of runs that CI does not repeat |
