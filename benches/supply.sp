@@ -31,6 +31,10 @@ VTRIM3 TRIM3 0 {vdd*trim_bit3}
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
 .option method=gear reltol=1e-4
+* Nodes held only by leakage in power-down make the operating point
+* ill-conditioned at the hot corners; 1000 Tohm to ground on every node adds
+* about 1 fA a node, far below the power-down current.
+.option rshunt=1e15
 .tran 20p 200n 0 50p
 .save i(VDD)
 

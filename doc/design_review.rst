@@ -26,7 +26,7 @@ The plan of kotare-lna was reviewed before design work by reviewers who had no p
      - A class-A output stage at 5 mA saturates near -4 dBm into 39 ohm, so OIP3 is about +5 dBm.
      - costs margin on iip3
      - M4 carries 8.5 mA at tt with rsil degeneration.
-     - Output block bench (``benches/blocks/output_corners.py``, recorded in ``runs/blocks.md``): OIP3 9.0 dBm at tt, 7.5 dBm at ss_hot and 7.1 dBm at ss_cold, short of +8 dBm at the ss corners. The iip3 row waits for the model.
+     - Output block bench of the first cut (recorded in ``runs/blocks.md`` by a corner script since replaced by ``make blocks``): OIP3 9.0 dBm at tt, 7.5 dBm at ss_hot and 7.1 dBm at ss_cold, short of +8 dBm at the ss corners. The iip3 row waits for the model.
    * - DR4
      - The stage gains did not multiply out to the S21 budget with the pads counted.
      - blocks s21

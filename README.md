@@ -48,7 +48,7 @@ These rows are reported apart and gate nothing:
 | Stretch row | Limit | Status |
 |---|---|---|
 | IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
-| Power-down current at 85 C (stretch) | at most 2 uA | met on the schematic run of the redesign's supply bench (0.47 uA at tt, 2.00 uA at ff_cold) |
+| Power-down current at 85 C (stretch) | at most 2 uA | missed: 2.003 uA at ff_cold, 0.47 uA at tt (supply bench, `signoff sim signoff/lna.toml supply`, extracted core) |
 
 Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8).
 

@@ -1,6 +1,6 @@
 # Block benches at the corners and the crossings
 
-Recorded from `make blocks` (benches/blocks/dac_corners.py, bias_corners.py and output_corners.py) on the schematic at trim code 8. The crossings are ss with bcs passives (ss_bcs), ff at 1.14 V and 85 C (ff_low_hot), sf and fs. The core and the input network have no block bench of their own yet.
+Recorded on the first cut's schematic at trim code 8, by corner scripts that `make blocks` and runs/record_blocks.py have since replaced. These are not the redesign's figures. The crossings are ss with bcs passives (ss_bcs), ff at 1.14 V and 85 C (ff_low_hot), sf and fs. The core and the input network have no block bench of their own yet.
 
 ## DAC
 
