@@ -58,7 +58,7 @@ set wr_vecnames
 * take most of a second to settle. Long steps are allowed until the tone
 * starts, and 15 digits keep picosecond steps apart 1 s into the run.
 set numdgt = 15
-tran 20m 1.0000002 uic
+tran 20m 1.00000012 uic
 wrdata wake_settled.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_settled_nodes.dat $others
 
@@ -66,7 +66,7 @@ wrdata wake_settled_nodes.dat $others
 alterparam supply_ramp = 1n
 alterparam edge = 5n
 reset
-tran 1n 205n uic
+tran 1n 125n uic
 wrdata wake_discharged.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_discharged_nodes.dat $others
 .endc
