@@ -21,7 +21,7 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run of the redesigned amplifier, `make signoff` (signoff 1.6c), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. Its verdict was SIGNOFF FAIL for lna: the wake bench's settled start at ss_cold did not settle inside its 120 ns window and gave no figure, and its window has since been made 200 ns, which has not been run whole. lna_core's own run was SIGNOFF OPEN (DRC, LVS and the layout fault pass). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
+The table is from the last whole run of the redesigned amplifier, `make signoff` (signoff 1.6c), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. Its verdict was SIGNOFF FAIL for lna, because the reference current's row was missed at ss_cold before it was on the pending list. The wake bench's settled start at ss_cold did not settle inside its 120 ns window and gave no figure there, so wake-up at ss_cold is longer than 110 ns. Every row that it misses is now on the pending list. lna_core's own run was SIGNOFF OPEN (DRC, LVS and the layout fault pass). The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs).
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
