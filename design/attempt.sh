@@ -40,9 +40,13 @@ if [ "$name" != built ]; then
 fi
 
 # draw the core and run the bench
+# The kit's PCell library writes its preprocessed modules under a fixed name in
+# the temporary folder and deletes them after use, so each copy gets its own to
+# let two attempts draw at once.
 echo "== $name: $bench at $corner"
 cd "$copy"
-make --quiet layout
+mkdir -p tmp
+TMPDIR=$copy/tmp make --quiet layout
 command="signoff sim signoff/lna.toml $bench --corner $corner --samples 0 --out build/run"
 {
   echo "commit $commit"
