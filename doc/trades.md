@@ -75,28 +75,35 @@ S11, S21, K, power at tt, OIP3, headroom, the DAC and start-up meet their target
 
 ### Noise figure attempts
 
-The noise bench's terms at the built design, at 10.6 GHz, where NF is greatest (`signoff sim signoff/lna.toml noise --corner tt --samples 0`, and `--corner ss_hot`):
+The noise bench splits F - 1 of the built design into its contributors, each referred to the 50 ohm source. The figures below are from the extracted core at trim code 8, the tt columns from `runs/attempts/built/noise_tt.log` and the ss_hot columns from `runs/attempts/built/noise_ss_hot.log`. Mn2 and Mp2 are the bench's cancelling group.
 
 | Term | tt 3.1 GHz | tt 10.6 GHz | ss_hot 3.1 GHz | ss_hot 10.6 GHz |
 |---|---|---|---|---|
-| Mn2 and Mp2 | 1.02 | 1.30 | 1.45 | 2.36 |
-| RF | 0.31 | 0.66 | 0.37 | 0.86 |
-| Input pair, not cancelled | 0.04 | 0.59 | | 0.71 |
-| Output stage | 0.20 | 0.35 | | 0.86 |
-| DAC | 0.22 | 0.25 | | |
-| Coils | 0.14 | 0.27 | | |
-| Follower | 0.16 | 0.21 | | |
-| F - 1 | 2.20 | 3.75 | 3.09 | 6.19 |
+| Mn2 and Mp2 | 1.02 | 1.54 | 1.45 | 2.65 |
+| RF | 0.33 | 0.63 | 0.38 | 0.82 |
+| Input pair, not cancelled | 0.06 | 0.54 | 0.08 | 0.62 |
+| Output stage | 0.21 | 0.36 | 0.39 | 0.80 |
+| DAC | 0.26 | 0.30 | 0.34 | 0.51 |
+| Coils | 0.15 | 0.31 | 0.20 | 0.47 |
+| Follower | 0.16 | 0.24 | 0.22 | 0.40 |
+| Gate bias resistors | 0.07 | 0.16 | 0.08 | 0.21 |
+| Bias, capacitors and the rest | 0.03 | 0.03 | 0.05 | 0.04 |
+| F - 1 | 2.30 | 4.11 | 3.19 | 6.53 |
 
-An empty cell was not read from that run. The terms of Mn2 and Mp2 are the largest at every point, so each attempt aims at them. Each was run as a change to the built design, with the sparam bench at the four corners and the noise bench at tt and ss_hot, and none was kept.
+NF is greatest at 10.6 GHz, 7.09 dB at tt and 8.77 dB at ss_hot. The term of Mn2 and Mp2 is the largest at every point, so each attempt aims at it.
 
-| Attempt | Change | NF greatest, tt / ss_hot | Mn2 and Mp2 term at 10.6 GHz, tt / ss_hot | Rows lost | Why it fell short |
+Each attempt is a patch in `design/attempts/` against `ip/lna_core.sp` and `ip/lna_dac.sp`. You run one with `design/attempt.sh design/attempts/NAME.patch BENCH CORNER`, or with `none` in place of the patch for the built design. The script applies the patch to a copy of the committed project, draws the core, runs `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` and keeps the printout in `runs/attempts/NAME/BENCH_CORNER.log`, whose first lines give the commit and the exact command. Every record below was made on commit bb9f435, from the extracted core at code 8. In the table, the NF and the term come from `noise_tt.log` and `noise_ss_hot.log` in the record's folder, and the sparam rows from `sparam_tt.log`, `sparam_ss_hot.log`, `sparam_ss_cold.log` and `sparam_ff_cold.log`.
+
+| Attempt, record folder | Change | NF greatest, tt / ss_hot | Mn2 and Mp2 at 10.6 GHz, tt / ss_hot | sparam rows missed | Why it fell short |
 |---|---|---|---|---|---|
-| 1 | Mn2 and Mp2 1.3 times wider at 1.3 times the current, Mn3 and I3 scaled with them (19.4 mA at tt) | 7.01 / 8.62 dB | 1.25 / 2.20 | S11 -7.87 dB at tt and -7.64 dB at ff_cold, S21 9.20 dB at ss_hot | The term fell at 3.1 GHz (NF 4.65 dB at tt), but the added capacitance at X took the gain from the source to X at 10.6 GHz from -2.77 to -4.62 dB at tt, and the input pair's residual rose to 0.74. |
-| 2 | Mn2 alone 1.3 times wider, Mp2 unchanged, Mn3 and I3 scaled by 1.15 | 6.82 / 8.67 dB | 1.26 / 2.34 | S21 9.11 dB at ss_hot | Mn2 at a lower density gave less gm per fF than hoped, and the output stage's term at ss_hot rose with the lower gain. |
-| 3 | RF 250 ohm instead of 220 ohm, I3 lowered to keep the cancellation | 7.20 / 8.90 dB | 1.55 / 2.69 | S21 9.48 dB at ss_hot | At 10.6 GHz both RF's own term and the cancelling stage's term rose (0.73 and 1.55 at tt), so the band's top got worse. The cause was not traced. |
+| Built, `runs/attempts/built` | | 7.09 / 8.77 dB | 1.54 / 2.65 | S21 9.94 dB at ss_hot | |
+| 1, `runs/attempts/nf_wider_cancelling_path` | Mn2 25, Mp2 22 and Mn3 8 fingers (from 19, 17 and 6), XMref_s 1.2 um (from 0.9 um) so that I3 scales with them | 6.97 / 8.60 dB | 1.38 / 2.38 | S11 -7.99 dB at ff_cold | The term fell by a quarter at 3.1 GHz (0.77 at tt) but by a tenth at 10.6 GHz. The added capacitance at X (594 fF against 516 fF at 10 GHz, tt) took the gain from the source to X at 10.6 GHz from -2.52 to -3.56 dB, and the input pair's term rose to 0.58. The supply current rose from 17.6 to 19.5 mA at tt. |
+| 2, `runs/attempts/nf_wider_mn2` | Mn2 25 and Mn3 7 fingers, Mp2 unchanged, XMref_s 1.05 um | 6.91 / 8.78 dB | 1.42 / 2.60 | S21 9.66 dB at ss_hot | Mp2 carries Mn2's larger current at its old width and needs more VSG, so W sits at 0.28 V at ss_hot instead of 0.37 V. There the gain from X to Z at 10.6 GHz fell from 6.62 to 6.40 dB and the output stage's term rose from 0.80 to 0.89, so NF at ss_hot did not improve. |
+| 3, `runs/attempts/nf_longer_rf` | RF l 3.59 um (about 250 ohm, from 220 ohm), XMref_s 0.82 um so that I3 falls to keep the cancellation | 7.38 / 9.10 dB | 1.74 / 2.99 | none | The terms of RF and of Mn2 and Mp2 fell at 3.1 GHz but rose at 10.6 GHz (0.70 and 1.74 at tt). The gain from the source to X at 10.6 GHz fell from -2.52 to -2.94 dB at tt, while the gain from X to Z rose by only 0.10 dB. The cause of the loss at X was not traced. |
 
-After three recorded attempts the NF stays at the built design's 6.77 dB at tt and 8.40 dB at ss_hot. A 5 dB NF needs F - 1 of 2.16, which the terms of Mn2 and Mp2 alone exceed at ss_hot and 10.6 GHz. The runs were made with a scratch script that edits `ip/` and calls `signoff sim` for each bench and corner, and restores the files. It is not kept in the project, so the table above is the record.
+The rows are judged against the limits in `signoff/lna.limits.toml` (S21 9 dB, S11 -7 dB, K 1), which every run met at every corner, and against the targets (S11 -8 dB or less, S21 11.5 dB at tt and 10 dB at every corner). A corner that the table does not name met both. The built design already misses 10 dB of S21 at ss_hot on the extracted core, and attempts 1 and 3 reach it (10.01 and 10.06 dB).
+
+None of the attempts was kept. A 5 dB NF needs F - 1 of 2.16 across the band. Every attempt brings NF at 3.1 GHz at tt under 5 dB (4.73, 4.84 and 4.95 dB), but the term of Mn2 and Mp2 alone exceeds 2.16 at ss_hot and 10.6 GHz in every attempt.
 
 ### What is not shown
 
