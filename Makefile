@@ -68,8 +68,11 @@ plots:
 	$(PYTHON) design/plot_curves.py
 
 # drawn core, from its schematic, into build/gds/lna_core.gds
+# The kit's PCell library writes its modules under fixed names in the temporary
+# folder and deletes them after use, so each checkout draws in a folder of its own.
 layout:
-	$(PYTHON) layout/lna_core.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/lna_core.py
 
 # picture of the drawn core for the docs
 picture: layout

@@ -8,19 +8,21 @@ kotare-lna wake-up from power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * case timing
-* The settled start ramps the supply over 1 us and holds EN low for 1 s. The
-* discharged start ramps it in 1 ns and raises EN 4 ns later. Both begin with
-* every node at 0 V, and the .control block sets these for each case.
-.param supply_ramp = 1u
-.param edge = 1
+* The settled start begins at the operating point with EN low, which is the
+* power-down state after the supply has been up for as long as it takes, and
+* raises EN 22 ns later. The discharged start begins with every node at 0 V,
+* ramps the supply in 1 ns and raises EN 4 ns after the ramp. The .control
+* block sets these for each case.
+.param settled = 1
+.param supply_ramp = 1n
+.param edge = 22n
 
 * apply the supply
-VDD VDD 0 pwl(0 0 {supply_ramp} {vdd})
+VDD VDD 0 pwl(0 {vdd*settled} {supply_ramp} {vdd})
 
 * drive a 5.2 GHz tone of -40 dBm available from 50 ohm
 * The tone starts 1 ns before the EN edge, so the power-down stretch before it
-* can take long steps. The EN drive has a breakpoint there, because the sine's
-* delay alone is not one and a long step would pass over the tone's start.
+* can take long steps.
 VRF rf_source 0 sin(0 6.325m 5.2g {edge - 1n})
 RSOURCE rf_source RFIN 50
 CPADIN RFIN 0 100f
@@ -34,18 +36,20 @@ VENDRIVE en_drive 0 pwl(0 0 {edge - 1n} 0 {edge} 0 {edge + 0.1n} {vdd})
 xen EN en_drive VDD 0 sg13g2_buf_1
 
 * set the trim code of this corner
-VTRIM0 TRIM0 0 pwl(0 0 {supply_ramp} {vdd*trim_bit0})
-VTRIM1 TRIM1 0 pwl(0 0 {supply_ramp} {vdd*trim_bit1})
-VTRIM2 TRIM2 0 pwl(0 0 {supply_ramp} {vdd*trim_bit2})
-VTRIM3 TRIM3 0 pwl(0 0 {supply_ramp} {vdd*trim_bit3})
+VTRIM0 TRIM0 0 pwl(0 {vdd*trim_bit0*settled} {supply_ramp} {vdd*trim_bit0})
+VTRIM1 TRIM1 0 pwl(0 {vdd*trim_bit1*settled} {supply_ramp} {vdd*trim_bit1})
+VTRIM2 TRIM2 0 pwl(0 {vdd*trim_bit2*settled} {supply_ramp} {vdd*trim_bit2})
+VTRIM3 TRIM3 0 pwl(0 {vdd*trim_bit3*settled} {supply_ramp} {vdd*trim_bit3})
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
-.option method=gear reltol=1e-4
+* A relative tolerance of 1e-3 takes 2.3 times fewer steps than 1e-4 and
+* gives the same node voltages to 1 mV and the same wake-up time (doc/benches.md).
+.option method=gear reltol=1e-3
 
 .control
 * internal nodes read by this bench
-* The coupled nodes are held only by their bias networks or by leakage in
+* The coupled nodes are held only by their bias networks or by clamps in
 * power-down. The other nodes join them in the search for the extremes.
 set coupled = ( v(xdut.x) v(xdut.xcore.y) v(xdut.f) v(xdut.xcore.w) v(xdut.z) v(xdut.xcore.g3) v(xdut.xcore.gn2) v(xdut.xcore.gp2) v(xdut.xoutput.g) v(xdut.vb4) v(xdut.nbias) )
 set others = ( v(xdut.xcore.vdds) v(xdut.xoutput.gc) v(xdut.xoutput.s) v(xdut.xoutput.d) )
@@ -53,20 +57,16 @@ save v(rfout) v(en) v(vdd) $coupled $others
 set wr_singlescale
 set wr_vecnames
 
-* hold EN low for 1 s after the supply ramp
-* Leakage alone holds some coupled nodes in power-down, and at ss_cold they
-* take most of a second to settle. Long steps are allowed until the tone
-* starts, and 15 digits keep picosecond steps apart 1 s into the run.
-set numdgt = 15
-tran 20m 1.00000012 uic
+* start from the power-down operating point
+tran 1n 102n
 wrdata wake_settled.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_settled_nodes.dat $others
 
 * start again with every node at 0 V
-alterparam supply_ramp = 1n
+alterparam settled = 0
 alterparam edge = 5n
 reset
-tran 1n 125n uic
+tran 1n 85n uic
 wrdata wake_discharged.dat v(rfout) v(en) v(vdd) $coupled
 wrdata wake_discharged_nodes.dat $others
 .endc

@@ -2,14 +2,27 @@
 .subckt lna_bias EN NBIAS VB4 VCASN PWR_N SETTLE VDD VSS
 
 * enable buffers
-* Three stages give ENB (high in power-down), ENI (high when running) and PWR_N.
-* The last stage drives the 1.8 mm header's gate, about 2.3 pF.
+* Two stages give ENB (high in power-down) and ENI (high when running).
 XMena_n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMena_p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMenb_n ENI ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMenb_p ENI ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XMdrv_n PWR_N ENI VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XMdrv_p PWR_N ENI VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
+
+* header delay
+* PWR_N falls about 13 ns after the EN edge (17 ns at ss_cold), once the
+* reference, NBIAS and the DAC are up, so the core wakes into its final bias
+* and Z never rises above its running level. DLYP charges through 20 kohm
+* into 0.72 pF and is emptied at once by ENB, so power-down is immediate.
+* The last stage drives the 1.8 mm header's gate, about 2.3 pF.
+XRdlyp ENI DLYP VSS rppd w=0.5u l=38u b=0
+XCdlyp DLYP VSS cap_cmim w=22u l=22u
+XMdlyp DLYP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMpd1_n PD1 DLYP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd1_p PD1 DLYP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMpd2_n PD2 PD1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMpd2_p PD2 PD1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMdrv_n PWR_N PD2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XMdrv_p PWR_N PD2 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 
 * constant-gm core
 * Mn2 is four times Mn1, so gm of Mn1 is about 1/Rref. Rref (about 2.6 kohm)
@@ -35,11 +48,14 @@ XMsu SUK SU VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XRsu VP SUK VSS rppd w=0.5u l=4u b=0
 
 * NBIAS leg
-* 4.75 branches (238 uA at tt) into one 3 um finger, which sets NBIAS at
-* Mn2's own density of 80 uA/um (gm/ID 6).
-XMpn NBIAS VP VDD VDD sg13_lv_pmos w=114u l=0.5u ng=57
-XMnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
-XCnb NBIAS VSS cap_cmim w=18u l=18u
+* 9.5 branches (476 uA at tt) into two 3 um fingers, which sets NBIAS at
+* Mn2's own density of 80 uA/um (gm/ID 6). The leg is twice what the voltage
+* needs, so that NBIAS charges Cgn and the DAC's filter within the header
+* delay. NBIAS is filtered at the blocks that it feeds, so its own capacitor
+* is small.
+XMpn NBIAS VP VDD VDD sg13_lv_pmos w=228u l=0.5u ng=114
+XMnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XCnb NBIAS VSS cap_cmim w=8u l=8u
 
 * VB4 leg
 * One 2 um finger of M4 (1/53) with 53 times its 4 ohm, fed 3.5 branches
@@ -54,11 +70,13 @@ XRr4 SR4 VSS VSS rsil w=0.5u l=14.4u b=0
 XRcas VCASN VDD VSS rppd w=1u l=7.5u b=0
 
 * settle pulse
-* SETTLE is high in power-down and falls about 17 ns after the EN edge, when
-* the reference (4 ns) and the bypassed gates have settled. DLY charges
-* through 20 kohm into 1.35 pF and is emptied at once by ENB.
-XRdly ENI DLY VSS rppd w=0.5u l=38u b=0
-XCdly DLY VSS cap_cmim w=30u l=30u
+* SETTLE is high in power-down and falls about 8 ns after PWR_N (21 ns after
+* the EN edge at tt, 28 ns at ss_cold), when the gates kicked by the core's
+* wake-up have returned to their bias. DLY starts from PD2, charges through
+* 20 kohm into 0.6 pF and is emptied at once by ENB. Ending SETTLE 4 ns
+* sooner leaves Mn2's and Mp2's gates off their bias and wakes later.
+XRdly PD2 DLY VSS rppd w=0.5u l=38u b=0
+XCdly DLY VSS cap_cmim w=20u l=20u
 XMdly DLY ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMst1_n DLY1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMst1_p DLY1 DLY VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -24,20 +24,23 @@ XMcl_z Z PWR_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMcl_vdds VDDS PWR_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Mn1 gate bias
-* A 45 uA sink from NBIAS is turned by a p mirror into a diode at Mn1's own
+* A 135 uA sink from NBIAS is turned by a p mirror into a diode at Mn1's own
 * density (40 uA/um, gm/ID 8), so Mn1's current follows the reference and
-* not the inverter's trip point.
-XMb1_s PB1 NBIAS VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
-XMb1_pd PB1 PB1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XMb1_pm NB1 PB1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XMb1_d NB1 NB1 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
+* not the inverter's trip point. The current is three times what the diode
+* needs to set the voltage, so NB1 charges Cg1 while the header is still off.
+XMb1_s PB1 NBIAS VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=3
+XMb1_pd PB1 PB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+XMb1_pm NB1 PB1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+XMb1_d NB1 NB1 VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=3
 XCnb1 NB1 VSS cap_cmim w=12u l=12u
 
 * Mn1 gate coupling and bias
 XCg1 X GN1 cap_cmim w=45u l=45u
 XRg1 GN1 NB1 VSS rppd w=1u l=19u b=0
-XMbp1_n GN1 SETTLE NB1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMbp1_p GN1 SETTLE_N NB1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* The bypasses of GN1 and GN2 pass 0.65 to 0.8 V, where the n device is
+* nearly off at ss_cold, so the p device is four times wider.
+XMbp1_n GN1 SETTLE NB1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMbp1_p GN1 SETTLE_N NB1 VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * input pair
 * Mn1 15 x 3 um at 1.82 mA (gm/ID 8, 14.6 mS) and Mp1 14 x 4 um (gm/ID 6,
@@ -82,8 +85,8 @@ XRF F Y VSS rppd w=4u l=3.13u b=0
 * 4 pF keeps 95% of vX on the gate against its 0.2 pF with the Miller term.
 XCgn X GN2 cap_cmim w=52u l=52u
 XRgn GN2 NBIAS VSS rppd w=1u l=19u b=0
-XMbpn_n GN2 SETTLE NBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMbpn_p GN2 SETTLE_N NBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMbpn_n GN2 SETTLE NBIAS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMbpn_p GN2 SETTLE_N NBIAS VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * Mn2, 19 x 3 um at the NBIAS diode's 80 uA/um (gm/ID 6, 27 mS)
 XMn2_01 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
@@ -111,12 +114,13 @@ XMn2_19 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 * above the gate and Mp2 runs with VSD below its VSG. A divider rather than
 * a sink, because GP2 is only 0.23 V at ss_hot. During SETTLE 500 and 750
 * ohm of the same poly are switched across, which keeps the ratio and
-* settles in 0.5 ns.
+* settles in 0.5 ns. The switch on the W side is wide, because W sits at
+* 0.5 V and a narrow one skews the ratio until SETTLE falls.
 XCgp X GP2 cap_cmim w=52u l=52u
 XRgp GP2 W VSS rppd w=1u l=19u b=0
 XRgp_low GP2 VSS VSS rppd w=1u l=28.6u b=0
 XRgp_fast GP2 GP2F VSS rppd w=1u l=1.67u b=0
-XMbpp GP2F SETTLE W VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMbpp GP2F SETTLE W VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XRgp_fast_low GP2 GP2L VSS rppd w=1u l=2.6u b=0
 XMbpp_low GP2L SETTLE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 

@@ -23,13 +23,14 @@ XMpd G TRIMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt lna_dac Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * unit reference
-* NBIAS is filtered (1 kohm, 2 pF), mirrored once through a p pair (1:3)
+* NBIAS is filtered (4 kohm, 0.5 pF), mirrored once through a p pair (1:3)
 * and returned into six units as a diode, so the units run at their own
-* density while I3 keeps its ratio to Mn2's current. The 1:3 ratio lets DG
-* come up within a few ns of NBIAS at wake-up, before the follower can hold Z high. DG is decoupled because
-* its diode's noise would otherwise reach Z through every unit's gm.
-XRf NBIAS NBF VSS rppd w=1u l=3.6u b=0
-XCf NBF VSS cap_cmim w=37u l=37u
+* density while I3 keeps its ratio to Mn2's current. The 1:3 ratio and the
+* small filter capacitor let DG come up within a few ns of NBIAS at wake-up,
+* before the header turns the follower on. DG is decoupled because its
+* diode's noise would otherwise reach Z through every unit's gm.
+XRf NBIAS NBF VSS rppd w=1u l=14.4u b=0
+XCf NBF VSS cap_cmim w=18.5u l=18.5u
 XMref_s PREF NBF VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMref_pd PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XMref_pm DG PREF VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
