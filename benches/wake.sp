@@ -43,9 +43,11 @@ VTRIM3 TRIM3 0 pwl(0 {vdd*trim_bit3*settled} {supply_ramp} {vdd*trim_bit3})
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
-* A relative tolerance of 1e-3 takes 2.3 times fewer steps than 1e-4 and
-* gives the same node voltages to 1 mV and the same wake-up time (doc/benches.md).
-.option method=gear reltol=1e-3
+* The trapezoidal rule keeps the tone's amplitude at a few steps a period,
+* where gear at a relative tolerance of 1e-3 loses 0.6 dB. At 1e-3 it runs
+* four times faster than gear at 1e-4, with the same wake-up time and gain
+* (doc/benches.md).
+.option method=trap reltol=1e-3
 
 .control
 * internal nodes read by this bench
