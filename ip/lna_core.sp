@@ -5,7 +5,7 @@
 * switched rail
 * The header alone turns the core off; there is no footer, so every source
 * and every NBIAS-referenced gate shares VSS. 1.8 mm at L 0.2 um drops about
-* 10 mV at the 6.5 mA that the input pair and the cancelling stage draw.
+* 10 mV at the 5.8 mA that the input pair and the cancelling stage draw at tt.
 XMsw VDDS PWR_N VDD VDD sg13_lv_pmos w=1800u l=0.2u ng=360
 * decoupling of VDDS in two halves, since the kit allows 75 um by 75 um a MIM
 XCdec_1 VDDS VSS cap_cmim w=58u l=58u
@@ -88,7 +88,8 @@ XRgn GN2 NBIAS VSS rppd w=1u l=19u b=0
 XMbpn_n GN2 SETTLE NBIAS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMbpn_p GN2 SETTLE_N NBIAS VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
-* Mn2, 19 x 3 um at the NBIAS diode's 80 uA/um (gm/ID 6, 27 mS)
+* Mn2, 19 x 3 um mirrored from the NBIAS diode (80 uA/um), runs at about
+* 70 uA/um with W below the diode's VDS (4.0 mA, 25.6 mS at tt)
 XMn2_01 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn2_02 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMn2_03 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1

@@ -79,7 +79,7 @@ XM4_53 DM G S VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 XRs S VSS VSS rsil w=10u l=4.4u b=0
 
 * cascode
-* 196 x 2 um at gm/ID 10, with its gate at VDD: its low VGS leaves M4 about
+* 130 x 2 um at gm/ID 10, with its gate at VDD: its low VGS leaves M4 about
 * 70 mV above Vdsat at ss_cold, where a replica-biased gate would not fit.
 XMc_001 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 XMc_002 D VCASN DM VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

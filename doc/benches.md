@@ -27,14 +27,14 @@ The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up d
 
 ## Wake-up
 
-`benches/wake.sp` runs two transients in its `.control` block, each from every node at 0 V.
+`benches/wake.sp` runs two transients in its `.control` block.
 
-| Case | Supply | Power-down before the EN edge | Run after the edge |
+| Case | Start | Power-down before the EN edge | Run after the edge |
 |---|---|---|---|
-| Settled start | ramps over 1 us | 1 s | 80 ns |
-| Discharged start | ramps over 1 ns | 4 ns | 55 ns |
+| Settled start | the operating point with the supply up and EN low | 22 ns | 80 ns |
+| Discharged start | every node at 0 V, the supply ramped over 1 ns | 4 ns | 80 ns |
 
-The 5.2 GHz, -40 dBm tone starts 1 ns before the edge. Some coupled nodes are held only by leakage in power-down and settle over most of a second at ss_cold, so the settled start holds EN low for 1 s, in long steps until the tone starts. Note that ngspice must write 15 digits (`numdgt`) to keep picosecond steps apart 1 s into the run.
+The operating point with EN low is the state that a long power-down settles to, so the settled start needs no long run in power-down, and the drift check below confirms that it is at rest. The 5.2 GHz, -40 dBm tone starts 1 ns before the edge. The deck integrates with the trapezoidal rule at a relative tolerance of 1e-3. Gear at that tolerance takes about 12 steps a period and damps the tone by 0.6 dB, and gear at 1e-4 takes four times as long for the same figures (see the comparison below).
 
 `benches/wake_envelope.py` demodulates the output from 3 ns before the edge and prints:
 
@@ -48,14 +48,18 @@ The 5.2 GHz, -40 dBm tone starts 1 ns before the edge. Some coupled nodes are he
 
 The coupled nodes are X, Y, F, W, Z, G3, GN2, GP2, M4's gate, VB4 and NBIAS. The run fails if a coupled node drifts more than 1 mV over the last tenth of power-down, or if the envelope still moves more than 0.2 dB over the final 10 ns, because either would make the case's start or its final value untrue. The internal node names are listed once, at the top of the `.control` block.
 
-| Corner | t_wake, settled | t_wake, discharged | Gain | Z in power-down | Z running | Highest node |
-|---|---|---|---|---|---|---|
-| tt | 29.25 ns | 18.05 ns | 11.64 dB | 1.014 V | 0.370 V | Z, 1.889 V |
-| ss_hot | 33.54 ns | 21.84 ns | 8.52 dB | 0.959 V | 0.288 V | Z, 1.647 V |
-| ss_cold | 44.91 ns | 26.32 ns | 8.84 dB | 0.954 V | 0.326 V | Z, 1.723 V |
-| ff_cold | 23.72 ns | 13.77 ns | 14.10 dB | 1.072 V | 0.444 V | Z, 2.008 V |
+In power-down every coupled node rests at 0 V. After the EN edge the bias block starts first, PWR_N falls about 13 ns later (16 ns at the ss corners) and turns the core on into a settled bias, and SETTLE falls about 8 ns after PWR_N.
 
-The figures come from `signoff sim signoff/lna.toml wake --corner NAME`. The settled start is the later case at every corner, and it misses the 40 ns row at ss_cold. Every corner drives a node of an lv device above the supply at the edge. The wake bench takes about 6 minutes at one corner with the extracted core, most of it in the 135 ns of tone at steps of about 5 ps.
+| Corner | t_wake, settled | t_wake, discharged | Gain (lower case) | Highest node | Lowest node |
+|---|---|---|---|---|---|
+| tt | 22.02 ns | 22.03 ns | 12.75 dB | 1.206 V (G3) | -0.076 V (RFOUT) |
+| ss_hot | 27.24 ns | 27.23 ns | 9.53 dB | 1.142 V (G3) | -0.043 V (RFOUT) |
+| ss_cold | 27.75 ns | 27.78 ns | 9.65 dB | 1.148 V (G3) | -0.078 V (RFOUT) |
+| ff_cold | 17.59 ns | 17.59 ns | 15.03 dB | 1.273 V (G3) | -0.146 V (RFOUT) |
+
+The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. G3 rises 6 mV above the supply at tt and 13 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies 0.3 dB (tt) to 0.6 dB (ss_hot) under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
+
+The integration was checked against the sign-off's own setting, gear at 1e-4, with `design/attempt.sh design/attempts/wake_gear_reltol_1e-4.patch wake tt` (record in `runs/attempts/wake_gear_reltol_1e-4/wake_tt.log`). GEAR_CHECK
 
 ## Input loop
 

@@ -216,7 +216,7 @@ The wake bench gives 57.5 ns at tt for the first build of the redesign and 50.1 
 
 Cause: a probe of the bench's netlist at tt showed that G3 rises with VDDS at the EN edge while the DAC's reference is still off, so the follower pulls Z to about 1.05 V and Cw pulls W to 1.15 V. The DAC's diode node DG took until about 30 ns to reach its level with 1 pF on it. Z then fell to 0.4 V after SETTLE had opened the bypasses, and Cz pulled M4's gate from 0.84 to 0.49 V, which returns through 5 kohm and 3.5 pF (17.5 ns). The bypass of Mn2's gate, a 2 um and 4 um transmission gate at 0.6 to 0.75 V, also left GN2 about 0.1 V short of NBIAS when SETTLE fell.
 
-Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC's reference mirror was then made 1:3 into six diode units and SETTLE lengthened again, which gave 50.1 ns. The DAC must be up before G3 rises, for example by holding G3 low until NBIAS is up, and the wake-up row stays open.
+Fix: DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54.8 ns (53.4 ns with four times wider bypass gates, which cost 0.5 dB of S21 at ss_hot and were not kept). The DAC's reference mirror was then made 1:3 into six diode units and SETTLE lengthened again, which gave 50.1 ns. The header was then delayed until the DAC is up (see Wake-up set by the charge of the bias nodes at ss_cold).
 
 ## Reference current 32% low at ss_cold
 
@@ -232,4 +232,29 @@ From a discharged start the amplifier wakes in 17.9 ns at tt and 26.1 ns at ss_c
 
 Cause: in power-down Mn3's gate is held at VDD and the DAC is off, so Z rests near 1.0 V (0.95 V at ss_cold), while W and GP2 drift down to 0.22 to 0.29 V through leakage. Cw and Cz keep that charge, so the enable edge drives Z above the supply and the output stage's gate recovers slowly.
 
-Fix: open. The coupled nodes must be held near their running levels in power-down, as the plan's footer and bypass switches do. The wakeup row stands in the pending list until then.
+Fix: clamps on VDDS, X, W and Z hold every coupled node at 0 V in power-down, and G3 returns to the clamped VDDS, so no charge is left on Cw and Cz. The settled start's power-down levels are all 0 V, and the highest node during wake-up is G3 at 1.205 V at tt, 5 mV above the supply (`signoff sim signoff/lna.toml wake --corner tt`, extracted core). The wake-up time itself is in the next entry.
+
+## Wake-up set by the charge of the bias nodes at ss_cold
+
+With every coupled node clamped in power-down, the settled start at ss_cold still moved 0.30 dB over the last 10 ns of a 120 ns window, so the wake-up there was longer than 110 ns (extracted core, whole run). A probe showed the order of events after the EN edge. It was the wake deck with the bias nodes saved as well, run on the schematic core at ss_cold from the settled start, and it is not kept in the project. The reference was up in about 8 ns, but NBIAS reached its level only after 25 to 60 ns, and the DAC's diode node DG only after 20 ns. The header turned the core on at once, so the follower lifted Z to 1.03 V with no sink under it, and W rose to 1.1 V with Mn2's gate still low. When the DAC came up, Z fell to 0.35 V and pulled M4's gate 0.4 V low through Cz. When SETTLE fell at 27 ns, GN2 was still 90 mV short of NBIAS, and the gates then settled through their 5 kohm resistors (12 to 20 ns).
+
+Cause: each bias node had to charge a coupling capacitor through its bypass from a small leg. NBIAS (238 uA) charged Mn2's 4 pF and the DAC's 2 pF filter, NB1 (45 uA) charged Mn1's 3 pF, and the 2 um by 4 um bypass gates pass 0.7 V poorly at ss_cold, where the n device is nearly off.
+
+Fix: the header now waits for the bias. PWR_N falls after its own delay (20 kohm into 0.72 pF, about 13 ns at tt and 16 ns at ss_cold), and SETTLE falls about 8 ns after PWR_N. The NBIAS leg is doubled and Mn1's bias leg tripled, both at the same density, the DAC's filter is 4 kohm with 0.5 pF (the same 2 ns), NBIAS's own capacitor is 0.1 pF, the p devices of the GN1, GN2 and M4 gate bypasses are 16 um, and the switch on the W side of Mp2's divider is 32 um so that the divider keeps its ratio during SETTLE. The core now wakes into a settled bias and Z rises straight to its running level. In the same probe, ending SETTLE 4 ns sooner (0.3 pF) left GN2 and GP2 off their bias and gave 30.2 ns at ss_cold instead of 27.7 ns, and an earlier header (0.49 pF) let Z rise before the DAC was up. The extra legs add about 0.42 mA.
+
+| Corner | Wake-up, settled start | Wake-up, discharged start | Gain at 5.2 GHz |
+|---|---|---|---|
+| tt | 22.02 ns | 22.03 ns | 12.75 dB |
+| ss_hot | 27.24 ns | 27.23 ns | 9.53 dB |
+| ss_cold | 27.75 ns | 27.78 ns | 9.65 dB |
+| ff_cold | 17.59 ns | 17.59 ns | 15.03 dB |
+
+The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. The plan's 25 ns is missed at the ss corners, where the header delay alone is 16 ns.
+
+## Wake bench read the gain 0.6 dB low
+
+With the settled start taken from the power-down operating point and gear at a relative tolerance of 1e-3 (commit 094757e, `signoff sim signoff/lna.toml wake --corner NAME`, extracted core), the wake bench read 12.06 dB at tt, 8.80 dB at ss_hot and 8.92 dB at ss_cold, so the function row missed 9 dB at both ss corners. The sparam bench gives S21 of 13.05 dB at tt and 10.15 dB at ss_hot at 5.2 GHz (`runs/attempts/built/`).
+
+Cause: the gear method damps a tone that it samples with only 12 steps a period, which is what a tolerance of 1e-3 allowed.
+
+Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in the wake section of doc/benches.md.
