@@ -59,7 +59,7 @@ In power-down every coupled node rests at 0 V. After the EN edge the bias block 
 
 The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. G3 rises 6 mV above the supply at tt and 13 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies 0.3 dB (tt) to 0.6 dB (ss_hot) under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
 
-The integration was checked against the sign-off's own setting, gear at 1e-4, with `design/attempt.sh design/attempts/wake_gear_reltol_1e-4.patch wake tt` (record in `runs/attempts/wake_gear_reltol_1e-4/wake_tt.log`). GEAR_CHECK
+The integration was checked against the sign-off's own setting, gear at 1e-4, with `design/attempt.sh design/attempts/wake_gear_reltol_1e-4.patch wake tt` (record in `runs/attempts/wake_gear_reltol_1e-4/wake_tt.log`). It gave a wake-up of 22.02 ns and a gain of 12.68 dB, against 22.03 ns and 12.75 dB from the bench's own setting at tt, and took about eight times as long on a loaded machine.
 
 ## Input loop
 
