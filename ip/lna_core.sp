@@ -115,13 +115,12 @@ XMn2_19 W GN2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 * above the gate and Mp2 runs with VSD below its VSG. A divider rather than
 * a sink, because GP2 is only 0.23 V at ss_hot. During SETTLE 500 and 750
 * ohm of the same poly are switched across, which keeps the ratio and
-* settles in 0.5 ns. The switch on the W side is wide, because W sits at
-* 0.5 V and a narrow one skews the ratio until SETTLE falls.
+* settles in 0.5 ns.
 XCgp X GP2 cap_cmim w=52u l=52u
 XRgp GP2 W VSS rppd w=1u l=19u b=0
 XRgp_low GP2 VSS VSS rppd w=1u l=28.6u b=0
 XRgp_fast GP2 GP2F VSS rppd w=1u l=1.67u b=0
-XMbpp GP2F SETTLE W VSS sg13_lv_nmos w=32u l=0.13u ng=8
+XMbpp GP2F SETTLE W VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XRgp_fast_low GP2 GP2L VSS rppd w=1u l=2.6u b=0
 XMbpp_low GP2L SETTLE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 

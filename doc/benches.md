@@ -52,12 +52,12 @@ In power-down every coupled node rests at 0 V. After the EN edge the bias block 
 
 | Corner | t_wake, settled | t_wake, discharged | Gain (lower case) | Highest node | Lowest node |
 |---|---|---|---|---|---|
-| tt | 22.02 ns | 22.03 ns | 12.75 dB | 1.206 V (G3) | -0.076 V (RFOUT) |
-| ss_hot | 27.24 ns | 27.23 ns | 9.53 dB | 1.142 V (G3) | -0.043 V (RFOUT) |
-| ss_cold | 27.75 ns | 27.78 ns | 9.65 dB | 1.148 V (G3) | -0.078 V (RFOUT) |
-| ff_cold | 17.59 ns | 17.59 ns | 15.03 dB | 1.273 V (G3) | -0.146 V (RFOUT) |
+| tt | 21.91 ns | 21.91 ns | 13.02 dB | 1.206 V (G3) | -0.079 V (RFOUT) |
+| ss_hot | 27.28 ns | 27.27 ns | 9.83 dB | 1.141 V (G3) | -0.046 V (RFOUT) |
+| ss_cold | 27.66 ns | 27.61 ns | 9.95 dB | 1.148 V (M4 drain) | -0.089 V (RFOUT) |
+| ff_cold | 17.52 ns | 17.52 ns | 15.27 dB | 1.270 V (G3) | -0.151 V (RFOUT) |
 
-The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. G3 rises 6 mV above the supply at tt and 13 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies 0.3 dB (tt) to 0.6 dB (ss_hot) under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
+The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. G3 rises 6 mV above the supply at tt and 10 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies up to a few tenths of a dB under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
 
 The integration was checked against the sign-off's own setting, gear at 1e-4, with `design/attempt.sh design/attempts/wake_gear_reltol_1e-4.patch wake tt` (record in `runs/attempts/wake_gear_reltol_1e-4/wake_tt.log`). It gave a wake-up of 22.02 ns and a gain of 12.68 dB, against 22.03 ns and 12.75 dB from the bench's own setting at tt, and took about eight times as long on a loaded machine.
 

@@ -240,14 +240,14 @@ With every coupled node clamped in power-down, the settled start at ss_cold stil
 
 Cause: each bias node had to charge a coupling capacitor through its bypass from a small leg. NBIAS (238 uA) charged Mn2's 4 pF and the DAC's 2 pF filter, NB1 (45 uA) charged Mn1's 3 pF, and the 2 um by 4 um bypass gates pass 0.7 V poorly at ss_cold, where the n device is nearly off.
 
-Fix: the header now waits for the bias. PWR_N falls after its own delay (20 kohm into 0.72 pF, about 13 ns at tt and 16 ns at ss_cold), and SETTLE falls about 8 ns after PWR_N. The NBIAS leg is doubled and Mn1's bias leg tripled, both at the same density, the DAC's filter is 4 kohm with 0.5 pF (the same 2 ns), NBIAS's own capacitor is 0.1 pF, the p devices of the GN1, GN2 and M4 gate bypasses are 16 um, and the switch on the W side of Mp2's divider is 32 um so that the divider keeps its ratio during SETTLE. The core now wakes into a settled bias and Z rises straight to its running level. In the same probe, ending SETTLE 4 ns sooner (0.3 pF) left GN2 and GP2 off their bias and gave 30.2 ns at ss_cold instead of 27.7 ns, and an earlier header (0.49 pF) let Z rise before the DAC was up. The extra legs add about 0.42 mA.
+Fix: the header now waits for the bias. PWR_N falls after its own delay (20 kohm into 0.72 pF, about 13 ns at tt and 16 ns at ss_cold), and SETTLE falls about 8 ns after PWR_N. The NBIAS leg is doubled and Mn1's bias leg tripled, both at the same density, the DAC's filter is 4 kohm with 0.5 pF (the same 2 ns), NBIAS's own capacitor is 0.1 pF, and the p devices of the GN1, GN2 and M4 gate bypasses are 16 um. A 32 um switch on the W side of Mp2's divider was tried as well and taken out again, because its junction at W cost 0.22 dB of S21 and added 0.15 dB of NF at ss_hot for no gain in wake-up (`design/attempt.sh design/attempts/narrow_w_switch.patch BENCH CORNER`, records in `runs/attempts/narrow_w_switch/`). Narrowing M4's gate bypass to 4 um as well gave 0.03 dB more S21 at ss_hot, but its wake run at ss_cold stopped on a time step too small at M4's drain (`runs/attempts/narrow_w_and_g_switches/`), so it was not taken. The core now wakes into a settled bias and Z rises straight to its running level. In the same probe, ending SETTLE 4 ns sooner (0.3 pF) left GN2 and GP2 off their bias and gave 30.2 ns at ss_cold instead of 27.7 ns, and an earlier header (0.49 pF) let Z rise before the DAC was up. The extra legs raise the supply power at tt from 20.37 to 21.62 mW (whole runs, extracted core).
 
 | Corner | Wake-up, settled start | Wake-up, discharged start | Gain at 5.2 GHz |
 |---|---|---|---|
-| tt | 22.02 ns | 22.03 ns | 12.75 dB |
-| ss_hot | 27.24 ns | 27.23 ns | 9.53 dB |
-| ss_cold | 27.75 ns | 27.78 ns | 9.65 dB |
-| ff_cold | 17.59 ns | 17.59 ns | 15.03 dB |
+| tt | 21.91 ns | 21.91 ns | 13.02 dB |
+| ss_hot | 27.28 ns | 27.27 ns | 9.83 dB |
+| ss_cold | 27.66 ns | 27.61 ns | 9.95 dB |
+| ff_cold | 17.52 ns | 17.52 ns | 15.27 dB |
 
 The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. The plan's 25 ns is missed at the ss corners, where the header delay alone is 16 ns.
 
@@ -258,3 +258,11 @@ With the settled start taken from the power-down operating point and gear at a r
 Cause: the gear method damps a tone that it samples with only 12 steps a period, which is what a tolerance of 1e-3 allowed.
 
 Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in the wake section of doc/benches.md.
+
+## DAC code error over 1.5% in a mismatch sample
+
+The dac bench's ten fixed-seed mismatch samples at tt gave 0.34 to 1.97% of code error, with two samples over the project's 1.5% (`signoff run signoff/lna.toml`, whole run, samples 4 and 6). Before the bias block gained the header delay, the same seeds gave 0.18 to 0.99%, and with nine unconnected devices added to that older bias block in a scratch copy, which is not kept, they gave 0.37 to 0.78% (`signoff sim signoff/lna.toml dac --corner tt --samples 10` on commit c76368f and on that copy). Devices ahead of the DAC in the bench's netlist take their own draws, so the same seeds give the DAC other values, and the three sets are three draws of one spread.
+
+Cause: each unit is 0.7 um by 0.13 um, so its threshold mismatch is about 16 mV and its current about 14% at gm/ID 8.5. A slice of 2 to 16 units then misses its weight by up to a few percent, and the worst of ten samples lands on either side of 1.5%.
+
+Fix: open. Units of four times the area would halve the spread, but they add capacitance at Z and need the headroom at ss_hot that the undegenerated units were sized for. The dac_code_error row stands in the pending list.

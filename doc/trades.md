@@ -25,9 +25,9 @@ The operating point is read from the sparam bench's op at tt and a probe of the 
 
 The header (PMOS, 1.8 mm, L 0.2 um) is the only switch of the core. There is no footer, so Mn1's diode, NBIAS and every source share VSS. In power-down PWR_N turns the header off and clamps VDDS, X (which holds F and Y through L2 and RF), W and Z to VSS. SETTLE is high, so every bypass is closed and each gate sits at its own bias source, all at 0 V. G3 returns to VDDS, so it rises with VDDS.
 
-At the EN edge the bias block starts at once, but PWR_N falls only after its own delay (20 kohm into 0.72 pF, emptied at once by ENB), about 13 ns later at tt and 16 ns at the ss corners. By then the reference, NBIAS, VB4 and the DAC are up, so when the header turns the core on, Z rises straight to its running level with the DAC already sinking I3, and the gate couplings are charged by the bias legs rather than by the signal path. SETTLE falls about 8 ns after PWR_N (20 kohm into 0.6 pF, started from the header's delay). To charge the coupling capacitors within the header delay, the NBIAS leg carries twice and Mn1's bias leg three times what their diodes need, at the same density, and the bypass gates of GN1, GN2 and M4's gate have 16 um p devices. The extra legs cost about 0.42 mA. The design failure Wake-up set by the charge of the bias nodes at ss_cold gives the order of events before this change.
+At the EN edge the bias block starts at once, but PWR_N falls only after its own delay (20 kohm into 0.72 pF, emptied at once by ENB), about 13 ns later at tt and 16 ns at the ss corners. By then the reference, NBIAS, VB4 and the DAC are up, so when the header turns the core on, Z rises straight to its running level with the DAC already sinking I3, and the gate couplings are charged by the bias legs rather than by the signal path. SETTLE falls about 8 ns after PWR_N (20 kohm into 0.6 pF, started from the header's delay). To charge the coupling capacitors within the header delay, the NBIAS leg carries twice and Mn1's bias leg three times what their diodes need, at the same density, and the bypass gates of GN1, GN2 and M4's gate have 16 um p devices. With the extra legs the supply power at tt is 21.62 mW, against 20.37 mW before (whole runs, extracted core). The design failure Wake-up set by the charge of the bias nodes at ss_cold gives the order of events before this change.
 
-Mp2's gate divider keeps its ratio during SETTLE (500 and 750 ohm of the same poly switched across 5 and 7.5 kohm, with a 32 um switch on the W side), so no step is left when SETTLE falls. The cascode's gate sits at VDD in power-down and when running, so it never charges.
+Mp2's gate divider keeps its ratio during SETTLE (500 and 750 ohm of the same poly switched across 5 and 7.5 kohm), so no step is left when SETTLE falls. The cascode's gate sits at VDD in power-down and when running, so it never charges.
 
 ### Input network and output stage
 
