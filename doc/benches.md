@@ -1,6 +1,6 @@
 # Start-up, wake-up and loop benches
 
-These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8. The wake-up and loop figures are with the extracted core, and the start-up figures were taken before the core was drawn, with its schematic.
+These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The start-up and loop figures come from the whole run, `make signoff` (`signoff run signoff/lna.toml`).
 
 ## Start-up
 
@@ -16,14 +16,14 @@ The locked startup row takes the ratio of the first two readings. `benches/start
 
 | Corner | Ratio | Settled current | Over 50 uA | Start-up time |
 |---|---|---|---|---|
-| tt | 1.0001 | 50.05 uA | 1.001 | 1.72 ns |
-| ss_hot | 1.0001 | 51.49 uA | 1.030 | 2.52 ns |
-| ss_cold | 1.0001 | 34.09 uA | 0.682 | 1.85 ns |
-| ff_cold | 1.0001 | 50.93 uA | 1.019 | 1.25 ns |
+| tt | 1.0002 | 53.28 uA | 1.066 | 3.38 ns |
+| ss_hot | 1.0003 | 55.26 uA | 1.105 | 5.01 ns |
+| ss_cold | 1.0003 | 36.19 uA | 0.724 | 3.80 ns |
+| ff_cold | 1.0003 | 54.06 uA | 1.081 | 2.45 ns |
 
-The figures come from `signoff sim signoff/lna.toml startup --corner NAME` at each corner. The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner. The current row is missed at ss_cold and stands in the pending list (see the design failures).
+The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner. The current row is missed at ss_cold and, by 0.005, at ss_hot, and it stands in the pending list (see the design failures). The time row and the locked ratio row are met.
 
-The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up device's gate to VSS. `signoff run signoff/lna.toml --only faults -j 1` applied it to a copy and reported `pass startup_gate_grounded: caught by spec:startup_time: 999.95 ns (at most 10) at tt; 4 values from 999.95 to 999.95, 4 outside`, so the reference stayed stuck for the whole window at all four corners.
+The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up device's gate to VSS. The whole run applied it to a copy and reported `caught by spec:startup_time: 999.95 ns (at most 10) at tt; 4 values from 999.95 to 999.95, 4 outside`, so the reference stayed stuck for the whole window at all four corners.
 
 ## Wake-up
 
@@ -69,9 +69,9 @@ The measurement is proved on `tests/cases/loop_known.sp`, a three-pole loop (10 
 
 | Corner | pm_deg | 0 dB crossing | gm_db | -180 deg crossing | Loop gain in band, greatest |
 |---|---|---|---|---|---|
-| tt | 117.44 | 0.202 GHz | 14.21 | 9.99 GHz | -8.92 dB |
-| ss_hot | 111.24 | 0.104 GHz | 18.50 | 10.30 GHz | -12.66 dB |
-| ss_cold | 106.28 | 0.071 GHz | 21.00 | 10.91 GHz | -14.90 dB |
-| ff_cold | 123.25 | 0.392 GHz | 10.71 | 9.87 GHz | -5.65 dB |
+| tt | 133.34 | 0.368 GHz | 14.38 | 12.50 GHz | -4.84 dB |
+| ss_hot | 129.72 | 0.257 GHz | 15.40 | 12.33 GHz | -6.26 dB |
+| ss_cold | 129.45 | 0.258 GHz | 15.66 | 12.25 GHz | -6.26 dB |
+| ff_cold | 136.68 | 0.553 GHz | 13.48 | 12.67 GHz | -3.54 dB |
 
-The figures come from `signoff sim signoff/lna.toml loop --corner NAME`. The only 0 dB crossing is the low one that Cblk and the bias networks set, so pm_deg does not judge the band. The gain margin near 10 GHz is the figure that does, and it is least at ff_cold.
+Each corner has one 0 dB crossing and one -180 deg crossing. The 0 dB crossing is the low one that Cblk and the bias networks set, so pm_deg does not judge the band. The gain margin above the band is the figure that does, and it is least at ff_cold. The plan's 60 deg and 10 dB are met at every corner.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut of the amplifier was built, with its cause and the fix that was taken. Figures are from the schematic.
+Each entry is a failure met while the amplifier was built, with its cause and the fix that was taken. The entries come in the order they were met, first from the first cut and then from the redesign of the core. A figure is from the schematic unless its entry names the extracted core or the whole run (`make signoff`).
 
 ## Inverter-referenced follower current collapses at ss_cold
 
@@ -16,7 +16,7 @@ The first core drew RF as rppd w=2 um, l=6 um, which is about 780 ohm, not the 1
 
 Cause: the rppd body is about 260 ohm/sq with about 67 ohm um of end resistance, and the squares were counted the wrong way round.
 
-Fix: RF was redrawn as rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone). It was later shortened to l=2.9 um (about 205 ohm) to lower the swing at Y.
+Fix: RF was redrawn as rppd w=4 um, l=4 um (about 280 ohm, checked by a DC run of the resistor alone). The first cut then shortened it to l=2.9 um (about 205 ohm) to lower the swing at Y. The redesigned core uses 220 ohm (w 4 um, l 3.13 um).
 
 ## Noise figure raised by short RF fingers
 
@@ -64,7 +64,7 @@ The first integrated run gave S21 of 6.6 dB at 10.6 GHz at tt, with 11.2 dB at i
 
 Cause: the gain from X to Z falls to about 3 dB at 10.6 GHz, because gm3 and gmb3 (about 9 mS together) are small against the capacitance at Z, which includes M4's gate through Cz.
 
-Fix: a 1.5 nH gate coil (LG) between Cz and M4's gate hides M4's gate capacitance from Z at the top of the band. S21 at tt is 10.1 dB least. The ss corners still miss (see the pending list).
+Fix: a 1.5 nH gate coil (LG) between Cz and M4's gate hides M4's gate capacitance from Z at the top of the band. That brought the first cut's S21 at tt to 10.1 dB least, while the ss corners still missed. The redesign meets the row at every corner, with 9.67 dB least at ss_hot and 12.24 dB at tt (whole run, `make signoff`, extracted core, code 8).
 
 ## Wake-up over 40 ns at ss_hot
 
@@ -94,9 +94,9 @@ Fix: the header is drawn at L 0.2 um, which gives 1.39 uA at ff_cold and 0.33 uA
 
 The first integrated run gave NF of 6.8 dB at tt. At 10.6 GHz M4 contributes 29% of the output noise, Mn2 and Mp2 22%. After the gate coil, M4's share at 10.6 GHz is 17%, and Mn2 and Mp2 give 38% at 3.1 GHz.
 
-Cause: the gain ahead of the output stage is small, and the noise of Mn2 and Mp2 is not cancelled. Their gm (about 43 mS at tt) is held down by the capacitance that more width adds at X and Z (see doc/trades.md).
+Cause: the gain ahead of the output stage is small, and the noise of Mn2 and Mp2 is not cancelled. Their gm (about 43 mS at tt) is held down by the capacitance that more width adds at X and Z (design trades, First cut).
 
-Fix: open after three recorded attempts (doc/trades.md). The row stands in the pending list.
+Fix: open. The core was redesigned, and three recorded attempts on the redesign did not bring NF to 5 dB (design trades, Noise figure attempts). The whole run gives 7.38 dB at tt and 9.07 dB at ss_hot (`make signoff`, extracted core, code 8), and the row stands in the pending list.
 
 ## Match and stability held only by the multi-finger gate resistance
 
@@ -117,7 +117,7 @@ With the RF devices written as multi-finger instances (`ng` of 5 to 40, `rfmode=
 
 Cause: with `rfmode=1` and `ng` above 1, the kit's wrapper gives a gate resistance that grows with the finger count (43 ohm at the gate of the 23-finger Mn2, 4.9 ohm for the same width as single fingers). That resistance hid part of each gate's capacitance from X and Z and damped the input node. Without it the capacitance at X rises by 180 fF, the input ladder no longer matches it, and the peak near 9 GHz brings K below 1. The lower gate resistance noise improves NF at 3.1 GHz by 1.4 dB.
 
-Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core in `doc/trades.md`, not by gate resistance.
+Fix: every RF device (Mn1, Mp1, Mn2, Mp2, Mn3 and M4) is written as repeated single-finger instances with the same finger width and total width, which the extraction then agrees with. The match and the stability are restored by the redesign of the core (design trades, Core redesign), not by gate resistance.
 
 The figures come from `signoff sim signoff/lna.toml sparam --corner tt`, `noise --corner tt --samples 0` and `loop --corner tt`. The sparam bench reads Mn3's operating point by instance name, so the single-finger run used a copy of it that reads the first of Mn3's fingers. The loop bench's 116.8 deg belong to its 0 dB crossing at 0.20 GHz, which Cblk and the bias networks set. In band the loop gain stays below -9 dB, and the bench does not print the gain margin, so its margin row is judged on the wrong crossing. The gain margin above was read from the bench's loop curve.
 
@@ -135,7 +135,7 @@ With the core first extracted, the gain from X to Z at 5.2 GHz was 4.06 dB at tt
 
 Cause: the schematic allowed 15 fF on Y and W, 10 fF on G3 and nothing on Z. The extraction found 68 fF on Y, 91 fF on W and 85 fF on Z. Each single-finger device carries about 1.5 fF in its drain strip and Metal1 stub, over 40 fingers on W, and Cw's bottom plate adds 44 fF on Z. Narrowing the signal tracks and spines from 0.4 and 0.6 um to 0.3 and 0.4 um removed only 2 to 4 fF a net.
 
-Fix: neighbouring fingers now face drain to drain and source to source, the tracks of W, Y and Z lie nearest their rows and their spines nearest the bands, and the tracks are 0.6 um apart. Y, W and Z now carry 50, 62 and 78 fF, and the gain is 4.45 dB at tt and 2.15 dB at ss_cold, 0.5 dB under the schematic. The rest is the fingers' own strips and Cw's bottom plate.
+Fix: neighbouring fingers now face drain to drain and source to source, the tracks of W, Y and Z lie nearest their rows and their spines nearest the bands, and the tracks are 0.6 um apart. Y, W and Z then carried 50, 62 and 78 fF, and the gain was 4.45 dB at tt and 2.15 dB at ss_cold, 0.5 dB under the schematic. The rest is the fingers' own strips and Cw's bottom plate. The present core gives 6.58 dB at tt and 4.46 dB at ss_cold (core_gain_xz in the whole run, `make signoff`, extracted core, code 8), still short of the plan's 11 dB (pending `lna_core:spec:core_gain_xz`).
 
 ## Stability lower with the extracted core
 
@@ -143,7 +143,14 @@ With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GH
 
 Cause: the extracted devices are simulated with the kit's `pre_layout=0`, which drops the model's own allowance for gate fringe and overlap capacitance, and the extracted wiring puts back less of it at X (422 fF at 10 GHz against 477 fF). In copies of the extracted netlist, removing every coupling between the core's signal nets left K at 0.24, and removing all of its wiring capacitance lowered K to 0.05, so the loss comes from the devices' extracted form and not from a coupling of the drawn wires.
 
-Fix: none yet. The match and the stability are left to the redesign of the core, now judged with its extracted layout.
+Fix: the redesign of the core with every RF device as single fingers (design trades, Core redesign). It matches and stabilises the amplifier with the core as extracted, and its figures come from the whole run, `make signoff`, with the extracted core at code 8.
+
+| Corner | Rollett K, least | S11, greatest in band | Phase margin | Gain margin |
+|---|---|---|---|---|
+| tt | 15.96 | -9.20 dB | 133.3 deg | 14.4 dB |
+| ss_hot | 24.21 | -9.79 dB | 129.7 deg | 15.4 dB |
+| ss_cold | 28.34 | -9.67 dB | 129.5 deg | 15.7 dB |
+| ff_cold | 11.81 | -8.64 dB | 136.7 deg | 13.5 dB |
 
 ## Noise contributors lost with the extracted core
 
@@ -151,7 +158,7 @@ With the core extracted, `signoff sim signoff/lna.toml noise --corner tt --sampl
 
 Cause: the post script grouped the devices by instance path, and the extraction renumbers the core's devices.
 
-Fix: the script now groups each core device by its kind and nets, read from the netlist that was simulated (the noise contributors section of the measurements document). The same run then puts nothing under `other`.
+Fix: the script now groups each core device by its kind and nets, read from the netlist that was simulated (the noise contributors section of the measurements document). The same run then put nothing under `other`. In the whole run (`make signoff`, extracted core, code 8) `other` holds 0.008 of F - 1 at tt, nearly all of it the loss resistor of the output coil LO, which no group names.
 
 ## Headroom bench stopped with the extracted core
 
@@ -184,7 +191,7 @@ With RZ at Z, a plain 3.8 pF Co and LD of 1.4 nH, S21 was 7.3 dB at ss_hot and 7
 
 Cause: RZ took 2 dB from X to Z, and the output stage gave -1 dB at 3.1 GHz (LD shunts the drain) and +3 dB at 10.6 GHz into a bare 50 ohm.
 
-Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 is 10.3 dB least at ss_hot.
+Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 was then 10.3 dB least at ss_hot on the schematic. With the extracted core the whole run gives 9.67 dB there (`make signoff`, code 8).
 
 ## Negative coupling of the input coils costs gain at 10.6 GHz
 
@@ -208,7 +215,7 @@ The amplifier draws 1.91 uA in power-down at ff, 1.14 V and 85 C (crossing), and
 
 Cause: the 1.8 mm header alone leaks 1.30 uA of the 1.91 uA, with VDD across it. M4 leaks 0.19 uA, and the enable buffers and the bias mirrors the rest. At L 0.3 um and 2.4 mm the header still gave 1.57 uA, so its leakage hardly follows L.
 
-Fix: open. A narrower header costs drop at the 6.4 mA that it carries.
+Fix: open. A narrower header costs drop at the 6.4 mA that it carries. The whole run (`make signoff`, extracted core, code 8) gives 2.07 uA at ff_cold and 85 C and 0.49 uA at tt and 85 C. Its supply runs at ss_hot and ss_cold at 85 C stopped with "timestep too small" on the loop probe's source (`v.xdut.vloop`), so the stretch row was not measured there.
 
 ## Wake-up over 40 ns after the redesign
 

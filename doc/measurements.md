@@ -1,6 +1,6 @@
 # Noise contributors and headroom
 
-Two benches read the inside of the core: the noise bench, which splits the noise figure into its contributors, and the headroom bench, which holds every current source above its saturation voltage. In `signoff/lna.toml` the core is simulated as Magic extracted it. The extraction renumbers the core's devices (`X0`, `X1`, ...) and keeps the names of its labelled nets in lower case, so neither bench may name a core device. Both read the core through its nets instead, and give the same figures on the schematic and on the extracted core.
+Two benches read the inside of the core: the noise bench, which splits the noise figure into its contributors, and the headroom bench, which holds every current source above its saturation voltage. In `signoff/lna.toml` the core is simulated as Magic extracted it. The extraction renumbers the core's devices (`X0`, `X1`, ...) and keeps the names of its labelled nets in lower case, so neither bench may name a core device. Both read the core through its nets instead, so that they work alike on the schematic and on the extracted core.
 
 ## Noise contributors
 
@@ -11,63 +11,58 @@ Devices outside the core keep their schematic names and are grouped by instance 
 | Group | Core devices |
 |---|---|
 | dummies | MOS whose drain and source are one net |
-| bias | MOS whose gate is PWR, PWR_N, SETTLE or NBIAS: the header, the footer, the bypass switches and the holders |
+| bias | MOS whose gate is PWR_N, SETTLE or NBIAS: the header, the clamps, most bypass switches and Mn1's bias sink |
 | cancelling | MOS whose gate is GN2 or GP2 |
 | follower | MOS whose gate is G3 |
-| input_pair | MOS whose gate is X, GN1 or GP1, or whose drain or source is Y |
+| input_pair | MOS whose gate is X or GN1, or whose drain or source is Y |
 | rf | resistor between F and Y |
-| gate_bias | resistor with an end on GN1, GN2, GP1, GP2 (any GN or GP with a number), G3 or G4 |
-| z_load | resistor with an end on Z or on a net whose name begins with RZ |
+| gate_bias | resistor with an end on GN1, GN2, GP2 or G3 |
+| z_load | resistor with an end on Z |
 | floating | resistor to the simulator's ground, which ties a floating net of the extraction |
 | capacitors | `cap_cmim`, `cap_rfcmim`, `cparasitic` and plain capacitors |
 
 A MOS's drain and source are matched as a pair, since the extraction may swap them, and a resistor's ends in either order. Subcircuits that the core places are flattened first. A core device that fits no rule is counted under `other`, and the script prints it with its model and nets (`unassigned devices at 3.1 GHz`), so that you can add a rule for it. A core device in the spectra that the netlist does not hold, a missing or garbled `cells.spice`, and core devices without an `lna_core` in it, all fail the run.
 
-When the core gains a net, add it to `CORE_RULES`. The rules already cover the nets of the planned core (VSSS, PWR, SETTLE, GN1 and a resistor from Z through RZ). `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core with those nets in both forms, and `tests/test_noise_shares.py` checks that they give the same groups.
+When the core gains a net, add it to `CORE_RULES`. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core in both forms, and `tests/test_noise_shares.py` checks that they give the same groups.
 
-The table below comes from `signoff sim signoff/lna.toml noise --corner tt --samples 0` (extracted core) and the same command with `--schematic` (schematic core, which no longer carries estimated wire loads), both at trim code 8. The ss_hot column is `--corner ss_hot` on the extracted core. The rest of the amplifier is schematic in every column.
+The table below comes from the whole run, `make signoff` (`signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
 
-| Group | tt extracted, 3.1 GHz | tt extracted, 10.6 GHz | tt schematic, 3.1 GHz | tt schematic, 10.6 GHz | ss_hot extracted, 3.1 GHz | ss_hot extracted, 10.6 GHz |
-|---|---|---|---|---|---|---|
-| input_pair | 0.113 | 0.372 | 0.127 | 0.585 | 0.101 | 0.269 |
-| rf | 0.373 | 0.509 | 0.362 | 0.430 | 0.459 | 0.613 |
-| cancelling | 1.070 | 0.909 | 1.104 | 0.910 | 1.553 | 1.542 |
-| follower | 0.188 | 0.157 | 0.197 | 0.154 | 0.262 | 0.253 |
-| dac | 0.249 | 0.206 | 0.260 | 0.208 | 0.368 | 0.353 |
-| output | 0.296 | 0.184 | 0.306 | 0.198 | 0.540 | 0.395 |
-| coils | 0.117 | 0.221 | 0.119 | 0.211 | 0.149 | 0.326 |
-| gate_bias | 0.125 | 0.323 | 0.123 | 0.328 | 0.156 | 0.457 |
-| bias | 0.119 | 0.116 | 0.121 | 0.122 | 0.139 | 0.125 |
-| capacitors | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.005 |
-| z_load, dummies, floating, other | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| F - 1 | 2.652 | 2.999 | 2.721 | 3.147 | 3.730 | 4.338 |
-| NF (dB) | 5.63 | 6.02 | 5.71 | 6.18 | 6.75 | 7.27 |
+| Group | tt, 3.1 GHz | tt, 10.6 GHz | ss_hot, 3.1 GHz | ss_hot, 10.6 GHz |
+|---|---|---|---|---|
+| input_pair | 0.074 | 0.571 | 0.088 | 0.659 |
+| rf | 0.332 | 0.636 | 0.389 | 0.826 |
+| cancelling | 1.037 | 1.653 | 1.479 | 2.835 |
+| follower | 0.167 | 0.263 | 0.228 | 0.429 |
+| dac | 0.270 | 0.324 | 0.346 | 0.545 |
+| output | 0.220 | 0.432 | 0.411 | 0.936 |
+| coils | 0.150 | 0.335 | 0.208 | 0.518 |
+| gate_bias | 0.081 | 0.207 | 0.096 | 0.267 |
+| bias | 0.029 | 0.032 | 0.038 | 0.035 |
+| capacitors | 0.003 | 0.005 | 0.003 | 0.007 |
+| other | 0.008 | 0.008 | 0.017 | 0.019 |
+| z_load, dummies, floating | 0.000 | 0.000 | 0.000 | 0.000 |
+| F - 1 | 2.370 | 4.465 | 3.303 | 7.076 |
+| NF (dB) | 5.28 | 7.38 | 6.34 | 9.07 |
 
-A one-off comparison on the schematic's tt run found every core device in the same group as under the instance-name patterns that the script used before.
+The `other` group holds 38 devices in that run. Nearly all of it is the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), which no pattern of the output or coils groups names. The rest are the devices of Mn1's bias leg whose gates are PB1 or NB1 and the p bypasses driven from SETTLE_N, which fit no rule and give no noise to the third decimal.
 
 ## Headroom
 
 `benches/headroom.sp` finds the operating point and prints VDS and Vdsat (PSP's `vdss`) of one finger or unit of each current source, and `benches/headroom.py` prints the least margin, `headroom_min_v`, which the project's headroom row holds to 50 mV at ss_hot and ss_cold. The header runs in triode by design, so its drop is printed as `header_drop_mv` and left out of the margin.
 
-The DAC, the output stage and the bias block are read directly by instance name. The core's current sources (Mn2, Mp2 and Mn3) are read through replicas. A replica is one finger of the same kit device and size, placed in the bench itself, whose drain, gate, source and body are driven by unity voltage-controlled sources that copy the voltages of the core's nets (`xdut.xcore.w`, `xdut.xcore.gn2`, ...). It sits at exactly the bias of that device and gives its Vdsat. The controlling inputs draw no current, so the core's operating point does not move. Because the extraction has no wire resistance, every finger of a group sees the same four voltages.
+The DAC, the output stage and the bias block are read directly by instance name. The core's current sources (Mn1, the sink and the p mirror of Mn1's bias leg, Mn2, Mp2 and Mn3) are read through replicas. A replica is one finger of the same kit device and size, placed in the bench itself, whose drain, gate, source and body are driven by unity voltage-controlled sources that copy the voltages of the core's nets (`xdut.xcore.w`, `xdut.xcore.gn2`, ...). It sits at exactly the bias of that device and gives its Vdsat. The controlling inputs draw no current, so the core's operating point does not move. Because the extraction has no wire resistance, every finger of a group sees the same four voltages.
 
-The replicas are one line each in the bench, under "core current sources", with their four nets and their finger's w and l. When the core's sizes or nets change, edit those lines. `benches/headroom.py` then checks each replica against the netlist that was simulated: it must copy at least one finger of the core with the same model, w and l (within 0.1%), `rfmode`, gate, body, and drain and source, and its operating point must be read. Otherwise the run fails, as it does when the bench holds no replica. The check reads `run.sp` and `cells.spice` in the run folder. A new current source in the core (for example Mn1 once its gate is biased from a mirror) needs a replica line of its own, because the check cannot tell that one is missing.
+The replicas are one line each in the bench, under "core current sources", with their four nets and their finger's w and l. When the core's sizes or nets change, edit those lines. `benches/headroom.py` then checks each replica against the netlist that was simulated: it must copy at least one finger of the core with the same model, w and l (within 0.1%), `rfmode`, gate, body, and drain and source, and its operating point must be read. Otherwise the run fails, as it does when the bench holds no replica. The check reads `run.sp` and `cells.spice` in the run folder. A new current source in the core needs a replica line of its own, because the check cannot tell that one is missing.
 
-Every net that a replica copies must be labelled in the core's layout, or the extraction gives it another name. The present layout labels w, gn2, gp2, g3 and vdds, and Z is a port. The planned core will need vsss (the footer's rail, the source of Mn1 and Mn2) and gn1 labelled as well.
+Every net that a replica copies must be labelled in the core's layout, or the extraction gives it another name. The present layout labels y, gn1, pb1, nb1, w, gn2, gp2, g3 and vdds, and Z, NBIAS, VDD and VSS are ports.
 
-On the schematic at tt, each replica's margin equals that of the core's own first finger read directly to within 0.01 mV, which `tests/test_headroom.py` checks (2 mV tolerance) on every run of the tests:
+`tests/test_headroom.py` simulates the bench on the schematic at tt on every run of the tests and holds the margins of the Mn2, Mp2 and Mn3 replicas to those of the core's own first fingers, read directly, within 2 mV.
 
-| Device | Replica margin (mV) | Core finger read directly (mV) |
-|---|---|---|
-| Mn2 | 206.01 | 206.01 |
-| Mp2 | 439.82 | 439.82 |
-| Mn3 | 532.05 | 532.05 |
+The least margins come from the whole run, `make signoff` (`signoff run signoff/lna.toml`, headroom bench at ss_hot and ss_cold), with the core extracted, every other block from its schematic, and trim code 8. Each core column is the margin of its replica, and the DAC column is the least of its fixed part and slices.
 
-The least margins come from `signoff sim signoff/lna.toml headroom --corner ss_hot` and `--corner ss_cold`, with the extracted core and with `--schematic`. The capacitance-only extraction does not change the operating point, so both give the same figures.
+| Corner | Least margin (mV) | Where | Mn1 | Mn2 | Mp2 | Mn3 | Mn1's bias leg | DAC units | M4 | Header drop (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 51.1 | bias block, Mpv (VDS 253.0 mV, Vdsat 201.9 mV) | 130.7 | 83.5 | 363.2 | 550.5 | 172.8 | 79.9 | 74.5 | 13.3 |
+| ss_cold | 160.7 | output stage, M4 (VDS 397.8 mV, Vdsat 237.1 mV) | 214.1 | 246.8 | 364.0 | 575.1 | 263.2 | 163.5 | 160.7 | 7.7 |
 
-| Corner | Least margin (mV) | Where | Mn2 | Mp2 | Mn3 | DAC units | Header drop (mV) |
-|---|---|---|---|---|---|---|---|
-| ss_hot | -25.0 | bias block, Mpv (VDS 254.6 mV, Vdsat 279.6 mV) | 90.7 | 468.6 | 555.5 | 48.9 | 11.5 |
-| ss_cold | 115.1 | bias block, Mpv (VDS 310.0 mV, Vdsat 195.0 mV) | 177.9 | 520.4 | 578.3 | 139.0 | 6.5 |
-
-At ss_hot the row is missed by the bias block's Mpv, which runs in triode, and the DAC's fixed part and largest slice have 48.9 mV, just under 50 mV. Both lie outside the core (the first-cut review, FC8). The core's own current sources keep 90 mV or more.
+The row is met, by 1.1 mV at ss_hot, where the bias block's Mpv sets the least margin. The core's own current sources keep 83 mV or more.

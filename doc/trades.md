@@ -2,7 +2,7 @@
 
 ## Core redesign
 
-The redesign keeps the plan's topology. The input pair's current is held by a mirror, Mn2 and Mp2 run at low gm/ID, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm with a bypass switch for power-down and SETTLE. It is built on the schematic in `ip/`. Every figure below names the run that made it, and every run is on the schematic at trim code 8 (`trim/codes.sp` still holds code 8 at every corner). A hand figure says so.
+The redesign keeps the plan's topology. The input pair's current is held by a mirror, Mn2 and Mp2 run at low gm/ID, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm with a bypass switch for power-down and SETTLE. The design is in `ip/`, and its core is drawn by `layout/lna_core.py`. Every figure below names the run that made it and is at trim code 8, because `trim/codes.sp` still holds code 8 at every corner. The results table, and every figure that names the whole run, come from `make signoff` with the core extracted from its layout. The operating point, the choice of the input network and of the output stage, and the block bench figures come from the schematic. The noise figure attempts come from the extracted core of an earlier commit. A hand figure says so.
 
 ### Devices and currents
 
@@ -10,16 +10,16 @@ RF is 220 ohm (rppd, w 4 um, l 3.13 um). Every RF device is written as repeated 
 
 | Device | Size (single fingers, L 0.13 um) | Current at tt | gm at tt | Bias |
 |---|---|---|---|---|
-| Mn1 | 15 x 3 um | 1.82 mA | 14.7 mS | gate coupled from X through 3 pF, biased through 5 kohm from a local diode at 40 uA/um, fed from NBIAS through a p mirror (45 uA a leg) |
+| Mn1 | 15 x 3 um | 1.82 mA | 14.7 mS | gate coupled from X through 3 pF, biased through 5 kohm from a local diode at 40 uA/um, fed from NBIAS through a p mirror (135 uA a leg) |
 | Mp1 | 14 x 4 um | 1.82 mA | 11.1 mS | self-biased through RF |
-| Mn2 | 19 x 3 um | 4.01 mA | 25.6 mS | gate coupled through 4 pF, biased from NBIAS (one 3 um finger at 80 uA/um) through 5 kohm |
+| Mn2 | 19 x 3 um | 4.01 mA | 25.6 mS | gate coupled through 4 pF, biased from NBIAS (a diode of two 3 um fingers at 80 uA/um in the bias block) through 5 kohm |
 | Mp2 | 17 x 4 um | 4.04 mA | 17.9 mS | gate coupled through 4 pF, biased from W by a 5 kohm over 7.5 kohm divider |
 | Mn3 | 6 x 3 um | 1.40 mA | 8.5 mS | gate coupled from Y through 2.4 pF, biased from VDDS through 5 kohm, current from the DAC |
-| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of six units, fed from NBIAS (filtered, 1 kohm and 2 pF) through a 1:3 p mirror |
+| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of six units, fed from NBIAS (filtered, 4 kohm and 0.5 pF) through a 1:3 p mirror |
 | M4 | 53 x 2 um, 4 ohm rsil | 8.3 mA | 49.8 mS | gate biased from VB4 through 5 kohm |
 | Cascode | 130 x 2 um | 8.3 mA | | gate at VCASN, which is VDD through 2 kohm, decoupled to VDD |
 
-The operating point is read from the sparam bench's op at tt and a probe of the same netlist. The supply current is 17.5 mA with EN high (sparam's idd_ma at tt).
+The currents and gm were read on the schematic from the sparam bench's op at tt and a probe of the same netlist, before the bias legs were widened for wake-up, and the whole run does not print them. The supply current is 18.0 mA with EN high (sparam's idd_ma at tt in the whole run, extracted core).
 
 ### Power-down and wake-up
 
@@ -35,44 +35,50 @@ The input network has L1 of 0.8 nH, L2 of 3 nH, k of -0.3 and Cblk of 8 pF, with
 
 RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slow corners with it. The output stage drives the load through Co (1.5 pF) and a 1 nH series coil LO, which with LD (2 nH) and the drain capacitance step the 50 ohm load up at the drain at both ends of the band. RD is about 1.2 kohm (rsil) across LD. The choice came from 28 variants of LD, RD, Co and LO run with the sparam bench at ss_hot.
 
-### Results on the schematic
+### Results of the whole run
 
-| Row | Target | tt | ss_hot | ss_cold | ff_cold | Run |
+| Row | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S11, greatest in band | -8 dB or less | -8.98 dB | -9.54 dB | -9.12 dB | -8.61 dB | sparam |
-| S21, least in band | 11.5 dB at tt, 10 dB worst | 12.71 dB | 10.24 dB | 10.80 dB | 14.16 dB | sparam |
-| Rollett K, least from 0.1 to 30 GHz | 1.3 at ff_cold, above 1 | 12.6 | 18.6 | 21.6 | 9.8 | sparam |
-| Magnitude of delta, greatest | below 1 | 0.952 | 0.953 | 0.953 | 0.952 | sparam |
-| NF, greatest in band | as low as the rows allow | 6.77 dB | 8.41 dB | 6.92 dB | 5.60 dB | noise, `--samples 0` |
-| NF at 3.1 GHz | | 5.11 dB | 6.12 dB | 4.78 dB | 4.47 dB | noise, `--samples 0` |
-| Supply power | 22.5 mW or less at tt | 20.40 mW | 17.16 mW | | 24.05 mW | supply |
-| Power-down current | 1 uA or less at 85 C | 0.47 uA (85 C) | 0.10 uA | | 2.00 uA (85 C) | supply (`temp=85` line) |
+| S11, greatest in band | -8 dB or less | -9.20 dB | -9.79 dB | -9.67 dB | -8.64 dB | sparam |
+| S21, least in band | 11.5 dB at tt, 10 dB at the worst corner | 12.24 dB | 9.67 dB | 10.15 dB | 13.81 dB | sparam |
+| Rollett K, least from 0.1 to 30 GHz | 1.3 or more at ff_cold | 15.96 | 24.21 | 28.34 | 11.81 | sparam |
+| Magnitude of delta, greatest | below 1 | 0.961 | 0.962 | 0.962 | 0.961 | sparam |
+| Capacitance at X at 10 GHz | 0.7 pF or less | 535 fF | 528 fF | 539 fF | 541 fF | sparam |
+| Gain from X to Z at 5.2 GHz | 11 to 13 dB | 6.58 dB | 4.75 dB | 4.46 dB | 8.04 dB | core_gain |
+| NF, greatest in band | the specification's 5 dB | 7.38 dB | 9.07 dB | 7.54 dB | 6.12 dB | noise |
+| NF at 3.1 GHz | | 5.28 dB | 6.34 dB | 4.97 dB | 4.61 dB | noise |
+| NF, greatest over 10 mismatch samples | 5 dB | 7.31 to 7.47 dB | | | | noise |
+| Input loop, phase and gain margin | 60 deg and 10 dB | 133.3 deg, 14.4 dB | 129.7 deg, 15.4 dB | 129.5 deg, 15.7 dB | 136.7 deg, 13.5 dB | loop |
+| Supply power | 22.5 mW or less at tt | 21.62 mW | | | | supply |
+| Power-down current at 85 C | 1 uA or less | 0.49 uA | stopped | stopped | 2.07 uA (1.26 V) | supply |
 | Least current-source headroom | 50 mV at ss_hot and ss_cold | | 51.1 mV | 160.7 mV | | headroom |
 | Header drop | | | 13.3 mV | 7.7 mV | | headroom |
-| OIP3 of the output stage at 1.14 V | +8 dBm | | +8.51 dBm | +8.19 dBm | | output |
-| DAC code error | 1.5 % | 0.86 % (worst of 10 samples) | 0.00001 % | 0.00004 % | 0.00005 % | dac |
-| Start-up ratio | 0.95 to 1.05 | 1.00 | | | | startup |
-| Wake-up | 25 ns or less | 50.1 ns | not run | not settled in 75 ns (before the DAC change) | 47.5 ns (before the DAC change) | wake |
-| Gain in the wake bench's transient | 9 dB | 12.10 dB | not run | not read | 14.48 dB (before the DAC change) | wake |
+| OIP3 of the output stage | +8 dBm or more at 1.14 V | not finished | +8.51 dBm | not finished | +12.41 dBm (1.26 V) | output, schematic |
+| DAC code error | 1.5 % | 1.97 % (worst of 10 samples), 0.00001 % without mismatch | 0.00005 % | 0.00001 % | 0.00004 % | dac, schematic |
+| Start-up ratio | 0.95 to 1.05 | 1.0002 | 1.0003 | 1.0003 | 1.0003 | startup |
+| Reference current over its design value | 0.9 to 1.1 | 1.066 | 1.105 | 0.724 | 1.081 | startup |
+| Reference start-up time | 10 ns or less | 3.38 ns | 5.01 ns | 3.80 ns | 2.45 ns | startup |
+| Wake-up, later of both starts | 25 ns or less | 22.03 ns | 27.24 ns | 27.78 ns | 17.59 ns | wake |
+| Gain in the wake bench's transient | 9 dB | 12.75 dB | 9.53 dB | 9.66 dB | 15.03 dB | wake |
 
-Each figure comes from `signoff sim signoff/lna.toml BENCH --corner CORNER`, one bench at one corner, on the last committed design. The power-down current at ff, 1.14 V and 85 C is 1.91 uA (`signoff sim runs/crossings.toml supply --corner ff_low_hot`). The output bench's OIP3 was run before the bypass switches of M4's gate were returned to their first width, which does not change the stage's linearity. The DAC's ten mismatch samples, the power at ss_hot and ff_cold, the power-down currents and the start-up ratio were run before the DAC's reference mirror became 1:3 and SETTLE was lengthened, and the other figures after.
+The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make signoff`, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks`), which had not finished at tt and ss_cold after 30 minutes. The supply runs at ss_hot and ss_cold at 85 C stopped with "timestep too small" on the loop probe's source, so the power-down current has no figure there.
 
-S11, S21, K, power at tt, OIP3, headroom, the DAC and start-up meet their targets. The wake-up misses both the plan's 25 ns and the specification's 40 ns, NF misses 5 dB at every corner, and the power-down current misses the plan's 1 uA at ff and 85 C but stays within the specification's 2 uA stretch row.
+S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6, which the pending list does not yet carry. The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
 
 ### Review findings
 
 | Finding | Taken | What was built, or why not |
 |---|---|---|
 | RR1, G3's conflicting connections | yes | G3's 5 kohm and its bypass return to VDDS, which is clamped to VSS in power-down, and G3 has no clamp of its own. G3 and VDDS rise together, then Y. |
-| RR2, clamps bypass the header-footer stack | yes, differently | The footer is removed and the header alone is budgeted. VDDS is clamped, so the header's leakage goes to VSS. The header leaks 1.30 uA of the 1.91 uA at ff, 1.14 V and 85 C (design failures, Power-down current over 1 uA at ff and 85 C). |
+| RR2, clamps bypass the header-footer stack | yes, differently | The footer is removed and the header alone is budgeted. VDDS is clamped, so the header's leakage goes to VSS. The header leaks 1.30 uA of the 1.91 uA at ff, 1.14 V and 85 C on the schematic (design failures, Power-down current over 1 uA at ff and 85 C). |
 | RR3, capacitance at Y | yes | Not recounted by hand. The input network was chosen by sparam runs of the whole circuit at every corner instead of the hand model. |
-| RR4, S21 at 10.6 GHz | yes | RZ removed, output series peaking added, with ss_hot as the gate. S21 is 10.3 dB least at ss_hot. |
+| RR4, S21 at 10.6 GHz | yes | RZ removed, output series peaking added, with ss_hot as the gate. S21 is 9.67 dB least at ss_hot in the whole run, under the plan's 10 dB. |
 | RR5, coupling dividers | yes | Cgn and Cgp are 4 pF, Mn1's coupling capacitor 3 pF. |
 | RR6, VCASN settling | yes | VCASN's 4 pF goes to VDD, and VCASN sits at VDD in power-down. |
-| RR7, footer and header drops | yes | Footer removed. The header drops 13.3 mV at ss_hot and 7.5 mV at ss_cold, printed by the headroom bench. |
-| RR8, DAC headroom | yes, differently | The units are not degenerated, so the DAC's gm is 11.6 mS at tt, not 5 mS. Their least margin is 80 mV at ss_hot at code 8. Codes 0 and 15 were not run at the slow corners. |
+| RR7, footer and header drops | yes | Footer removed. The headroom bench prints the header's drop, 13.3 mV at ss_hot and 7.7 mV at ss_cold in the whole run. |
+| RR8, DAC headroom | yes, differently | The units are not degenerated, so the DAC's gm is 11.6 mS at tt, not 5 mS. Their least margin is 79.9 mV at ss_hot at code 8 in the whole run. The headroom bench was not run at codes 0 and 15. |
 | RR9, noise terms by scaling | yes | Every term below comes from the noise bench. |
-| RR10, power at ff_cold | yes | 24.0 mW at ff_cold (supply bench), 20.0 mW at tt. The 22.5 mW budget is held at tt, where the specification's row applies. |
+| RR10, power at ff_cold | yes | The 22.5 mW budget is held at tt, where the specification's row applies, and the whole run gives 21.62 mW there. The whole run measures the power at tt only. ff_cold drew 24.05 mW on the schematic before the DAC's reference mirror became 1:3 (`signoff sim signoff/lna.toml supply --corner ff_cold`). |
 | RR11, Mp2's shift network | yes | A divider of the same poly with resistors switched across, so no MOS path sets the shift and no sink adds noise. |
 
 ### Noise figure attempts
@@ -92,7 +98,7 @@ The noise bench splits F - 1 of the built design into its contributors, each ref
 | Bias, capacitors and the rest | 0.03 | 0.03 | 0.05 | 0.04 |
 | F - 1 | 2.30 | 4.11 | 3.19 | 6.53 |
 
-NF is greatest at 10.6 GHz, 7.09 dB at tt and 8.77 dB at ss_hot. The term of Mn2 and Mp2 is the largest at every point, so each attempt aims at it.
+NF is greatest at 10.6 GHz, 7.09 dB at tt and 8.77 dB at ss_hot. The term of Mn2 and Mp2 is the largest at every point, so each attempt aims at it. The design has since changed in its header delay, bias legs, gate bypasses and the DAC's filter, and the whole run gives 7.38 dB at tt and 9.07 dB at ss_hot, where the term of Mn2 and Mp2 is still the largest at every point (the noise contributors section of the measurements document).
 
 Each attempt is a patch in `design/attempts/` against `ip/lna_core.sp` and `ip/lna_dac.sp`. You run one with `design/attempt.sh design/attempts/NAME.patch BENCH CORNER`, or with `none` in place of the patch for the built design. The script applies the patch to a copy of the committed project, draws the core, runs `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` and keeps the printout in `runs/attempts/NAME/BENCH_CORNER.log`, whose first lines give the commit and the exact command. Every record below was made on commit bb9f435, from the extracted core at code 8. In the table, the NF and the term come from `noise_tt.log` and `noise_ss_hot.log` in the record's folder, and the sparam rows from `sparam_tt.log`, `sparam_ss_hot.log`, `sparam_ss_cold.log` and `sparam_ff_cold.log`.
 
@@ -109,7 +115,7 @@ None of the attempts was kept. A 5 dB NF needs F - 1 of 2.16 across the band. Ev
 
 ### What is not shown
 
-The loop bench still rebuilds the top level by hand with the old ports, so the input loop's phase margin was not run. Codes 0 and 15 were not run at the slow corners. The startup bench was run at tt only. The wake bench was not run at ss_hot. No crossing other than the power-down current at ff, 1.14 V and 85 C was run.
+The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. The output stage's OIP3 has no figure at tt, ss_cold or any crossing, because its block bench had not finished after 30 minutes, and the power-down current has none at ss_hot and ss_cold at 85 C, because the supply bench stopped there. Codes 0 and 15 were run in the DAC's own bench only, never in the whole amplifier. At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point, and no row of the whole amplifier is judged there.
 
 ## First cut
 
@@ -126,22 +132,8 @@ Each of those costs something else:
 | gm3 at the same current (higher gm/ID) | gain | the follower cuts off at a smaller input, vX of (Rs/RF) over Mn3's gm/ID, so IIP3 falls |
 | RF | less noise from RF, more gain | a larger swing at Y for the follower, so IIP3 falls (RF/Rs of 4 is the compromise) |
 
-The output stage's noise reaches 14 to 17% of the output noise at tt, because the gain ahead of it is only 8 dB at 3.1 GHz and 3 dB at 10.6 GHz. The gate coil LG lifts the top of the band, but not the gain ahead of M4.
+The review of the first cut found the output stage giving 14 to 21% of the output noise at tt, because the gain from X to Z was only 8.0 dB at 3.1 GHz and 2.9 dB at 10.6 GHz (Review of the first cut, FC5). The gate coil LG lifts the top of the band, but not the gain ahead of M4.
 
 ### Attempts at the noise figure
 
-The noise figure is greatest in band at every corner and does not meet 5 dB. Three attempts are recorded here, each run on the schematic at tt through the sparam and noise benches with the real bias, DAC and output stage.
-
-| Attempt | What changed | NF greatest (dB) | S21 least (dB) | S11 greatest (dB) | Supply (mA) |
-|---|---|---|---|---|---|
-| 1 | First integration, RF 280 ohm, no gate coil | 6.81 | 6.64 | -8.86 | 14.1 |
-| 2 | Gate coil LG, then a bounded random search over the core's sizes, the coils and the DAC unit at tt | 5.75 | 11.00 | -8.50 | 13.6 |
-| 3 | As 2, but with RF held at 205 ohm, I3 of 1.5 mA or more, Mn3 at gm/ID 6 or less, and every coupling time constant near 2 ns | 6.80 | 10.06 | -8.44 | 14.5 |
-
-After attempt 3 the header's L was raised from 0.13 um to 0.2 um to cut power-down leakage (1.39 uA at ff_cold at 85 C instead of 3.41 uA), which moved the tt figures to NF 6.83 dB, S21 10.01 dB and S11 -8.38 dB.
-
-The script and the record of attempt 2's random search were not kept in the project, so its row cannot be rerun and its figures support no decision. As recorded at the time, attempt 2 reached its figure with I3 of about 0.65 mA and RF/Rs of 5.5. The follower would then cut off near vX of 30 mV, so the IIP3 row would fail, and its 10 kohm gate resistor on Mp2 made wake-up miss 40 ns at ss_hot. It was not taken. Attempt 3 is the design in `ip/`.
-
-Three further variants of attempt 3 were run and not taken: Mn1 at L 0.3 um (NF 7.0 to 7.3 dB at tt), the whole cancelling path and the DAC scaled up by 1.4 (NF 7.40 dB, S21 8.67 dB, 16.5 mA), and M4 at 120 um or 160 um with and without a larger gate coil (NF 6.8 to 7.4 dB, S21 at 10.6 GHz falls). In each, the larger devices added more capacitance at X or Z than they gave in gm.
-
-The remaining way forward is a larger change: more current in the cancelling path together with an input network of higher order that absorbs the larger capacitance at X. That is left to the next revision of the core.
+The first cut's noise figure did not reach 5 dB at any corner. It was attacked at tt on the schematic by the first integration, by a gate coil LG followed by a bounded random search over the core's sizes, the coils and the DAC unit, by a version of that search held to the follower's linearity and to short coupling time constants, and by variants of the last with a longer Mn1, a larger cancelling path and a larger M4. Those runs and their scripts were not kept, so no figure of them is given. The last search gave the first cut's design. The review of the first cut found its noise figure limited by the design rather than by its trim and called for a larger change of the core and its summing node (design review, FC5), which is the redesign above.
