@@ -11,23 +11,35 @@ XMenb_p ENI ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XMdrv_n PWR_N ENI VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
 XMdrv_p PWR_N ENI VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
 
-* constant-gm core
-* Mn2 is four times Mn1, so gm of Mn1 is about 1/Rref. Rref (about 2.6 kohm)
-* was set by a DC sweep for 50 uA a branch at tt, because L 1 is beyond the
-* gm/ID tables. The current falls to 34 uA at ss_cold (mobility and wcs Rref).
-XMn1 VN VN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
-XMn2 VP VN SREF VSS sg13_lv_nmos w=16u l=1u ng=8
-XRref SREF VSS VSS rppd w=1u l=10u b=0
-* PMOS unit is 6u/0.5u per 12.5 uA (gm/ID about 10 at L 0.5) for a low
+* reference core
+* Mvt's gate-source voltage sits across Rref, which carries half a branch,
+* so a branch is 2 VGS/Rref. At about 12 uA/um and L 1 um, Mvt's VGS moves
+* with the MOS corner as rppd moves with its own (ss with wcs, ff with bcs)
+* and hardly with temperature, which holds Mn2 between 47.7 and 50.0 uA
+* over the four corners.
+* Mp2 feeds VN three quarters of a branch, Mn1 (half of Mn2) takes half and
+* Mvt the rest. The quarter that Mvt carries is a difference of two mirrors,
+* so a mirror error reaches the branch three times over. Rref takes half a
+* branch, not a quarter, to keep SREF's pole fast against VP's, which damps
+* the branch after start-up.
+XMn1 VN VN VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMn2 VP VN VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XMvt VN SREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XRref SREF VSS VSS rppd w=0.5u l=43u b=0
+* PMOS fingers are 2u/0.5u at about 4 uA (gm/ID about 10 at L 0.5) for a low
 * Vsd,sat, because VB4 leaves its leg only about 0.3 V at ss_hot.
 XMp1 VP VP VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
-XMp2 VN VP VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
+XMp2 VN VP VDD VDD sg13_lv_pmos w=18u l=0.5u ng=9
+XMp3 SREF VP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
 
 * start-up
-* SU is NOR(VN, ENB). It pulls VP low while VN sits near ground with the
-* block enabled. The VN-driven PMOS is weak, so the NOR trips well below the
-* running VN even at ff_cold.
+* SU is NOR(VN, ENB), pulled low by SREF as well. It pulls VP low while VN
+* sits near ground with the block enabled. VN falls again above the running
+* current, when Mvt takes all of Mp2's current, so SREF must turn the
+* start-up off there or it would hold VP low. The VN-driven PMOS is weak, so
+* the NOR trips well below the running VN even at ff_cold.
 XMsu_pa SUM ENB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMsu_nc SU SREF VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMsu_pb SU VN SUM VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMsu_na SU VN VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMsu_nb SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -35,16 +47,16 @@ XMsu SUK SU VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XRsu VP SUK VSS rppd w=0.5u l=4u b=0
 
 * NBIAS leg
-* 4.75 branches (238 uA at tt) into one 3 um finger, which sets NBIAS at
+* 5.1 branches (246 uA at tt) into one 3 um finger, which sets NBIAS near
 * Mn2's own density of 80 uA/um (gm/ID 6).
-XMpn NBIAS VP VDD VDD sg13_lv_pmos w=114u l=0.5u ng=57
+XMpn NBIAS VP VDD VDD sg13_lv_pmos w=122u l=0.5u ng=61
 XMnb NBIAS NBIAS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XCnb NBIAS VSS cap_cmim w=18u l=18u
 
 * VB4 leg
-* One 2 um finger of M4 (1/53) with 53 times its 4 ohm, fed 3.5 branches
-* (175 uA), so M4 carries about 8.6 mA at tt.
-XMpv VB4 VP VDD VDD sg13_lv_pmos w=84u l=0.5u ng=42
+* One 2 um finger of M4 (1/53) with 53 times its 4 ohm, fed 3.75 branches
+* (183 uA), so M4 carries about 8.6 mA at tt.
+XMpv VB4 VP VDD VDD sg13_lv_pmos w=90u l=0.5u ng=45
 XMr4 VB4 VB4 SR4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XRr4 SR4 VSS VSS rsil w=0.5u l=14.4u b=0
 
@@ -72,4 +84,15 @@ XMoff_vp VP ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMoff_vn VN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMoff_nb NBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMoff_vb VB4 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+* Sized for a block of about 120 um by 80 um beside the core, wired as the
+* core is, at about 0.1 fF/um. lna_top holds the runs between the blocks.
+XwVP VP VSS cparasitic c=20f
+XwVN VN VSS cparasitic c=5f
+XwSREF SREF VSS cparasitic c=5f
+XwNBIAS NBIAS VSS cparasitic c=15f
+XwVB4 VB4 VSS cparasitic c=10f
+XwPWR_N PWR_N VSS cparasitic c=15f
+XwSETTLE SETTLE VSS cparasitic c=10f
 .ends lna_bias

@@ -1,6 +1,6 @@
 # Start-up, wake-up and loop benches
 
-These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8. The wake-up and loop figures are with the extracted core, and the start-up figures were taken before the core was drawn, with its schematic.
+These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8. The wake-up, loop and start-up figures are with the extracted core.
 
 ## Start-up
 
@@ -16,14 +16,14 @@ The locked startup row takes the ratio of the first two readings. `benches/start
 
 | Corner | Ratio | Settled current | Over 50 uA | Start-up time |
 |---|---|---|---|---|
-| tt | 1.0001 | 50.05 uA | 1.001 | 1.72 ns |
-| ss_hot | 1.0001 | 51.49 uA | 1.030 | 2.52 ns |
-| ss_cold | 1.0001 | 34.09 uA | 0.682 | 1.85 ns |
-| ff_cold | 1.0001 | 50.93 uA | 1.019 | 1.25 ns |
+| tt | 1.0003 | 48.83 uA | 0.977 | 2.52 ns |
+| ss_hot | 1.0005 | 47.74 uA | 0.955 | 3.64 ns |
+| ss_cold | 1.0003 | 47.98 uA | 0.960 | 3.00 ns |
+| ff_cold | 1.0002 | 49.98 uA | 1.000 | 1.82 ns |
 
-The figures come from `signoff sim signoff/lna.toml startup --corner NAME` at each corner. The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner. The current row is missed at ss_cold and stands in the pending list (see the design failures).
+The figures come from `signoff sim signoff/lna.toml startup --corner NAME` at each corner, with the extracted core. The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner, and both are met. The bench's SREF is the voltage across Rref, which is the gate-source voltage of the reference's Mvt.
 
-The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up device's gate to VSS. `signoff run signoff/lna.toml --only faults -j 1` applied it to a copy and reported `pass startup_gate_grounded: caught by spec:startup_time: 999.95 ns (at most 10) at tt; 4 values from 999.95 to 999.95, 4 outside`, so the reference stayed stuck for the whole window at all four corners.
+The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up device's gate to VSS. `signoff run signoff/lna.toml --only faults -j 1` applied it to a copy and reported `pass startup_gate_grounded: caught by spec:startup_time: 999.95 ns (at most 10) at tt; 4 values from 999.95 to 999.95, 4 outside`, so the reference stayed stuck for the whole window at all four corners. With the present reference, `signoff sim signoff/lna.toml startup --corner NAME` on a copy with the patch applied gives 999.95 ns at each of the four corners as well.
 
 ## Wake-up
 

@@ -220,11 +220,11 @@ Fix: open. DG's capacitor was cut to 0.3 pF and SETTLE lengthened, which gave 54
 
 ## Reference current 32% low at ss_cold
 
-Released from its forced stuck state, the constant-gm reference settles at 34.1 uA a branch at ss_cold, against its design value of 50 uA. It gives 50.0 uA at tt, 51.5 uA at ss_hot and 50.9 uA at ff_cold, and starts in 1.2 to 2.5 ns at every corner (`signoff sim signoff/lna.toml startup --corner ss_cold`, schematic).
+Released from its forced stuck state, the constant-gm reference settled at 36.19 uA a branch at ss_cold, 0.724 of its design value of 50 uA. It gave 53.28 uA at tt, 55.27 uA at ss_hot and 54.06 uA at ff_cold, so ss_hot was at 1.105 as well (`signoff sim signoff/lna.toml startup --corner NAME`, extracted core, code 8).
 
-Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current. The current that gives this gm falls with the higher mobility at -20 C, and the wcs rppd raises Rref as well, as the bias block's own sizing notes say.
+Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current, so the current goes as 1/(mu Rref^2). At ss_cold the higher mobility at -20 C takes 17% of it and the wcs rppd 13%, and the slow MOS and the 1.14 V supply about 3% each (design trades, Bias reference over corners).
 
-Fix: open. The startup_current row stands in the pending list until the bias block holds its current at ss_cold.
+Fix: the reference is a MOS gate-source voltage across rppd. Mvt runs at about 12 uA/um and L 1 um, where its VGS rises at ss by nearly as much as rppd does at wcs, falls at ff as rppd does at bcs, and hardly moves with temperature. The branch is 48.83 uA at tt, 47.74 uA at ss_hot, 47.98 uA at ss_cold and 49.98 uA at ff_cold (0.955 to 1.000 of 50 uA), and the reference starts in 1.8 to 3.6 ns, with the wire loads of the bias block in place (`signoff sim signoff/lna.toml startup --corner NAME`, extracted core, code 8). The current now depends on the MOS and rppd corners moving together, as the signed-off corners pair them. At ss with bcs resistors it runs at 61.55 uA (1.231), against 48.37 uA for the constant-gm core (`signoff sim design/reference_corners.toml startup --corner ss_bcs`), a corner that no row judges.
 
 ## Wake-up over 40 ns at ss_cold from the settled power-down state
 

@@ -102,6 +102,97 @@ After three recorded attempts the NF stays at the built design's 6.77 dB at tt a
 
 The loop bench still rebuilds the top level by hand with the old ports, so the input loop's phase margin was not run. Codes 0 and 15 were not run at the slow corners. The startup bench was run at tt only. The wake bench was not run at ss_hot. No crossing other than the power-down current at ff, 1.14 V and 85 C was run.
 
+### Bias reference over corners
+
+The constant-gm reference holds gm of Mn1 near 1/Rref, so its branch goes as 2/(mu Cox (W/L) Rref^2) and follows both the mobility and the resistor. The table moves one part of a corner away from tt at a time, with every other part at tt. Each figure is Mn2's settled current from the startup bench on the committed constant-gm design (`signoff sim design/reference_corners.toml startup --corner NAME`, extracted core, code 8).
+
+| Part moved from tt | Corner in the run | Branch (uA) | Over tt |
+|---|---|---|---|
+| None | tt | 53.28 | 1.000 |
+| rppd wcs, +10% | res_wcs | 46.44 | 0.872 |
+| rppd bcs, -10% | res_bcs | 62.12 | 1.166 |
+| -20 C | cold | 44.18 | 0.829 |
+| 85 C | hot | 66.88 | 1.255 |
+| MOS ss | mos_ss | 51.96 | 0.975 |
+| MOS ff | mos_ff | 54.56 | 1.024 |
+| Supply 1.14 V | low_vdd | 51.82 | 0.973 |
+| Supply 1.26 V | high_vdd | 54.66 | 1.026 |
+
+At ss_cold the higher mobility at -20 C takes 17% and the wcs Rref 13%. The slow MOS and the lower supply take about 3% each, the latter because the reference's mirrors have no cascode and lose headroom at 1.14 V. The product of the four parts, 0.686 of tt, is within 1% of the 36.19 uA that the whole corner gives (0.724 of 50 uA). At ss_hot the lower mobility at 85 C adds 26% against the same resistor and supply losses, which gives 55.27 uA (1.105), and at ff_cold the bcs Rref and the mobility at -20 C nearly cancel (54.06 uA, 1.081). These three are from `signoff sim signoff/lna.toml startup --corner NAME`. Mobility with temperature is the largest cause at both ss corners, and the resistor corner the next.
+
+A branch that goes as 1/R of one kit resistor keeps that resistor's corner. rppd moves by 10% each way (234 and 286 against 260 ohm/sq), which is the whole window, and rsil (6.02 to 7.98 against 7 ohm/sq) and rhigh (1020 to 1700 against 1360 ohm/sq) move more, so no series mix of them moves less than rppd alone. A weak-inversion beta multiplier (n VT ln K / R) with rsil, whose 3100 ppm/K nearly cancels the thermal voltage's 1/T, would be flat in temperature. By the kit's sheet resistances and coefficients it would still give 0.87 of tt at ss_cold and 1.15 at ff_cold, a spread of 1.33 where the window allows 1.22 whatever the design value, so it was not run. A bandgap-style sum of a PTAT and a CTAT current also goes as 1/R, and gains over rppd alone only if its CTAT term moves with the process.
+
+The MOS threshold is what moves against the resistor in the signed-off corners, because ss is paired with wcs resistors and ff with bcs. A MOS gate-source voltage across rppd therefore keeps its current, provided the MOS runs near the density where its VGS hardly moves with temperature. The built reference works this way. Mvt (1 um by 1 um) carries a quarter of a branch at about 12 uA/um, and its VGS, which is the voltage across Rref and the bench's SREF reading, is 0.547 V at tt. It is 7.0% higher at ss_hot, 5.3% higher at ss_cold and 6.7% lower at ff_cold, while Rref, read as SREF over half of Mn2's current, moves by +9.4%, +7.2% and -8.9%.
+
+The attempts were run with `design/attempt.sh design/attempts/NAME.patch BENCH CORNER` on a copy of the committed project, with the core drawn and extracted, at code 8. Their printouts are kept in `runs/attempts/NAME/`.
+
+| Attempt | Change | tt | ss_hot | ss_cold | ff_cold | Start-up time |
+|---|---|---|---|---|---|---|
+| 1, vgs_reference | Constant-gm core replaced by Mvt's VGS over 22 kohm of rppd, start-up also turned off by SREF through a 0.5 um by 0.5 um NMOS, NBIAS and VB4 legs 7% wider | 48.83 uA (0.977) | 47.74 (0.955) | 47.98 (0.960) | 49.98 (1.000) | 1.87 to 3.57 ns |
+| 2, vgs_reference_su1u | As 1, with the SREF-driven NMOS at 1 um by 1 um | 48.83 (0.977) | 47.74 (0.955) | 47.98 (0.960) | 49.98 (1.000) | 1.78 to 3.50 ns |
+
+Both meet the startup_current and startup_time rows at every corner. Mn2 carries one branch, Mp2 feeds VN three quarters of one, Mn1 takes half and Mvt the remaining quarter, and Rref carries half. Mvt's quarter is the difference of two mirrored currents, so a mirror error reaches the branch three times over, which is most of the 4.5% between ss_hot and ff_cold. Rref carries half a branch rather than a quarter so that SREF's pole stays fast against VP's. With a quarter, a trial in a block-level deck that is not kept in the project rang for tens of nanoseconds after the release. The branch rings once after the release. In the built design at ff_cold it reaches 58.5 uA 2 ns after the release, falls to 11.4 uA at 4 ns and stays within 2% of its final value from about 12 ns, while the constant-gm core overshot to 82 uA and came within 2% only after about 20 ns (the startup runs' own waveforms). The start-up time row reads the first crossing of 90% and so does not see the dip. The start-up senses SREF as well as VN, because VN falls again when the current is too high (Mvt then takes all of Mp2's current), and a start-up that senses VN alone can hold VP low in that state.
+
+The other rows with the attempts, against the committed design, are below (attempt 2's records, which equal attempt 1's to the printed digits in sparam and headroom; before from `signoff sim signoff/lna.toml BENCH --corner NAME`, extracted core, code 8).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S11 greatest in band, before / after (dB) | -8.99 / -8.99 | -9.65 / -9.65 | -9.53 / -9.49 | -8.39 / -8.38 |
+| S21 least in band, before / after (dB) | 12.49 / 12.42 | 9.94 / 9.87 | 10.53 / 12.15 | 14.02 / 13.98 |
+| Supply current in sparam's operating point, before / after (mA) | 17.57 / 17.31 | 16.57 / 15.57 | 11.13 / 15.15 | 19.39 / 19.25 |
+| Least current-source headroom, before / after (mV) | | 51.1 / 75.6 | 160.7 / 95.4 | |
+
+The current moves most at ss_cold, where the amplifier now draws 4 mA more and S21 rises by 1.6 dB. At ss_hot the 14% lower current costs 0.07 dB of S21 and gives the bias mirrors 25 mV more headroom.
+
+The supply bench often fails its first time step from the power-down operating point ("Timestep too small" 0.2 to 0.4 ps into the run, at the branch of the input loop's source), and whether it does depends on details that do not move the operating point. The attempts' operating points at tt equal the committed design's to 0.1%, and the same circuit converges or fails with the start-up's SREF-driven NMOS at 0.5 um or 1 um, or with the wire loads added. The committed design fails it too, at ss_cold.
+
+| Supply run | Committed design | Attempt 1 | Attempt 2 | Built |
+|---|---|---|---|---|
+| tt | 20.37 mW | failed | failed | 19.95 mW |
+| tt at 85 C | 25.09 mW, 0.47 uA in power-down | 20.48 mW, 0.43 uA | 20.48 mW, 0.43 uA | 20.49 mW, 0.43 uA |
+| ss_hot | not run | not run | failed | 16.28 mW, 0.09 uA |
+| ss_cold | failed | not run | failed | failed |
+| ss_cold at 85 C | 17.47 mW, 0.10 uA | not run | failed | 16.28 mW, 0.09 uA |
+| ff_cold | 24.24 mW | not run | 23.96 mW | failed |
+| ff_cold at 85 C | 34.87 mW, 2.00 uA | not run | 25.11 mW, 1.86 uA | 25.11 mW, 1.86 uA |
+
+Each entry is from `signoff sim signoff/lna.toml supply --corner NAME` (the attempts through `design/attempt.sh`). The power row holds at tt alone and the power-down row at 85 C, so the built design gives every figure that a row reads, and no row reads the failed runs. Attempt 2 differs from attempt 1 only in the size that let the built design converge at tt, and it is built, with the wire loads below. The power-down current at ff_cold and 85 C now meets the 2 uA stretch row. Its fall was not traced.
+
+The built design keeps the other rows that were run. The input loop's phase margin is 133.5 degrees at tt and 132.0 degrees at ss_cold (`signoff sim signoff/lna.toml loop --corner NAME`). The DAC's code error is 1.12% in the worst of its 10 mismatch samples at tt, against 0.99% before, because the reference's own mismatch now moves NBIAS (`signoff sim signoff/lna.toml dac --corner tt -j 1`), and without mismatch it stays under 0.0001% at every corner. The wake bench did not finish inside signoff's 30 minutes at tt, for the committed design or the built one, on a loaded machine. Its settled case had finished, and the bench's own measurement applied to that case alone gives 70.1 ns and 12.66 dB for the built design against 64.8 ns and 12.80 dB before, so the wake-up, already missed, is about 5 ns longer at tt. The noise bench was not run.
+
+The reference now depends on the MOS and the resistor moving together. At the crossings, with the resistors against the MOS, the built design gives 61.55 uA (1.231) at ss_bcs (ss MOS, bcs resistors, 1.14 V, -20 C) and 50.08 uA (1.002) at ff_low_hot (ff MOS, bcs resistors, 1.14 V, 85 C), against 48.37 uA and 77.94 uA for the constant-gm core (`signoff sim design/reference_corners.toml startup --corner NAME`). No row is judged there, but a process in which the MOS and rppd corners do not track would take the current up to about 23% from its design value.
+
+The bias block draws 537.7 uA at tt against 541.5 uA before (bias bench), both over the plan's 0.4 mA for the bias, the reference and the DAC's reference together. The NBIAS and VB4 legs take 430 uA of it. The reference's own three branches take about 110 uA, where the constant-gm core took 108 uA.
+
+The bias block's inner nets had no wire loads (first-cut review, FC12). The block is not drawn, so they are estimated for a block of about 120 um by 80 um placed against the core (about 250 um by 290 um as drawn), wired in the core's style of 0.3 um tracks at about 0.1 fF/um with their neighbours (the kit's extraction rules give 0.075 fF/um to the substrate for such a Metal2 track). The runs between the blocks stay in `lna_top`.
+
+| Net | Run inside the block | Load |
+|---|---|---|
+| VP | along both PMOS mirror rows, 133 fingers | 20 fF |
+| VN | inside the reference | 5 fF |
+| SREF | inside the reference | 5 fF |
+| NBIAS | along Mpn's 61 drains, then to the block's edge | 15 fF |
+| VB4 | along Mpv's 45 drains, then to the edge | 10 fF |
+| PWR_N | from the enable driver to the edge, a wide track | 15 fF |
+| SETTLE | from the settle driver to the edge | 10 fF |
+
+The figures at tt before and after the loads are below, with the committed constant-gm design for reference. The middle column is attempt 1's record (`runs/attempts/vgs_reference/`), and the last is the built design (`signoff sim signoff/lna.toml startup --corner tt` and `signoff sim signoff/lna.toml bias --corner tt`).
+
+| Figure at tt | Constant-gm, no loads | New reference, no loads | New reference, with loads |
+|---|---|---|---|
+| Reference branch, startup bench | 53.28 uA | 48.83 uA | 48.83 uA |
+| Start-up time from the stuck state | 2.54 ns | 2.51 ns | 2.52 ns |
+| Bias bench i_ref (Mn1, half a branch in the new reference) | 54.26 uA | 23.50 uA | 23.50 uA |
+| NBIAS leg current | 250.3 uA | 245.8 uA | 245.8 uA |
+| Bias block current | 541.5 uA | 537.7 uA | 537.7 uA |
+| M4 current | 8.78 mA | 8.64 mA | 8.64 mA |
+| NBIAS settled within 1% after EN | 11.32 ns | 9.74 ns | 11.87 ns |
+| VB4 settled within 1% after EN | 48.07 ns | 52.53 ns | 52.18 ns |
+| PWR_N fall after EN | 0.659 ns | 0.659 ns | 0.662 ns |
+| PWR_N rise after EN falls | 0.716 ns | 0.716 ns | 0.720 ns |
+
+The loads add 2.1 ns to NBIAS's settling and under 0.01 ns to PWR_N's edges. VB4 settles about 4 ns later with the new reference than with the constant-gm core, with or without the loads.
+
 ## First cut
 
 ### Noise, match and linearity against gm2 and RF
