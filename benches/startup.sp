@@ -45,7 +45,10 @@ SFORCE_VP xdut.xbias.vp VDD force 0 force_switch
 SFORCE_VN xdut.xbias.vn 0 force 0 force_switch
 .model force_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-.option method=gear reltol=1e-4
+* Tighter charge and current tolerances than the sign-off's own, because
+* with them the EN-edge case at ss_cold stopped on a time step too small at
+* the input coil (doc/failures.md). The figures agree to 0.02 ns.
+.option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13
 
 .control
 * internal nodes and the reference device

@@ -12,7 +12,7 @@ These three benches show that the bias reference starts, that the amplifier wake
 | EN edge | EN low from 10.5 to 11.5 us on the settled supply | voltage across Rref 100 ns after the edge |
 | Forced stuck state | switches in the testbench hold VP at VDD and VN at 0 V from 12 us, with EN high, and release both at 12.5 us | current of the reference device Mn2 up to 13.5 us |
 
-The locked startup row takes the ratio of the first two readings. `benches/startup_release.py` reads the third case. It takes the settled current as the mean over the last 200 ns, and the start-up time from the release to the first crossing of 90% of that current. The reference must carry less than 10% of its current at the release, or the force is taken as broken and the run fails. A reference that does not start, or is still moving at the end, gets the whole 1 us window as its time. The design value of the branch current is 50 uA at every corner, as the bias block is sized, and it is stated once in the deck.
+The locked startup row takes the ratio of the first two readings. `benches/startup_release.py` reads the third case. It takes the settled current as the mean over the last 200 ns, and the start-up time from the release to the first crossing of 90% of that current. The reference must carry less than 10% of its current at the release, or the force is taken as broken and the run fails. A reference that does not start, or is still moving at the end, gets the whole 1 us window as its time. The design value of the branch current is 50 uA at every corner, as the bias block is sized, and it is stated once in the deck. The deck tightens the charge and current tolerances (chgtol 1e-16, abstol 1e-13), because at the default ones the EN-edge case stopped on a time step too small at ss_cold (see the design failures).
 
 | Corner | Ratio | Settled current | Over 50 uA | Start-up time |
 |---|---|---|---|---|

@@ -273,3 +273,11 @@ The dac bench's ten fixed-seed mismatch samples at tt gave 0.34 to 1.97% of code
 Cause: each unit is 0.7 um by 0.13 um, so its threshold mismatch is about 16 mV and its current about 14% at gm/ID 8.5. A slice of 2 to 16 units then misses its weight by up to a few percent, and the worst of ten samples lands on either side of 1.5%.
 
 Fix: open. Units of four times the area would halve the spread, but they add capacitance at Z and need the headroom at ss_hot that the undegenerated units were sized for. The dac_code_error row stands in the pending list.
+
+## Start-up bench stopped at ss_cold
+
+After the W-side switch of Mp2's divider was narrowed again, the startup bench stopped at ss_cold 26 ns after its EN edge on a settled supply, with "timestep too small" at the node between L1 and its loss resistor (whole run on commit a79f843, `make test` on a clean clone). With no figure there, the start-up fault could not be judged either. The supply bench had stopped the same way at 85 C at ss_hot and ss_cold with the wider switch, and converged with the narrow one.
+
+Cause: the gear integration at the sign-off's default charge and current tolerances failed to converge on the wake-up transient through the input coils, a numerical failure that moves with details of the netlist which leave the operating point alone.
+
+Fix: the startup deck sets chgtol to 1e-16 and abstol to 1e-13. It then runs at all four corners with the same figures to 0.02 ns and 0.0001 of the ratio, and the planted start-up fault still reads 999.95 ns at every corner (`signoff sim signoff/lna.toml startup` on a copy with and without `tests/faults/startup_gate_grounded.patch`). The trapezoidal rule ran at ss_cold but stopped at tt, so it was not taken.
