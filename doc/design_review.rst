@@ -3,7 +3,7 @@ Design review
 
 The plan of kotare-lna was reviewed before design work (DR1 to DR10), and its revision once more (R2-1 and R2-2). The first cut was then reviewed block by block (FC1 to FC12), the plan revised again was reviewed against its budgets (BR1 to BR5), and the redesign of the core was reviewed before it was built (RR1 to RR11). Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-Unless a row names another run, every figure comes from the last whole run, ``make signoff``, which runs ``signoff run signoff/lna_core.toml`` and then ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8, because the trim procedure is not built yet. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The whole run's verdict is FAIL, because dac_code_error is missed and is not in the pending list (R2-2). The bias reference is still to be repaired, so the figures that depend on it will move, and you must refresh each one from the run it names. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
+Unless a row names another run, every figure comes from the whole run ``make signoff`` on commit c518ac0, which runs ``signoff run signoff/lna_core.toml`` and then ``signoff run signoff/lna.toml``. After that run the 32 um switch on the W side of Mp2's divider was narrowed to 8 um again, which moved S21 at ss_hot from 9.67 to 9.88 dB, NF at ss_hot from 9.07 to 8.92 dB, the gain from X to Z at ss_cold from 4.46 to 4.64 dB and the wake-up by less than 0.15 ns. The figures of the design as it stands are in the README's table and in the design trades, Results of the whole run, from the clean-clone run of commit f4d2cf0. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8, because the trim procedure is not built yet. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The whole run's verdict is FAIL, because dac_code_error is missed and is not in the pending list (R2-2). The bias reference is still to be repaired, so the figures that depend on it will move, and you must refresh each one from the run it names. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
 
 .. list-table::
    :header-rows: 1

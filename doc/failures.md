@@ -64,7 +64,7 @@ The first integrated run gave S21 of 6.6 dB at 10.6 GHz at tt, with 11.2 dB at i
 
 Cause: the gain from X to Z falls to about 3 dB at 10.6 GHz, because gm3 and gmb3 (about 9 mS together) are small against the capacitance at Z, which includes M4's gate through Cz.
 
-Fix: a 1.5 nH gate coil (LG) between Cz and M4's gate hides M4's gate capacitance from Z at the top of the band. That brought the first cut's S21 at tt to 10.1 dB least, while the ss corners still missed. The redesign meets the row at every corner, with 9.67 dB least at ss_hot and 12.24 dB at tt (whole run, `make signoff`, extracted core, code 8).
+Fix: a 1.5 nH gate coil (LG) between Cz and M4's gate hides M4's gate capacitance from Z at the top of the band. That brought the first cut's S21 at tt to 10.1 dB least, while the ss corners still missed. The redesign meets the row at every corner, with 9.88 dB least at ss_hot and 12.44 dB at tt (whole run of commit f4d2cf0, `make signoff`, extracted core, code 8).
 
 ## Wake-up over 40 ns at ss_hot
 
@@ -96,7 +96,7 @@ The first integrated run gave NF of 6.8 dB at tt. At 10.6 GHz M4 contributes 29%
 
 Cause: the gain ahead of the output stage is small, and the noise of Mn2 and Mp2 is not cancelled. Their gm (about 43 mS at tt) is held down by the capacitance that more width adds at X and Z (design trades, First cut).
 
-Fix: open. The core was redesigned, and three recorded attempts on the redesign did not bring NF to 5 dB (design trades, Noise figure attempts). The whole run gives 7.38 dB at tt and 9.07 dB at ss_hot (`make signoff`, extracted core, code 8), and the row stands in the pending list.
+Fix: open. The core was redesigned, and three recorded attempts on the redesign did not bring NF to 5 dB (design trades, Noise figure attempts). The whole run of commit f4d2cf0 gives 7.22 dB at tt and 8.92 dB at ss_hot (`make signoff`, extracted core, code 8), and the row stands in the pending list.
 
 ## Match and stability held only by the multi-finger gate resistance
 
@@ -135,7 +135,7 @@ With the core first extracted, the gain from X to Z at 5.2 GHz was 4.06 dB at tt
 
 Cause: the schematic allowed 15 fF on Y and W, 10 fF on G3 and nothing on Z. The extraction found 68 fF on Y, 91 fF on W and 85 fF on Z. Each single-finger device carries about 1.5 fF in its drain strip and Metal1 stub, over 40 fingers on W, and Cw's bottom plate adds 44 fF on Z. Narrowing the signal tracks and spines from 0.4 and 0.6 um to 0.3 and 0.4 um removed only 2 to 4 fF a net.
 
-Fix: neighbouring fingers now face drain to drain and source to source, the tracks of W, Y and Z lie nearest their rows and their spines nearest the bands, and the tracks are 0.6 um apart. Y, W and Z then carried 50, 62 and 78 fF, and the gain was 4.45 dB at tt and 2.15 dB at ss_cold, 0.5 dB under the schematic. The rest is the fingers' own strips and Cw's bottom plate. The present core gives 6.58 dB at tt and 4.46 dB at ss_cold (core_gain_xz in the whole run, `make signoff`, extracted core, code 8), still short of the plan's 11 dB (pending `lna_core:spec:core_gain_xz`).
+Fix: neighbouring fingers now face drain to drain and source to source, the tracks of W, Y and Z lie nearest their rows and their spines nearest the bands, and the tracks are 0.6 um apart. Y, W and Z then carried 50, 62 and 78 fF, and the gain was 4.45 dB at tt and 2.15 dB at ss_cold, 0.5 dB under the schematic. The rest is the fingers' own strips and Cw's bottom plate. The present core gives 6.74 dB at tt and 4.64 dB at ss_cold (core_gain_xz in the whole run of commit f4d2cf0, extracted core, code 8), still short of the plan's 11 dB (pending `lna_core:spec:core_gain_xz`).
 
 ## Stability lower with the extracted core
 
@@ -143,14 +143,14 @@ With the core extracted, Rollett K at tt falls from 0.71 to 0.27 (both at 9.4 GH
 
 Cause: the extracted devices are simulated with the kit's `pre_layout=0`, which drops the model's own allowance for gate fringe and overlap capacitance, and the extracted wiring puts back less of it at X (422 fF at 10 GHz against 477 fF). In copies of the extracted netlist, removing every coupling between the core's signal nets left K at 0.24, and removing all of its wiring capacitance lowered K to 0.05, so the loss comes from the devices' extracted form and not from a coupling of the drawn wires.
 
-Fix: the redesign of the core with every RF device as single fingers (design trades, Core redesign). It matches and stabilises the amplifier with the core as extracted, and its figures come from the whole run, `make signoff`, with the extracted core at code 8.
+Fix: the redesign of the core with every RF device as single fingers (design trades, Core redesign). It matches and stabilises the amplifier with the core as extracted, and its figures come from the whole run of commit f4d2cf0 (the clean-clone CI run), with the extracted core at code 8.
 
 | Corner | Rollett K, least | S11, greatest in band | Phase margin | Gain margin |
 |---|---|---|---|---|
-| tt | 15.96 | -9.20 dB | 133.3 deg | 14.4 dB |
-| ss_hot | 24.21 | -9.79 dB | 129.7 deg | 15.4 dB |
-| ss_cold | 28.34 | -9.67 dB | 129.5 deg | 15.7 dB |
-| ff_cold | 11.81 | -8.64 dB | 136.7 deg | 13.5 dB |
+| tt | 15.91 | -8.85 dB | 133.6 deg | 14.3 dB |
+| ss_hot | 24.29 | -9.46 dB | 129.9 deg | 15.4 dB |
+| ss_cold | 28.44 | -9.35 dB | 129.7 deg | 15.6 dB |
+| ff_cold | 11.67 | -8.28 dB | 137.0 deg | 13.4 dB |
 
 ## Noise contributors lost with the extracted core
 
@@ -191,7 +191,7 @@ With RZ at Z, a plain 3.8 pF Co and LD of 1.4 nH, S21 was 7.3 dB at ss_hot and 7
 
 Cause: RZ took 2 dB from X to Z, and the output stage gave -1 dB at 3.1 GHz (LD shunts the drain) and +3 dB at 10.6 GHz into a bare 50 ohm.
 
-Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 was then 10.3 dB least at ss_hot on the schematic. With the extracted core the whole run gives 9.67 dB there (`make signoff`, code 8).
+Fix: RZ is removed, LD is 2 nH with about 1.2 kohm across it, and Co (1.5 pF) with a 1 nH series coil LO steps the load up at the drain at both ends of the band. S21 was then 10.3 dB least at ss_hot on the schematic. With the extracted core the whole run of commit f4d2cf0 gives 9.88 dB there (code 8).
 
 ## Negative coupling of the input coils costs gain at 10.6 GHz
 

@@ -33,7 +33,7 @@ The schematic's estimated wire loads (`cparasitic`) are not drawn. The drawn wir
 
 ## Results
 
-The figures below come from the whole run, `make signoff`, whose first part, `signoff run signoff/lna_core.toml` (signoff 1.6c), checks and extracts the core that `make layout` has just drawn. The gain is from that run's core_gain bench, with the input network, DAC, bias block and output stage as schematics around the extracted core, at trim code 8.
+The figures below come from the whole run `make signoff` on commit c518ac0, before the W-side switch of Mp2's divider was narrowed to 8 um again, whose first part, `signoff run signoff/lna_core.toml` (signoff 1.6c), checks and extracts the core that `make layout` has just drawn. The gain is from that run's core_gain bench, with the input network, DAC, bias block and output stage as schematics around the extracted core, at trim code 8.
 
 | Figure | Value |
 |---|---|

@@ -25,7 +25,7 @@ A MOS's drain and source are matched as a pair, since the extraction may swap th
 
 When the core gains a net, add it to `CORE_RULES`. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core in both forms, and `tests/test_noise_shares.py` checks that they give the same groups.
 
-The table below comes from the whole run, `make signoff` (`signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
+The table below comes from the whole run `make signoff` on commit c518ac0, before the W-side switch of Mp2's divider was narrowed again (NF at ss_hot 9.07 dB there, 8.92 dB in the present design) (`signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
 
 | Group | tt, 3.1 GHz | tt, 10.6 GHz | ss_hot, 3.1 GHz | ss_hot, 10.6 GHz |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ Every net that a replica copies must be labelled in the core's layout, or the ex
 
 `tests/test_headroom.py` simulates the bench on the schematic at tt on every run of the tests and holds the margins of the Mn2, Mp2 and Mn3 replicas to those of the core's own first fingers, read directly, within 2 mV.
 
-The least margins come from the whole run, `make signoff` (`signoff run signoff/lna.toml`, headroom bench at ss_hot and ss_cold), with the core extracted, every other block from its schematic, and trim code 8. Each core column is the margin of its replica, and the DAC column is the least of its fixed part and slices.
+The least margins come from the whole run `make signoff` on commit c518ac0 (the same figures in the run of commit f4d2cf0) (`signoff run signoff/lna.toml`, headroom bench at ss_hot and ss_cold), with the core extracted, every other block from its schematic, and trim code 8. Each core column is the margin of its replica, and the DAC column is the least of its fixed part and slices.
 
 | Corner | Least margin (mV) | Where | Mn1 | Mn2 | Mp2 | Mn3 | Mn1's bias leg | DAC units | M4 | Header drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -39,31 +39,31 @@ RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slo
 
 | Row | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S11, greatest in band | -8 dB or less | -9.20 dB | -9.79 dB | -9.67 dB | -8.64 dB | sparam |
-| S21, least in band | 11.5 dB at tt, 10 dB at the worst corner | 12.24 dB | 9.67 dB | 10.15 dB | 13.81 dB | sparam |
-| Rollett K, least from 0.1 to 30 GHz | 1.3 or more at ff_cold | 15.96 | 24.21 | 28.34 | 11.81 | sparam |
+| S11, greatest in band | -8 dB or less | -8.85 dB | -9.46 dB | -9.35 dB | -8.28 dB | sparam |
+| S21, least in band | 11.5 dB at tt, 10 dB at the worst corner | 12.44 dB | 9.88 dB | 10.46 dB | 13.98 dB | sparam |
+| Rollett K, least from 0.1 to 30 GHz | 1.3 or more at ff_cold | 15.91 | 24.29 | 28.44 | 11.67 | sparam |
 | Magnitude of delta, greatest | below 1 | 0.961 | 0.962 | 0.962 | 0.961 | sparam |
-| Capacitance at X at 10 GHz | 0.7 pF or less | 535 fF | 528 fF | 539 fF | 541 fF | sparam |
-| Gain from X to Z at 5.2 GHz | 11 to 13 dB | 6.58 dB | 4.75 dB | 4.46 dB | 8.04 dB | core_gain |
-| NF, greatest in band | the specification's 5 dB | 7.38 dB | 9.07 dB | 7.54 dB | 6.12 dB | noise |
-| NF at 3.1 GHz | | 5.28 dB | 6.34 dB | 4.97 dB | 4.61 dB | noise |
-| NF, greatest over 10 mismatch samples | 5 dB | 7.31 to 7.47 dB | | | | noise |
-| Input loop, phase and gain margin | 60 deg and 10 dB | 133.3 deg, 14.4 dB | 129.7 deg, 15.4 dB | 129.5 deg, 15.7 dB | 136.7 deg, 13.5 dB | loop |
+| Capacitance at X at 10 GHz | 0.7 pF or less | 531 fF | 525 fF | 537 fF | 537 fF | sparam |
+| Gain from X to Z at 5.2 GHz | 11 to 13 dB | 6.74 dB | 4.92 dB | 4.64 dB | 8.18 dB | core_gain |
+| NF, greatest in band | the specification's 5 dB | 7.22 dB | 8.92 dB | 7.39 dB | 5.97 dB | noise |
+| NF at 3.1 GHz | | 5.21 dB | 6.25 dB | 4.90 dB | 4.55 dB | noise |
+| NF, greatest over 10 mismatch samples | 5 dB | 7.18 to 7.34 dB | | | | noise |
+| Input loop, phase and gain margin | 60 deg and 10 dB | 133.6 deg, 14.3 dB | 129.9 deg, 15.4 dB | 129.7 deg, 15.6 dB | 137.0 deg, 13.4 dB | loop |
 | Supply power | 22.5 mW or less at tt | 21.62 mW | | | | supply |
-| Power-down current at 85 C | 1 uA or less | 0.49 uA | stopped | stopped | 2.07 uA (1.26 V) | supply |
+| Power-down current at 85 C | 1 uA or less | 0.49 uA | 0.11 uA | 0.11 uA | 2.06 uA (1.26 V) | supply |
 | Least current-source headroom | 50 mV at ss_hot and ss_cold | | 51.1 mV | 160.7 mV | | headroom |
 | Header drop | | | 13.3 mV | 7.7 mV | | headroom |
 | OIP3 of the output stage | +8 dBm or more at 1.14 V | not finished | +8.51 dBm | not finished | +12.41 dBm (1.26 V) | output, schematic |
 | DAC code error | 1.5 % | 1.97 % (worst of 10 samples), 0.00001 % without mismatch | 0.00005 % | 0.00001 % | 0.00004 % | dac, schematic |
 | Start-up ratio | 0.95 to 1.05 | 1.0002 | 1.0003 | 1.0003 | 1.0003 | startup |
 | Reference current over its design value | 0.9 to 1.1 | 1.066 | 1.105 | 0.724 | 1.081 | startup |
-| Reference start-up time | 10 ns or less | 3.38 ns | 5.01 ns | 3.80 ns | 2.45 ns | startup |
-| Wake-up, later of both starts | 25 ns or less | 22.03 ns | 27.24 ns | 27.78 ns | 17.59 ns | wake |
-| Gain in the wake bench's transient | 9 dB | 12.75 dB | 9.53 dB | 9.66 dB | 15.03 dB | wake |
+| Reference start-up time | 10 ns or less | 3.38 ns | 4.98 ns | 3.79 ns | 2.45 ns | startup |
+| Wake-up, later of both starts | 25 ns or less | 21.91 ns | 27.28 ns | 27.66 ns | 17.53 ns | wake |
+| Gain in the wake bench's transient | 9 dB | 13.02 dB | 9.83 dB | 9.95 dB | 15.27 dB | wake |
 
-The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make signoff`, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks`), which had not finished at tt and ss_cold after 30 minutes. The supply runs at ss_hot and ss_cold at 85 C stopped with "timestep too small" on the loop probe's source, so the power-down current has no figure there.
+The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make signoff`, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks`), which had not finished at tt and ss_cold after 30 minutes. The whole run is the clean-clone CI run of commit f4d2cf0.
 
-S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6, which the pending list does not yet carry. The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
+S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6 (pending). The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
 
 ### Review findings
 
