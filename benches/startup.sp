@@ -47,7 +47,8 @@ SFORCE_VN xdut.xbias.vn 0 force 0 force_switch
 
 * Tighter charge and current tolerances than the sign-off's own, because
 * with them the EN-edge case at ss_cold stopped on a time step too small at
-* the input coil (doc/failures.md). The figures agree to 0.02 ns.
+* the input coil (design failures, Start-up bench stopped at ss_cold). The
+* figures agree to 0.02 ns.
 .option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13
 
 .control

@@ -9,9 +9,9 @@ XMenb_n ENI ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMenb_p ENI ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * header delay
-* PWR_N falls about 13 ns after the EN edge (17 ns at ss_cold), once the
-* reference, NBIAS and the DAC are up, so the core wakes into its final bias
-* and Z never rises above its running level. DLYP charges through 20 kohm
+* PWR_N falls about 13 ns after the EN edge (16 ns at the ss corners, 10 ns
+* at ff_cold), once the reference, NBIAS and the DAC are up, so the core
+* wakes into its final bias and Z never rises above its running level. DLYP charges through 20 kohm
 * into 0.72 pF and is emptied at once by ENB, so power-down is immediate.
 * The last stage drives the 1.8 mm header's gate, about 2.3 pF.
 XRdlyp ENI DLYP VSS rppd w=0.5u l=38u b=0
@@ -48,7 +48,7 @@ XMsu SUK SU VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XRsu VP SUK VSS rppd w=0.5u l=4u b=0
 
 * NBIAS leg
-* 9.5 branches (476 uA at tt) into two 3 um fingers, which sets NBIAS at
+* 9.5 branches (about 500 uA at tt) into two 3 um fingers, which sets NBIAS at
 * Mn2's own density of 80 uA/um (gm/ID 6). The leg is twice what the voltage
 * needs, so that NBIAS charges Cgn and the DAC's filter within the header
 * delay. NBIAS is filtered at the blocks that it feeds, so its own capacitor

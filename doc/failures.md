@@ -264,7 +264,7 @@ With the settled start taken from the power-down operating point and gear at a r
 
 Cause: the gear method damps a tone that it samples with only 12 steps a period, which is what a tolerance of 1e-3 allowed.
 
-Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in the wake section of doc/benches.md.
+Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in Start-up, wake-up and loop benches, section Wake-up.
 
 ## DAC code error over 1.5% in a mismatch sample
 
