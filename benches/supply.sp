@@ -30,7 +30,11 @@ VTRIM3 TRIM3 0 {vdd*trim_bit3}
 
 xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 
-.option method=gear reltol=1e-4
+* The trapezoidal rule at reltol 1e-3 is used because gear at 1e-4, with or
+* without tighter charge and current tolerances, stops at the first step
+* from the power-down point at tt, in the input loop's source branch. Where
+* both converge (tt at 85 C) they agree to 0.01%.
+.option method=trap reltol=1e-3
 * Nodes held only by leakage in power-down make the operating point
 * ill-conditioned at the hot corners; 1000 Tohm to ground on every node adds
 * about 1 fA a node, far below the power-down current.

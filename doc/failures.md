@@ -231,7 +231,7 @@ Released from its forced stuck state, the constant-gm reference settled at 36.19
 
 Cause: a constant-gm reference holds gm of Mn1 at about 1/Rref, not its current, so the current goes as 1/(mu Rref^2). At ss_cold the higher mobility at -20 C takes 17% of it and the wcs rppd 13%, and the slow MOS and the 1.14 V supply about 3% each (design trades, Bias reference over corners).
 
-Fix: open in the built design. A reference that sets a MOS gate-source voltage across rppd meets the row on a copy of the design before the header delay (attempts vgs_reference and vgs_reference_su1u, `design/attempt.sh design/attempts/vgs_reference_su1u.patch startup CORNER` on commit a2a02dc, records in `runs/attempts/`). Mvt runs at about 12 uA/um and L 1 um, where its VGS rises at ss by nearly as much as rppd does at wcs, falls at ff as rppd does at bcs, and hardly moves with temperature. The branch is 48.83 uA at tt, 47.74 uA at ss_hot, 47.98 uA at ss_cold and 49.98 uA at ff_cold (0.955 to 1.000 of 50 uA), and the reference starts in 1.8 to 3.6 ns, with the wire loads of the bias block in place (`signoff sim signoff/lna.toml startup --corner NAME`, extracted core, code 8). The current now depends on the MOS and rppd corners moving together, as the signed-off corners pair them. At ss with bcs resistors it runs at 61.55 uA (1.231), against 48.37 uA for the constant-gm core (`signoff sim design/reference_corners.toml startup --corner ss_bcs`), a corner that no row judges. The patch does not apply to the present bias block, whose enable and NBIAS sections changed for the header delay, and the wake-up with the new reference has not been run, so it is not built yet and the startup_current row stays in the pending list.
+Fix: the reference sets a MOS gate-source voltage across rppd. Mvt runs at about 12 uA/um and L 1 um, where its VGS rises at ss by nearly as much as rppd does at wcs, falls at ff as rppd does at bcs, and hardly moves with temperature. The branch is 48.83 uA at tt, 47.74 uA at ss_hot, 47.98 uA at ss_cold and 49.98 uA at ff_cold (0.955 to 1.000 of 50 uA), and the reference starts in 2.4 to 4.9 ns (`signoff sim signoff/lna.toml startup --corner NAME` on the bias block with the header delay, extracted core, code 8). It was first tried as attempts vgs_reference and vgs_reference_su1u on a copy of the design before the header delay (design trades, Bias reference over corners). The current now depends on the MOS and rppd corners moving together, as the signed-off corners pair them. At ss with bcs resistors it runs at 61.55 uA (1.231) on that earlier copy, against 48.37 uA for the constant-gm core (`signoff sim design/reference_corners.toml startup --corner ss_bcs`), a corner that no row judges.
 
 ## Wake-up over 40 ns at ss_cold from the settled power-down state
 
