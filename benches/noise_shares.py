@@ -27,36 +27,35 @@ CORE_PATH = "xdut.xcore"
 
 # contributors outside the core, by instance path
 # These blocks are simulated from their schematics, so their instance names hold.
+# The output stage's gate bypass and its SETTLE_N inverter go under bias, as the core's do.
 GROUPS = (
     ("dac", ("xdut.xdac.*",)),
-    ("output", ("xdut.xoutput.xm*", "xdut.xoutput.xrs*", "xdut.xoutput.xrd*")),
-    ("coils", ("xdut.xinput.r1", "xdut.xinput.r2", "xdut.xoutput.rlg", "xdut.xoutput.rld")),
-    ("gate_bias", ("xdut.xoutput.xrb*",)),
-    ("bias", ("xdut.xbias.*", "xen.*")),
-    ("capacitors", ("xdut.*.xc*.r1",)),
+    ("output", ("xdut.xoutput.xm4_*", "xdut.xoutput.xmc_*", "xdut.xoutput.xrs.*", "xdut.xoutput.xrd.*")),
+    ("coils", ("xdut.xinput.r1", "xdut.xinput.r2", "xdut.xoutput.rlg", "xdut.xoutput.rld", "xdut.xoutput.rlo")),
+    ("gate_bias", ("xdut.xoutput.xrb.*",)),
+    ("bias", ("xdut.xbias.*", "xdut.xoutput.xmst_*", "xdut.xoutput.xmbp_*", "xen.*")),
+    ("capacitors", ("xdut.xinput.xc*.r1", "xdut.xoutput.xc*.r1")),
 )
 
 # contributors inside the core, by kind and nets
 # The extraction renumbers the core's devices, so each is grouped by what it
 # connects to in the netlist that was simulated. The first rule that fits wins.
-# A channel is the drain or the source, because the extraction may swap them.
+# Mn1's bias leg (PB1, NB1) is a bias generator like the bias block's NBIAS
+# diode, so it goes under bias with the header, the clamps and the switches.
 CORE_RULES = (
     ("dummies", "mos", "shorted", ""),
-    ("bias", "mos", "gate", "pwr pwr_n settle nbias"),
+    ("bias", "mos", "gate", "pwr_n settle settle_n nbias pb1 nb1"),
     ("cancelling", "mos", "gate", "gn2 gp2"),
     ("follower", "mos", "gate", "g3"),
-    ("input_pair", "mos", "gate", "x gn1 gp1"),
-    ("input_pair", "mos", "channel", "y"),
+    ("input_pair", "mos", "gate", "x gn1"),
     ("rf", "resistor", "between", "f y"),
-    ("gate_bias", "resistor", "end", "gn[0-9]* gp[0-9]* g3 g4"),
-    ("z_load", "resistor", "end", "z rz*"),
+    ("gate_bias", "resistor", "end", "gn1 gn2 gp2 g3"),
     ("floating", "resistor", "end", "0"),
     ("capacitors", "capacitor", "any", ""),
 )
-ORDER = ("input_pair", "rf", "cancelling", "follower", "z_load", "dac", "output", "coils", "gate_bias", "bias",
-         "capacitors", "dummies", "floating")
-OTHER = "other"
-UNASSIGNED_SHOWN = 5
+ORDER = ("input_pair", "rf", "cancelling", "follower", "dac", "output", "coils", "gate_bias", "bias", "capacitors",
+         "dummies", "floating")
+UNGROUPED_SHOWN = 5
 
 
 class MeasureError(Exception):
@@ -92,14 +91,13 @@ def _matches(net, names):
 
 
 def core_group(device, rules=CORE_RULES):
-    """Return the group of a core device from its kind and nets, or OTHER."""
+    """Return the group of a core device from its kind and nets, or None."""
     for group, kind, test, names in rules:
         if device.kind != kind:
             continue
         if kind == "mos":
             drain, gate, source, _ = device.nets
-            if (test == "shorted" and drain == source or test == "gate" and _matches(gate, names)
-                    or test == "channel" and (_matches(drain, names) or _matches(source, names))):
+            if test == "shorted" and drain == source or test == "gate" and _matches(gate, names):
                 return group
             continue
         first, second = device.nets[:2]
@@ -109,7 +107,7 @@ def core_group(device, rules=CORE_RULES):
                 return group
         elif test == "any" or test == "end" and (_matches(first, names) or _matches(second, names)):
             return group
-    return OTHER
+    return None
 
 
 def core_device(path, core):
@@ -125,20 +123,20 @@ def core_device(path, core):
 
 
 def group_of(path, groups=GROUPS, core=None, rules=CORE_RULES):
-    """Return the group of a device in the spectra: by its nets inside the core, by its path elsewhere."""
+    """Return the group of a device in the spectra, by its nets inside the core and by its path elsewhere, or None."""
     if path.startswith(CORE_PATH + "."):
         return core_group(core_device(path, core)[1], rules)
     for group, patterns in groups:
         if any(fnmatch.fnmatchcase(path, pattern) for pattern in patterns):
             return group
-    return OTHER
+    return None
 
 
 def group_names(groups, rules):
     names = [group for group, _ in groups] + [rule[0] for rule in rules]
     ordered = [group for group in ORDER if group in names]
     ordered += [group for group in dict.fromkeys(names) if group not in ordered]
-    return ordered + [OTHER]
+    return ordered
 
 
 def describe(path, core):
@@ -168,10 +166,20 @@ def measure(plot, groups=GROUPS, core=None, rules=CORE_RULES):
         raise MeasureError(f"the device spectra add up to {1 + mismatch:.4f} times the output noise, "
                            "so a device is missing or counted twice")
 
+    # group every device
+    found = {path: group_of(path, groups, core, rules) for path in devices}
+    ungrouped = sorted((path for path, group in found.items() if group is None),
+                       key=lambda path: np.max(devices[path]), reverse=True)
+    if ungrouped:
+        named = ", ".join(f"{describe(path, core)} {np.max(devices[path]):.4f}" for path in ungrouped[:UNGROUPED_SHOWN])
+        more = f" and {len(ungrouped) - UNGROUPED_SHOWN} more" if len(ungrouped) > UNGROUPED_SHOWN else ""
+        raise MeasureError(f"noise sources in no group ({len(ungrouped)} of {len(devices)}, with the greatest excess "
+                           f"in band): {named}{more}. Give each a group in GROUPS or CORE_RULES.")
+
     # add up the groups
     shares = {group: np.zeros_like(frequency) for group in group_names(groups, rules)}
     for path, excess in devices.items():
-        shares[group_of(path, groups, core, rules)] += excess
+        shares[found[path]] += excess
     return frequency, factor, shares, devices
 
 
@@ -183,10 +191,9 @@ def index_of(frequency, wanted):
 
 
 def report(plot, groups=GROUPS, core=None, rules=CORE_RULES):
-    """Return the printed lines: figures as 'name = value', and text lines naming the unassigned devices."""
-    frequency, factor, shares, devices = measure(plot, groups, core, rules)
+    """Return the printed lines, each a figure as 'name = value'."""
+    frequency, factor, shares, _ = measure(plot, groups, core, rules)
     nf = 10.0 * np.log10(factor)
-    unassigned = [path for path in devices if group_of(path, groups, core, rules) == OTHER]
     lines = [f"nf_max_db = {np.max(nf):.4f}"]
     for wanted, label in REPORTED:
         index = index_of(frequency, wanted)
@@ -194,9 +201,6 @@ def report(plot, groups=GROUPS, core=None, rules=CORE_RULES):
         lines.append(f"excess_total_{label} = {factor[index] - 1.0:.4f}")
         for group in shares:
             lines.append(f"excess_{group}_{label} = {shares[group][index]:.4f}")
-        largest = sorted(unassigned, key=lambda path: devices[path][index], reverse=True)
-        lines.append(f"unassigned devices at {wanted / 1e9:g} GHz: {len(largest)}")
-        lines += [f"  {describe(path, core)} {devices[path][index]:.4f}" for path in largest[:UNASSIGNED_SHOWN]]
     return lines, frequency, nf
 
 

@@ -14,7 +14,7 @@ SCRIPT = ROOT / "benches" / "headroom.py"
 CASES = ROOT / "tests" / "cases"
 VDSAT_CASE = CASES / "headroom_vdsat.sp"
 DECK_CASE = CASES / "headroom_deck.sp"
-CORE_CASES = (CASES / "noise_core_schematic.sp", CASES / "noise_core_extracted.sp")
+CORE_CASES = (CASES / "headroom_core_schematic.sp", CASES / "headroom_core_extracted.sp")
 REPLICAS = ("xrep_mn1.xm.nsg13_lv_nmos", "xrep_mn2.xm.nsg13_lv_nmos", "xrep_mp2.xm.nsg13_lv_pmos", "xrep_mn3.xm.nsg13_lv_nmos")
 sys.path.insert(0, str(SCRIPT.parent))
 

@@ -9,9 +9,28 @@ RSOURCE rf_source RFIN 50 noisy=0
 RLOAD RFOUT 0 50 noisy=0
 
 * T attenuator of half the power, 50 ohm in and out
-RSERIESIN RFIN MID 8.578644
-RSHUNT MID 0 141.421356
-RSERIESOUT MID RFOUT 8.578644
+* Its resistors sit where the bench's own groups find them: the series input
+* as the input coil's loss, the shunt as M4's gate bias resistor and the
+* series output as M4's rsil.
+.subckt attenuator_resistor A B value=1
+R1 A B {value}
+.ends attenuator_resistor
+
+.subckt attenuator_input RFIN MID
+R1 RFIN MID 8.578644
+.ends attenuator_input
+
+.subckt attenuator_output MID RFOUT
+XRB MID 0 attenuator_resistor value=141.421356
+XRS MID RFOUT attenuator_resistor value=8.578644
+.ends attenuator_output
+
+.subckt attenuator RFIN RFOUT
+XINPUT RFIN MID attenuator_input
+XOUTPUT MID RFOUT attenuator_output
+.ends attenuator
+
+XDUT RFIN RFOUT attenuator
 
 .control
 noise v(RFOUT) VSOURCE lin 16 3.1g 10.6g 1

@@ -158,7 +158,7 @@ With the core extracted, `signoff sim signoff/lna.toml noise --corner tt --sampl
 
 Cause: the post script grouped the devices by instance path, and the extraction renumbers the core's devices.
 
-Fix: the script now groups each core device by its kind and nets, read from the netlist that was simulated (the noise contributors section of the measurements document). The same run then put nothing under `other`. In the whole run (`make signoff`, extracted core, code 8) `other` holds 0.008 of F - 1 at tt, nearly all of it the loss resistor of the output coil LO, which no group names.
+Fix: the script now groups each core device by its kind and nets, read from the netlist that was simulated (the noise contributors section of the measurements document). The same run then put nothing under `other`. In the whole run (`make signoff`, extracted core, code 8) `other` holds 0.008 of F - 1 at tt, nearly all of it the loss resistor of the output coil LO, which no group names. LO's loss resistor is now under coils, and a noise source that fits no group fails the run instead of being counted under `other`.
 
 ## Headroom bench stopped with the extracted core
 

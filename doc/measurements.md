@@ -6,24 +6,23 @@ Two benches read the inside of the core: the noise bench, which splits the noise
 
 `benches/noise.sp` runs `.noise` from 3.1 to 10.6 GHz and keeps each device's output noise. `benches/noise_shares.py` refers each device to the input against the 50 ohm source at 290 K, adds the devices up by group and prints each group's excess noise factor at 3.1 and 10.6 GHz (`excess_GROUP_3g1`, `excess_GROUP_10g6`). The groups add up to F - 1, and the script fails if the devices' spectra do not add up to the output noise within 0.1%.
 
-Devices outside the core keep their schematic names and are grouped by instance path. A device inside the core is grouped by its kind and by the nets it connects to, which the script reads from the netlist that was simulated (`cells.spice` in the run folder, where signoff writes the schematic or the extraction). The rules are one table, `CORE_RULES`, and the first rule that fits a device wins.
+Devices outside the core keep their schematic names and are grouped by instance path, in the table `GROUPS`. The output group holds M4, its cascode, rsil and RD, the coils group the loss resistors of L1, L2, LG, LD and LO, and the output stage's gate bypass and its SETTLE_N inverter go under bias. A device inside the core is grouped by its kind and by the nets it connects to, which the script reads from the netlist that was simulated (`cells.spice` in the run folder, where signoff writes the schematic or the extraction). The rules are one table, `CORE_RULES`, and the first rule that fits a device wins.
 
 | Group | Core devices |
 |---|---|
 | dummies | MOS whose drain and source are one net |
-| bias | MOS whose gate is PWR_N, SETTLE or NBIAS: the header, the clamps, most bypass switches and Mn1's bias sink |
+| bias | MOS whose gate is PWR_N, SETTLE, SETTLE_N, NBIAS, PB1 or NB1: the header, the clamps, the SETTLE_N inverter, every bypass switch and Mn1's bias leg |
 | cancelling | MOS whose gate is GN2 or GP2 |
 | follower | MOS whose gate is G3 |
-| input_pair | MOS whose gate is X or GN1, or whose drain or source is Y |
+| input_pair | MOS whose gate is X or GN1 |
 | rf | resistor between F and Y |
 | gate_bias | resistor with an end on GN1, GN2, GP2 or G3 |
-| z_load | resistor with an end on Z |
 | floating | resistor to the simulator's ground, which ties a floating net of the extraction |
 | capacitors | `cap_cmim`, `cap_rfcmim`, `cparasitic` and plain capacitors |
 
-A MOS's drain and source are matched as a pair, since the extraction may swap them, and a resistor's ends in either order. Subcircuits that the core places are flattened first. A core device that fits no rule is counted under `other`, and the script prints it with its model and nets (`unassigned devices at 3.1 GHz`), so that you can add a rule for it. A core device in the spectra that the netlist does not hold, a missing or garbled `cells.spice`, and core devices without an `lna_core` in it, all fail the run.
+Mn1's bias leg is grouped with the bias block, because it is a bias generator fed from NBIAS like the NBIAS diode that biases Mn2. A resistor's ends are matched in either order, since the extraction may swap them. Subcircuits that the core places are flattened first. A noise source that fits no group fails the run, and the script names the largest of them with its model and nets, so that you can give it a group. A core device in the spectra that the netlist does not hold, a missing or garbled `cells.spice`, and core devices without an `lna_core` in it, also fail the run.
 
-When the core gains a net, add it to `CORE_RULES`. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core in both forms, and `tests/test_noise_shares.py` checks that they give the same groups.
+When a block gains a device or the core gains a net, add it to `GROUPS` or `CORE_RULES`. `tests/test_noise_shares.py` checks that every noisy device in `ip/` falls in a group and that every name in the two tables exists there. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core with the present core's nets in both forms, and the tests check that they give the same groups. `tests/cases/noise_grouped.raw` holds spectra with one or two devices of every group and known shares.
 
 The table below comes from the whole run `make signoff` on commit c518ac0, before the W-side switch of Mp2's divider was narrowed again (NF at ss_hot 9.07 dB there, 8.92 dB in the present design) (`signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
 
@@ -44,7 +43,7 @@ The table below comes from the whole run `make signoff` on commit c518ac0, befor
 | F - 1 | 2.370 | 4.465 | 3.303 | 7.076 |
 | NF (dB) | 5.28 | 7.38 | 6.34 | 9.07 |
 
-The `other` group holds 38 devices in that run. Nearly all of it is the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), which no pattern of the output or coils groups names. The rest are the devices of Mn1's bias leg whose gates are PB1 or NB1 and the p bypasses driven from SETTLE_N, which fit no rule and give no noise to the third decimal.
+The `other` group held 38 devices in that run, which the groups now take. Nearly all of it was the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), now under coils. The rest were the devices of Mn1's bias leg on PB1 and NB1 and the p bypasses driven from SETTLE_N, now under bias, which give under 0.001. The present design's groups are given beside the plan's budget in the design trades (Noise figure attempts).
 
 ## Headroom
 
