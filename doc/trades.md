@@ -98,7 +98,28 @@ The noise bench splits F - 1 of the built design into its contributors, each ref
 | Bias, capacitors and the rest | 0.03 | 0.03 | 0.05 | 0.04 |
 | F - 1 | 2.30 | 4.11 | 3.19 | 6.53 |
 
-NF is greatest at 10.6 GHz, 7.09 dB at tt and 8.77 dB at ss_hot. The term of Mn2 and Mp2 is the largest at every point, so each attempt aims at it. The design has since changed in its header delay, bias legs, gate bypasses and the DAC's filter, and the whole run gives 7.38 dB at tt and 9.07 dB at ss_hot, where the term of Mn2 and Mp2 is still the largest at every point (the noise contributors section of the measurements document).
+NF is greatest at 10.6 GHz, 7.09 dB at tt and 8.77 dB at ss_hot. The term of Mn2 and Mp2 is the largest at every point, so each attempt aims at it. The design has since changed in its header delay, bias legs, gate bypasses and the DAC's filter, and the term of Mn2 and Mp2 is still the largest at every point, as the next table shows.
+
+The table below sets the present design's terms beside the plan's corrected noise budget, whose figures are for tt at the bottom of the band. The terms come from the extracted core at trim code 8 on commit 3c3f476, the tt columns from `signoff sim signoff/lna.toml noise --corner tt --samples 0 --out build/noise_tt` and the ss_hot columns from `signoff sim signoff/lna.toml noise --corner ss_hot --samples 0 --out build/noise_ss_hot`. The bench's group is given in parentheses.
+
+| Term (group) | Plan's budget | tt 3.1 GHz | tt 10.6 GHz | ss_hot 3.1 GHz | ss_hot 10.6 GHz |
+|---|---|---|---|---|---|
+| RF, not cancelled (rf) | 0.23 | 0.33 | 0.63 | 0.38 | 0.82 |
+| Mn2 and Mp2 (cancelling) | 0.82 | 1.03 | 1.60 | 1.46 | 2.75 |
+| Mn3 (follower) | 0.15 | 0.16 | 0.25 | 0.22 | 0.42 |
+| DAC sink (dac) | 0.08 | 0.27 | 0.31 | 0.34 | 0.53 |
+| Bias resistors on RF gates (gate_bias) | 0.02 | 0.07 | 0.16 | 0.08 | 0.21 |
+| Bias block, Mn1's bias leg, header, clamps and switches (bias) | 0.02 | 0.03 | 0.05 | 0.04 | 0.07 |
+| Output stage, M4 with its cascode, rsil and RD (output) | 0.20 | 0.21 | 0.38 | 0.39 | 0.84 |
+| Coils' loss, L1, L2, LG, LD and LO (coils) | 0.10 | 0.15 | 0.32 | 0.22 | 0.50 |
+| Mn1 and Mp1, not cancelled (input_pair) | | 0.07 | 0.56 | 0.08 | 0.65 |
+| Series resistance of the MIM capacitors (capacitors) | | 0.00 | 0.00 | 0.00 | 0.01 |
+| F - 1 | 1.6 | 2.32 | 4.28 | 3.22 | 6.79 |
+| NF | 4.1 dB | 5.21 dB | 7.22 dB | 6.25 dB | 8.92 dB |
+
+Every noise source of the bench falls in a group, and the printed groups add up to the printed F - 1 within 0.0002. The two groups not shown, the layout's dummies and the ties of floating nets, give less than 0.00005. The plan's budget has no row for Mn1 and Mp1, whose noise it takes as cancelled, nor for the capacitors. Its coil row counts L1 and L2 only. At 3.1 GHz they give 0.08 of the coils' 0.15 at tt and 0.10 of 0.22 at ss_hot.
+
+At tt and 3.1 GHz the follower and the output stage sit at their budget. Mn2 and Mp2 run 0.21 over theirs, the DAC 0.19 over, because its units are not degenerated (11.6 mS against 5 mS), and RF 0.10 over. Mn1's bias leg gives less than 0.001. About half of the bias group at 10.6 GHz (0.026 of 0.052 at tt, 0.039 of 0.067 at ss_hot) comes from the p device of the output stage's SETTLE_N inverter (`xdut.xoutput.xmst_p`). Its path to the output was not traced. The likely one is the 16 um p bypass of M4's gate, whose gate SETTLE_N drives.
 
 Each attempt is a patch in `design/attempts/` against `ip/lna_core.sp` and `ip/lna_dac.sp`. You run one with `design/attempt.sh design/attempts/NAME.patch BENCH CORNER`, or with `none` in place of the patch for the built design. The script applies the patch to a copy of the committed project, draws the core, runs `signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0` and keeps the printout in `runs/attempts/NAME/BENCH_CORNER.log`, whose first lines give the commit and the exact command. Every record below was made on commit bb9f435, from the extracted core at code 8. In the table, the NF and the term come from `noise_tt.log` and `noise_ss_hot.log` in the record's folder, and the sparam rows from `sparam_tt.log`, `sparam_ss_hot.log`, `sparam_ss_cold.log` and `sparam_ff_cold.log`.
 
