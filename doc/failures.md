@@ -215,7 +215,7 @@ The amplifier draws 1.91 uA in power-down at ff, 1.14 V and 85 C (crossing), and
 
 Cause: the 1.8 mm header alone leaks 1.30 uA of the 1.91 uA, with VDD across it. M4 leaks 0.19 uA, and the enable buffers and the bias mirrors the rest. At L 0.3 um and 2.4 mm the header still gave 1.57 uA, so its leakage hardly follows L.
 
-Fix: open. A narrower header costs drop at the 6.4 mA that it carries. The whole run (`make signoff`, extracted core, code 8) gives 2.07 uA at ff_cold and 85 C and 0.49 uA at tt and 85 C. Its supply runs at ss_hot and ss_cold at 85 C stopped with "timestep too small" on the loop probe's source (`v.xdut.vloop`), so the stretch row was not measured there.
+Fix: open for the plan's 1 uA. A narrower header costs drop at the 6.4 mA that it carries. With the reference that sets a MOS gate-source voltage across rppd, the amplifier draws 1.93 uA at ff_cold and 85 C, which meets the 2 uA stretch row, 0.44 uA at tt and 0.09 uA at ss_hot and ss_cold, all at 85 C (`signoff sim signoff/lna.toml supply --corner NAME`, extracted core, code 8). The fall from 2.06 uA was not traced.
 
 ## Wake-up over 40 ns after the redesign
 
@@ -281,3 +281,11 @@ After the W-side switch of Mp2's divider was narrowed again, the startup bench s
 Cause: the gear integration at the sign-off's default charge and current tolerances failed to converge on the wake-up transient through the input coils, a numerical failure that moves with details of the netlist which leave the operating point alone.
 
 Fix: the startup deck sets chgtol to 1e-16 and abstol to 1e-13. It then runs at all four corners with the same figures to 0.02 ns and 0.0001 of the ratio, and the planted start-up fault still reads 999.95 ns at every corner (`signoff sim signoff/lna.toml startup` on a copy with and without `tests/faults/startup_gate_grounded.patch`). The trapezoidal rule ran at ss_cold but stopped at tt, so it was not taken.
+
+## Supply bench stopped at its first step at tt
+
+With the new bias reference the supply bench stopped at tt 0.2 ps after the start, with "timestep too small" in the branch of the input loop's source (`v.xdut.vloop`), so the power row had no figure. The same run at 85 C converged and gave 21.85 mW and 0.444 uA (`design/attempt.sh design/attempts/supply_gear_reltol_1e-4.patch supply tt`, record in `runs/attempts/supply_gear_reltol_1e-4/`). The bias block's attempts had shown the same stop on a circuit with an equal operating point.
+
+Cause: gear at reltol 1e-4 fails to take its first step from the power-down operating point, a numerical failure that comes and goes with details of the netlist which leave the operating point alone. The charge and current tolerances that cured the startup bench did not cure this one (the same run with chgtol 1e-16 and abstol 1e-13, in a scratch copy that is not kept).
+
+Fix: the supply deck uses the trapezoidal rule at reltol 1e-3, as the wake bench does. At tt and 85 C, where both rules converge, it gives 21.854 mW and 0.4441 uA as gear does. It converges at tt (21.40 mW), ss_hot and ss_cold, and at 85 C at all four corners, which is every run that a row reads. At ff_cold and -20 C it stops 64 ns into the run, during the wake-up, at the input coil's node A1, and that run is read by no row (`signoff sim signoff/lna.toml supply --corner NAME`).

@@ -140,7 +140,7 @@ The Verilog-A model, its block benches, the model bench and the trim procedure a
 
 ### Bias reference over corners
 
-This study was made on commit a2a02dc, before the header delay and the wider bias legs. "Committed design" below means that commit, and "built design" means commit 4176820, which is that commit with attempt 2 and the bias block's wire loads; it is in the history as a merged branch whose bias block was not taken. Neither the new reference nor the wire loads is in `ip/` yet, because attempt 2's patch does not apply to the present bias block and the wake-up with the new reference has not been run. The startup_current row and the wire loads stay in the pending list until they are carried over and the whole run repeated.
+This study was made on commit a2a02dc, before the header delay and the wider bias legs. "Committed design" below means that commit, and "built design" means commit 4176820, which is that commit with attempt 2 and the bias block's wire loads. Attempt 2's reference and the wire loads were then carried onto the bias block with the header delay, and its figures are at the end of this section.
 
 The constant-gm reference holds gm of Mn1 near 1/Rref, so its branch goes as 2/(mu Cox (W/L) Rref^2) and follows both the mobility and the resistor. The table moves one part of a corner away from tt at a time, with every other part at tt. Each figure is Mn2's settled current from the startup bench on the committed constant-gm design (`signoff sim design/reference_corners.toml startup --corner NAME`, extracted core, code 8).
 
@@ -230,6 +230,21 @@ The figures at tt before and after the loads are below, with the committed const
 | PWR_N rise after EN falls | 0.716 ns | 0.716 ns | 0.720 ns |
 
 The loads add 2.1 ns to NBIAS's settling and under 0.01 ns to PWR_N's edges. VB4 settles about 4 ns later with the new reference than with the constant-gm core, with or without the loads.
+
+#### On the bias block with the header delay
+
+The reference core, the SREF-driven start-up device and the wire loads are as in attempt 2. The NBIAS leg keeps twice what its diodes need, now 124 fingers for 500 uA, and the VB4 leg has 45. VP's and NBIAS's loads are 30 fF and 25 fF for the longer rows. Before is the design with the constant-gm core (`design/attempt.sh none BENCH CORNER` on commit 472857b, records in `runs/attempts/built/`, and the whole run of that commit), and after is `signoff sim signoff/lna.toml BENCH --corner NAME` on the design with the new reference, both with the core extracted, at code 8.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Reference branch over 50 uA, before / after | 1.066 / 0.977 | 1.105 / 0.955 | 0.724 / 0.960 | 1.081 / 1.000 |
+| Start-up time from the stuck state, before / after (ns) | 3.38 / 3.37 | 4.98 / 4.91 | 3.79 / 4.04 | 2.45 / 2.43 |
+| S21 least in band, before / after (dB) | 12.44 / 12.39 | 9.88 / 9.81 | 10.46 / 11.94 | 13.98 / 13.96 |
+| S11 greatest in band, before / after (dB) | -8.85 / -8.84 | -9.46 / -9.45 | -9.35 / -9.31 | -8.28 / -8.28 |
+| Wake-up, later of both starts, before / after (ns) | 21.91 / 21.91 | 27.28 / 27.28 | 27.66 / 27.65 | 17.53 / 17.55 |
+| Gain in the wake bench, before / after (dB) | 13.02 / 12.92 | 9.83 / 9.59 | 9.95 / 12.04 | 15.27 / 15.18 |
+
+At tt the bias bench gives 499.5 uA in the NBIAS leg against 500.6 uA, 791.1 uA for the block against 791.4 uA, 8.65 mA in M4 against 8.79 mA, and PWR_N's fall 12.59 ns after EN as before. NBIAS settles within 1% 8.7 ns after EN against 13.4 ns, and VB4 47.2 ns against 40.4 ns, which the core does not wait for because the header and SETTLE do. The wake-up is unchanged at every corner, because it is set by the header and settle delays. S21 and the wake bench's gain fall by up to 0.25 dB at ss_hot, where the branch is now 4.5% low, and rise by 1.5 to 2.1 dB at ss_cold, where it was 28% low.
 
 ## First cut
 
