@@ -16,12 +16,12 @@ The locked startup row takes the ratio of the first two readings. `benches/start
 
 | Corner | Ratio | Settled current | Over 50 uA | Start-up time |
 |---|---|---|---|---|
-| tt | 1.0002 | 53.28 uA | 1.066 | 3.38 ns |
-| ss_hot | 1.0003 | 55.26 uA | 1.105 | 5.01 ns |
-| ss_cold | 1.0003 | 36.19 uA | 0.724 | 3.80 ns |
-| ff_cold | 1.0003 | 54.06 uA | 1.081 | 2.45 ns |
+| tt | 1.0003 | 48.83 uA | 0.977 | 3.37 ns |
+| ss_hot | 1.0004 | 47.74 uA | 0.955 | 4.91 ns |
+| ss_cold | 1.0003 | 47.98 uA | 0.960 | 4.04 ns |
+| ff_cold | 1.0003 | 49.98 uA | 1.000 | 2.43 ns |
 
-The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner. The current row is missed at ss_cold and, by 0.005, at ss_hot, and it stands in the pending list (see the design failures). The time row and the locked ratio row are met.
+The project's rows hold the current within 10% of its design value (startup_current) and the start-up time to 10 ns (startup_time) at every corner, and both are met with the reference that sets a MOS gate-source voltage across rppd (design trades, Bias reference over corners). The constant-gm reference before it gave 0.724 of 50 uA at ss_cold and 1.105 at ss_hot.
 
 The planted fault `tests/faults/startup_gate_grounded.patch` ties the start-up device's gate to VSS. The whole run applied it to a copy and reported `caught by spec:startup_time: 999.95 ns (at most 10) at tt; 4 values from 999.95 to 999.95, 4 outside`, so the reference stayed stuck for the whole window at all four corners.
 
