@@ -12,7 +12,7 @@ RFIN --Cblk--L1--+-- X --+-- Mn1/Mp1 ----- Y ---Cy--G3-- Mn3 (follower) --+-- Z 
                          +--Cgn--Mn2 (gate from NBIAS)                    |                      |
                          +--Cgp--Mp2 (gate from W) --- W ---Cw------------+                    RFOUT
                                                                           |
-          lna_bias: constant-gm reference -> NBIAS (Mn2, DAC), VB4 (M4),  lna_dac: sink at Z,
+          lna_bias: MOS VGS over rppd -> NBIAS (Mn2, DAC), VB4 (M4),      lna_dac: sink at Z,
                     enable buffers -> PWR_N (header of the input pair      I3 = I3nom (0.75 + code/30)
                     and the cancelling stage)
 ```
