@@ -4,10 +4,15 @@
 * Every unit carries I3nom/60, about 23 uA at tt with Z at 0.35 V, so the
 * fixed part (0.75 I3nom) is 45 units and the slices are 2, 4, 8 and 16 units.
 * The units are left undegenerated: Z sits near 0.30 V at ss_hot, which
-* leaves no room for a drop under them. At 33 uA/um (gm/ID about 8.5) the
-* whole sink is about 12 mS at code 8.
+* leaves no room for a drop under them. At gm/ID about 8.7 the whole sink is
+* about 12 mS at code 8.
+* The unit is 1.1 um by 0.26 um, so that a slice holds its weight under
+* mismatch (a unit's current varies by 6.5%, against 10.7% for 0.7 um by
+* 0.13 um). Its two fingers share the drain to keep it near 0.58 fF at Z.
+* The kit's threshold is about 0.12 V lower at 0.26 um than at 0.13 um, so
+* the longer unit keeps its Vdsat at well under twice the width.
 .subckt lna_dac_unit D G VSS
-XM D G VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1
+XM D G VSS VSS sg13_lv_nmos w=1.1u l=0.26u ng=2
 .ends lna_dac_unit
 
 * slice switch
@@ -28,10 +33,14 @@ XMpd G TRIMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * density while I3 keeps its ratio to Mn2's current. The 1:3 ratio and the
 * small filter capacitor let DG come up within a few ns of NBIAS at wake-up,
 * before the header turns the follower on. DG is decoupled because its
-* diode's noise would otherwise reach Z through every unit's gm.
+* diode's noise would otherwise reach Z through every unit's gm. The units'
+* own gates put about 80 fF on DG, so its capacitor is only 12 um square.
+* XMref_s is sized by simulation to put I3 at I3nom with Z at its running
+* level, because the units keep a little less current at Z than the diode
+* carries at DG.
 XRf NBIAS NBF VSS rppd w=1u l=14.4u b=0
 XCf NBF VSS cap_cmim w=18.5u l=18.5u
-XMref_s PREF NBF VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+XMref_s PREF NBF VSS VSS sg13_lv_nmos w=0.825u l=0.13u ng=1
 XMref_pd PREF PREF VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XMref_pm DG PREF VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12
 XD_01 DG DG VSS lna_dac_unit
@@ -40,21 +49,24 @@ XD_03 DG DG VSS lna_dac_unit
 XD_04 DG DG VSS lna_dac_unit
 XD_05 DG DG VSS lna_dac_unit
 XD_06 DG DG VSS lna_dac_unit
-XCdg DG VSS cap_cmim w=14u l=14u
+XCdg DG VSS cap_cmim w=12u l=12u
 
 * slice gates
-* Each slice gate carries about 5 fF of decap per unit. Without it the
-* switch's thermal noise reaches Z through the slice's gm and raises the
-* sink's noise current at 3.1 GHz from 16.4 to 18.9 pA/rtHz (code 8, tt).
-* More decap gains little and slows the slice, since it shares charge with DG.
+* Each slice gate carries about 6 fF per unit, the unit's own gate (about
+* 2.7 fF) and the rest in decap. Without the decap the switch's thermal noise
+* reaches Z through the slice's gm, which raised the sink's noise current at
+* 3.1 GHz from 16.4 to 18.9 pA/rtHz with 0.13 um units (code 8, tt). More
+* decap gains little and slows the slice, since it shares charge with DG.
+* G3 has a little less, because the switch passes DG (near 0.59 V) slowly at
+* ss_cold and G3 must be up before the header turns on.
 XS0 G0 DG TRIM0 VDD VSS lna_dac_switch
 XS1 G1 DG TRIM1 VDD VSS lna_dac_switch
 XS2 G2 DG TRIM2 VDD VSS lna_dac_switch
 XS3 G3 DG TRIM3 VDD VSS lna_dac_switch
-XC0 G0 VSS cap_cmim w=2.6u l=2.6u
-XC1 G1 VSS cap_cmim w=3.6u l=3.6u
-XC2 G2 VSS cap_cmim w=5.1u l=5.1u
-XC3 G3 VSS cap_cmim w=7.2u l=7.2u
+XC0 G0 VSS cap_cmim w=2.2u l=2.2u
+XC1 G1 VSS cap_cmim w=3.0u l=3.0u
+XC2 G2 VSS cap_cmim w=4.2u l=4.2u
+XC3 G3 VSS cap_cmim w=5.0u l=5.0u
 
 * fixed part, 45 units
 XUF_01 Z DG VSS lna_dac_unit

@@ -268,11 +268,22 @@ Fix: the bench integrates with the trapezoidal rule, which does not damp the ton
 
 ## DAC code error over 1.5% in a mismatch sample
 
-The dac bench's ten fixed-seed mismatch samples at tt gave 0.34 to 1.97% of code error, with two samples over the project's 1.5% (`signoff run signoff/lna.toml`, whole run, samples 4 and 6). Before the bias block gained the header delay, the same seeds gave 0.18 to 0.99%, and with nine unconnected devices added to that older bias block in a scratch copy, which is not kept, they gave 0.37 to 0.78% (`signoff sim signoff/lna.toml dac --corner tt --samples 10` on commit c76368f and on that copy). Devices ahead of the DAC in the bench's netlist take their own draws, so the same seeds give the DAC other values, and the three sets are three draws of one spread.
+The dac bench's ten fixed-seed mismatch samples at tt gave 0.34 to 1.97% of code error, with sample 6 over the project's 1.5% and sample 4 at 1.36% (`signoff run signoff/lna.toml`, whole run, and the same figures from `signoff sim signoff/lna.toml dac --corner tt --samples 10 -j 1` on commit 472857b). Before the bias block gained the header delay, the same seeds gave 0.18 to 0.99%, and with nine unconnected devices added to that older bias block in a scratch copy, which is not kept, they gave 0.37 to 0.78% (`signoff sim signoff/lna.toml dac --corner tt --samples 10` on commit c76368f and on that copy). Devices ahead of the DAC in the bench's netlist take their own draws, so the same seeds give the DAC other values, and the three sets are three draws of one spread.
 
-Cause: each unit is 0.7 um by 0.13 um, so its threshold mismatch is about 16 mV and its current about 14% at gm/ID 8.5. A slice of 2 to 16 units then misses its weight by up to a few percent, and the worst of ten samples lands on either side of 1.5%.
+Cause: the slices' own mismatch. The kit's models give an NMOS a threshold spread of 3.9 mV um over the square root of its area (`sg13g2_lv_nmos_delvto_mm`), which is 12.9 mV for a unit of 0.7 um by 0.13 um. With the kit's current factor, width and length terms, a unit's current then varies by 10.7% (one sigma) at 23 uA, read over 100 units in each of four samples of a scratch deck that is not kept. Whatever moves every unit alike, such as the reference diode, the p mirror and XMref_s, is removed by the normalisation to codes 0 and 15, so each code's error is the slices' and the fixed part's own spread, about 0.045 times a unit's (0.48%). By a hand estimate that draws the unit sums, the worst of 16 codes in ten samples is then about 1.2%, and one set of ten in ten goes over 1.5%.
 
-Fix: open. Units of four times the area would halve the spread, but they add capacitance at Z and need the headroom at ss_hot that the undegenerated units were sized for. The dac_code_error row stands in the pending list.
+Fix: every unit, the six of the diode included, is 1.1 um by 0.26 um in two fingers that share the drain. The kit gives it 7.3 mV, and its current varies by 6.5% in the same scratch deck, so the hand estimate puts the worst of ten samples near 0.73%, over 1.0% in about one set in 25. At 0.13 um the kit's threshold is about 0.12 V higher than at 0.26 um, so the longer unit keeps its Vdsat with 1.6 times the width rather than twice, and the shared drain keeps its capacitance at Z within about 10% of the old unit's. XMref_s is 0.825 um, which holds I3 in the amplifier within 0.5% of its former value. The trades behind the size, the decoupling of DG and the slice gates, and the cost in S21 are in the design trades, section Trim DAC units.
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| Code error over 10 samples at tt | 0.35 to 1.97% (sample 6) | 0.17 to 0.85% (sample 10) | `signoff sim signoff/lna.toml dac --corner tt --samples 10 -j 1` |
+| Code error without mismatch, greatest over the four corners | 0.00005% | 0.00015% | `signoff sim signoff/lna.toml dac --corner NAME --samples 0` |
+| DAC capacitance at Z (dac_cout_ff) at tt | 50.70 fF | 55.59 fF | the same, tt |
+| Least current-source headroom at ss_hot and ss_cold | 51.1 and 160.7 mV | 51.1 and 160.7 mV | `signoff sim signoff/lna.toml headroom --corner NAME` |
+| DAC units' own margin at ss_hot and ss_cold | 79.9 and 163.5 mV | 80.3 and 183.3 mV | the same |
+| Wake-up and gain at ss_cold | 27.655 ns, 9.95 dB | 27.653 ns, 9.90 dB | `signoff sim signoff/lna.toml wake --corner ss_cold` |
+
+The dac bench runs the DAC and the bias block from their schematics. The headroom and wake figures come from the schematic DAC with the extracted core (after `make layout`), at code 8. Before is commit 472857b, after is the DAC as it now stands. Every sample now meets the dac_code_error row with 0.65% to spare, so its line in `signoff/pending` no longer applies. The whole run has not been repeated with the new units.
 
 ## Start-up bench stopped at ss_cold
 

@@ -15,7 +15,7 @@ RF is 220 ohm (rppd, w 4 um, l 3.13 um). Every RF device is written as repeated 
 | Mn2 | 19 x 3 um | 4.01 mA | 25.6 mS | gate coupled through 4 pF, biased from NBIAS (a diode of two 3 um fingers at 80 uA/um in the bias block) through 5 kohm |
 | Mp2 | 17 x 4 um | 4.04 mA | 17.9 mS | gate coupled through 4 pF, biased from W by a 5 kohm over 7.5 kohm divider |
 | Mn3 | 6 x 3 um | 1.40 mA | 8.5 mS | gate coupled from Y through 2.4 pF, biased from VDDS through 5 kohm, current from the DAC |
-| DAC | 75 units of 0.7 um, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of six units, fed from NBIAS (filtered, 4 kohm and 0.5 pF) through a 1:3 p mirror |
+| DAC | 75 units of 1.1 um by 0.26 um in two fingers, 61 on at code 8 | 1.40 mA | 11.6 mS | own diode of six units, fed from NBIAS (filtered, 4 kohm and 0.5 pF) through a 1:3 p mirror |
 | M4 | 53 x 2 um, 4 ohm rsil | 8.3 mA | 49.8 mS | gate biased from VB4 through 5 kohm |
 | Cascode | 130 x 2 um | 8.3 mA | | gate at VCASN, which is VDD through 2 kohm, decoupled to VDD |
 
@@ -63,7 +63,7 @@ RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slo
 
 The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make signoff`, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks`), which had not finished at tt and ss_cold after 30 minutes. The whole run is the clean-clone CI run of commit f4d2cf0.
 
-S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6 (pending). The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
+S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6 (pending), which the larger units of Trim DAC units below meet outside the whole run. The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
 
 ### Review findings
 
@@ -115,7 +115,7 @@ None of the attempts was kept. A 5 dB NF needs F - 1 of 2.16 across the band. Ev
 
 ### What is not shown
 
-The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. The output stage's OIP3 has no figure at tt, ss_cold or any crossing, because its block bench had not finished after 30 minutes, and the power-down current has none at ss_hot and ss_cold at 85 C, because the supply bench stopped there. Codes 0 and 15 were run in the DAC's own bench only, never in the whole amplifier. At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point, and no row of the whole amplifier is judged there.
+The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. The output stage's OIP3 has no figure at tt, ss_cold or any crossing, because its block bench had not finished after 30 minutes, and the power-down current has none at ss_hot and ss_cold at 85 C, because the supply bench stopped there. Codes 0 and 15 were run in the DAC's own bench, and in the whole amplifier only once, code 15 in the headroom bench at ss_hot (Trim DAC units). At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point, and no row of the whole amplifier is judged there.
 
 ### Bias reference over corners
 
@@ -209,6 +209,45 @@ The figures at tt before and after the loads are below, with the committed const
 | PWR_N rise after EN falls | 0.716 ns | 0.716 ns | 0.720 ns |
 
 The loads add 2.1 ns to NBIAS's settling and under 0.01 ns to PWR_N's edges. VB4 settles about 4 ns later with the new reference than with the constant-gm core, with or without the loads.
+
+### Trim DAC units
+
+Each DAC unit, the six of the diode included, is 1.1 um by 0.26 um in two fingers that share the drain. The size is set by the code error under mismatch, the capacitance at Z and the headroom at ss_hot. The normalisation to codes 0 and 15 removes whatever moves every unit alike (the reference diode, the p mirror, XMref_s and NBIAS itself), so only the units' own spread counts, and each code's error is about 0.045 times a unit's current spread. The kit's threshold spread of 3.9 mV um over the root of the area gives 12.9 mV for the former 0.7 um by 0.13 um unit and 7.3 mV for the new one, and a scratch deck of 100 units in each of four samples, which is not kept, read 10.7% and 6.5% of current. By a hand estimate that draws the unit sums, the worst of ten samples is then about 1.2% before and 0.73% after.
+
+Scaling W and L together (1.4 um by 0.26 um) buys the spread at twice the capacitance. At 0.13 um the kit's threshold is about 0.12 V higher than at 0.26 um, so the longer unit runs at a higher gm/ID and gives back 17 mV of Vdsat at ss_hot that the design does not need. A longer unit of less width keeps the Vdsat instead, and two fingers sharing the drain carry about a quarter less capacitance than one finger of the same width (0.55 against 0.76 fF for 1.05 um at 0.26 um in the scratch deck). Fewer, wider units for the fixed part were not taken. Its spread depends on its total area and its capacitance on its total width, so they would save only a few fF of junction sidewall, while a width other than the diode's would add a systematic error that moves with the corner. The DAC is not drawn, so a common-centroid arrangement of the slices is left to its layout, and the benches see random mismatch alone.
+
+The candidates below were run on working copies of `ip/lna_dac.sp` that are not kept, with the decoupling as it was and XMref_s between 0.817 and 0.9 um, which moves neither the code error nor the capacitance. The code error and dac_cout_ff come from `signoff sim signoff/lna.toml dac --corner tt --samples 10 -j 1` (schematic DAC and bias block). The margins are the DAC units' own VDS minus Vdsat from `signoff sim signoff/lna.toml headroom --corner ss_hot` (schematic DAC with the extracted core), at code 8 and, with a copy of `trim/codes.sp` that sets code 15 at ss_hot and is not kept, at code 15.
+
+| Unit | Code error, 10 samples | dac_cout_ff at tt | Margin at ss_hot, code 8 / code 15 |
+|---|---|---|---|
+| 0.7 x 0.13 um, one finger (before) | 0.35 to 1.97% | 50.7 fF | 79.9 / 50.4 mV |
+| 1.0 x 0.30 um, two fingers | 0.17 to 0.75% | 51.9 fF | 64.3 / 33.2 mV |
+| 1.1 x 0.26 um, two fingers (built) | 0.17 to 0.85% | 56.6 fF | 80.3 / 50.2 mV |
+| 1.2 x 0.26 um, two fingers | 0.17 to 0.85% | 61.0 fF | 87.4 / 57.4 mV |
+| 1.2 x 0.30 um, two fingers | 0.15 to 0.72% | 60.9 fF | 77.7 / 46.5 mV |
+| 1.4 x 0.35 um, two fingers | 0.14 to 0.62% | 69.3 fF | 76.8 / 45.2 mV |
+
+The built unit is the one with the least capacitance that keeps the DAC's margin at code 15 at ss_hot, 50 mV, as before. The trim may pick any code, and the headroom row is judged at the trimmed code. The 1.0 um unit adds almost no capacitance but leaves 33 mV there. XMref_s is 0.825 um, because the long units lose less current between the diode's drain and Z than the short ones did. Z's operating point moves by +0.3 mV at tt, -0.7 mV at ss_hot and +0.6 mV at ss_cold (sparam and wake benches below), which puts I3 within 0.5% of its former value. The dac bench, which holds Z at 0.45 V, reads 0.8 to 1.2% less at every corner.
+
+The units' gates put about 80 fF more on DG and 25 fF more on G3. With the decoupling unchanged, DG reached 98.6% and G3 97.9% of their final values at tt when PWR_N fell, against 99.3% and 99.1% before, and G3 only 94.8% at ss_cold, where the switch passes DG (now near 0.59 V rather than 0.71 V) slowly. DG's capacitor was therefore cut from 14 to 12 um square and the slice capacitors to 2.2, 3.0, 4.2 and 5.0 um square, which restores the order. These levels come from a scratch deck of the bias block and the DAC with EN stepped (`signoff sim` of that deck at tt and ss_cold, not kept). The gates' capacitors also hold the units' gates against their own Cgd, and the smaller ones let Z's swing reach the gates. This adds about 0.2 mS of loss at Z (gz_10g_ms) and costs 0.06 to 0.07 dB of S21 against the full capacitors, which gave 12.413 and 9.855 dB at tt and ss_hot on a working copy (`signoff sim signoff/lna.toml sparam --corner NAME`, extracted core).
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| Code error, worst and best of 10 samples at tt | 1.97% (sample 6), 0.35% (sample 1) | 0.85% (sample 10), 0.17% (sample 9) | `signoff sim signoff/lna.toml dac --corner tt --samples 10 -j 1` |
+| dac_cout_ff at tt, ss_hot, ss_cold, ff_cold | 50.70, 51.73, 50.90, 50.09 fF | 55.59, 56.30, 55.35, 55.40 fF | `signoff sim signoff/lna.toml dac --corner NAME --samples 0` |
+| dac_gm_ms at tt, ss_hot, ss_cold, ff_cold | 8.81, 7.23, 6.88, 10.45 mS | 8.70, 7.20, 6.76, 10.31 mS | the same |
+| Slice step to 99% (dac_settle_ns) at tt and ss_cold | 2.87, 4.47 ns | 2.62, 6.00 ns | the same |
+| Least headroom at ss_hot and ss_cold | 51.1, 160.7 mV | 51.1, 160.7 mV | `signoff sim signoff/lna.toml headroom --corner NAME` |
+| DAC units' margin at ss_hot and ss_cold | 79.9, 163.5 mV | 80.3, 183.3 mV | the same |
+| S21, least in band, at tt and ss_hot | 12.436, 9.885 dB | 12.342, 9.797 dB | `signoff sim signoff/lna.toml sparam --corner NAME` |
+| Z at tt and ss_hot | 0.3892, 0.3146 V | 0.3895, 0.3139 V | the same |
+| NF, greatest in band, at tt and ss_hot | 7.222, 8.917 dB | 7.230, 8.914 dB | `signoff sim signoff/lna.toml noise --corner NAME --samples 0` |
+| DAC's share of F - 1 at 3.1 GHz, tt and ss_hot | 0.265, 0.339 | 0.267, 0.319 | the same |
+| Wake-up and gain at ss_cold | 27.655 ns, 9.95 dB | 27.653 ns, 9.90 dB | `signoff sim signoff/lna.toml wake --corner ss_cold` |
+| DG, G3 and the sink at PWR_N's fall, tt | 99.3, 99.1, 95.9% | 99.3, 99.1, 96.6% | scratch deck |
+| DG, G3 and the sink at PWR_N's fall, ss_cold | 100.8, 100.6, 105.9% | 101.0, 99.0, 103.4% | scratch deck |
+
+The dac bench runs the DAC and the bias block from their schematics, and the sparam, noise, headroom and wake figures come from the schematic DAC with the extracted core, at code 8. Before is commit 472857b. The wake-up at ss_cold is unchanged and still misses the plan's 25 ns, where the header delay alone is 16 ns. The wake bench was run at ss_cold only. The slower slice step at ss_cold comes from the lower DG and does not matter for static trim pins.
 
 ## First cut
 
