@@ -58,7 +58,7 @@ def main():
     axes[1].set_ylim(-25, 0)
     axes[2].set_ylim(3, 10)
     axes[0].legend(fontsize=8)
-    figure.suptitle("kotare-lna, schematic, trim code 8 (sparam and noise benches, signoff sim)", fontsize=9)
+    figure.suptitle("kotare-lna, core extracted from its layout, other blocks from their schematics, trim code 8 (sparam and noise benches, signoff sim)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print("wrote", OUTPUT.relative_to(ROOT))

@@ -51,7 +51,7 @@ These rows are reported apart and gate nothing:
 | IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
 | Power-down current at 85 C (stretch) | at most 2 uA | missed: 2.06 uA at ff_cold, 0.49 uA at tt (supply bench, extracted core) |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots`, schematic, code 8) on an earlier state of the design, before the core was extracted and the header delayed, and have not been redrawn since.
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit 093008f, the design of the last whole run, with the core extracted, code 8).
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
 
