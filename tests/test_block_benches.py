@@ -138,3 +138,14 @@ def test_two_tone_rejects_missing_tone_or_garbled_file(tmp_path):
     write_tone_file(silent, window()[::50], np.zeros(len(window()[::50])))
     with pytest.raises(two_tone.MeasureError):
         two_tone.measure(silent)
+
+
+def test_window_must_hold_whole_beats(tmp_path):
+    print("one or two whole beats are taken, a window of 0.95 beat is refused")
+    assert two_tone.whole_beats(window()) == 1
+    assert two_tone.whole_beats(np.linspace(10e-9, 210e-9, 11)) == 2
+    short = np.linspace(20e-9, 115e-9, 190001)
+    path = tmp_path / "two_tone.dat"
+    write_tone_file(path, short, 0.1 * np.cos(2 * math.pi * two_tone.TONE_LOW * short))
+    with pytest.raises(two_tone.MeasureError, match="whole number"):
+        two_tone.measure(path)

@@ -6,7 +6,9 @@ kotare-lna output stage: gain, input capacitance and two-tone
 .include $ROOT/ip/lna_bias.sp
 .include $ROOT/ip/lna_output.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+* KLU factors the 8100 equations of the single-finger devices about seven
+* times faster than the default sparse solver, with the same waveform.
+.option method=gear reltol=1e-4 klu
 
 * supplies, bias held enabled
 VDD vdd 0 {vdd}
@@ -20,8 +22,9 @@ xwire_vcasn vcasn 0 cparasitic c=20f
 xwire_settle settle 0 cparasitic c=30f
 
 * drive Z from the follower's 40 ohm with two tones 10 MHz apart
-* 0.1 V a tone puts about -10 dBm a tone at the output, well inside
-* the range where the third-order products grow at 3 dB/dB.
+* 0.1 V a tone gives about -5 dBm a tone at the output at tt, where the
+* stage is already 0.5 dB compressed, so the intercept reads low rather
+* than high (Start-up, wake-up, loop and output benches, Output stage).
 VTONE1 src1 0 dc 0 ac 1 sin(0 0.1 5.20g)
 VTONE2 src src1 dc 0 sin(0 0.1 5.21g)
 RSOURCE src z 40
@@ -52,8 +55,12 @@ let gain_spread_db = real(vecmax(gain)) - real(vecmin(gain))
 let cin_max_ff = real(vecmax(cin)) * 1e15
 print gain_spread_db cin_max_ff
 
-* run the two-tone over 100 ns, a whole number of cycles of every tone
-tran 1p 120n 20n
+* run the two-tone over one 100 ns beat after 10 ns of settling
+* Every tone and third-order product has a whole number of cycles in the
+* window. The 5 ps step gives 38 points a cycle at 5.2 GHz and 13 at the
+* third harmonic, and agrees with 1 ps within 0.02 dB (Start-up, wake-up,
+* loop and output benches, Output stage).
+tran 5p 110n 10n
 set wr_singlescale
 set wr_vecnames
 wrdata two_tone.dat v(rfout)

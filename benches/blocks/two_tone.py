@@ -15,6 +15,8 @@ TONE_LOW = 5.20e9
 TONE_HIGH = 5.21e9
 LOAD_OHMS = 50.0
 MIN_ROWS = 1000
+# A window 0.1% off a whole beat leaks each tone into the products at about -60 dBc.
+BEAT_SLACK = 1e-3
 
 
 def read_waveform(path):
@@ -47,9 +49,18 @@ def oip3_dbm(fundamentals_dbm, products_dbm):
     return min(fundamental + (fundamental - product) / 2 for product in products_dbm)
 
 
+def whole_beats(time):
+    """Return the number of beats in the window, or stop if it is not a whole number."""
+    beats = (time[-1] - time[0]) * (TONE_HIGH - TONE_LOW)
+    if round(beats) < 1 or abs(beats - round(beats)) > BEAT_SLACK:
+        raise MeasureError(f"the window holds {beats:.4f} beats, not a whole number, so the tones would leak into the products")
+    return round(beats)
+
+
 def measure(path):
     """Return the output tone power and the intercept in dBm."""
     time, values = read_waveform(path)
+    whole_beats(time)
     spacing = TONE_HIGH - TONE_LOW
     fundamentals = [power_dbm(tone_amplitude(time, values, f)) for f in (TONE_LOW, TONE_HIGH)]
     products = [power_dbm(tone_amplitude(time, values, f)) for f in (TONE_LOW - spacing, TONE_HIGH + spacing)]
