@@ -47,18 +47,28 @@ gmid:
 
 # block benches at the signed-off corners and the crossings, tabled in runs/blocks.md
 # A missed row makes signoff sim exit 1; every figure is still printed and tabled.
+# Each log begins with its command and commit, which record_blocks.py requires.
+JOBS ?= 2
+BLOCK_RUNS := "$(CONFIG) dac --samples 0" "$(CONFIG) bias" "$(CONFIG) output" "$(CORE_CONFIG) core_gain" \
+	"$(CROSSINGS) dac" "$(CROSSINGS) bias" "$(CROSSINGS) output" "$(CROSSINGS) core_gain" "$(CROSSINGS) sparam"
+
 blocks: layout
+	@rm -rf build/blocks
 	@mkdir -p build/blocks
-	-$(SIGNOFF) sim $(CONFIG) dac --samples 0 | tee build/blocks/dac.log
-	-$(SIGNOFF) sim $(CONFIG) bias | tee build/blocks/bias.log
-	-$(SIGNOFF) sim $(CONFIG) output | tee build/blocks/output.log
-	-$(SIGNOFF) sim $(CORE_CONFIG) core_gain | tee build/blocks/core_gain.log
-	-$(SIGNOFF) sim $(CROSSINGS) dac | tee build/blocks/dac_crossings.log
-	-$(SIGNOFF) sim $(CROSSINGS) bias | tee build/blocks/bias_crossings.log
-	-$(SIGNOFF) sim $(CROSSINGS) output | tee build/blocks/output_crossings.log
-	-$(SIGNOFF) sim $(CROSSINGS) core_gain | tee build/blocks/core_gain_crossings.log
-	-$(SIGNOFF) sim $(CROSSINGS) sparam | tee build/blocks/sparam_crossings.log
-	$(PYTHON) runs/record_blocks.py build/blocks/*.log > runs/blocks.md
+	@number=0; \
+	for run in $(BLOCK_RUNS); do \
+	  number=$$((number + 1)); \
+	  set -- $$run; \
+	  log=build/blocks/$$(printf %02d $$number)_$$(basename $$1 .toml)_$$2.log; \
+	  command="$(SIGNOFF) sim $$run -j $(JOBS) --out build/blocks/$$(basename $$1 .toml)_$$2"; \
+	  echo "== $$command"; \
+	  { echo "command $$command"; echo "commit $$(git describe --always --dirty --abbrev=7)"; } > $$log; \
+	  started=$$(date +%s); \
+	  $$command 2>&1 | tee -a $$log; \
+	  echo "took $$(( $$(date +%s) - started )) s" | tee -a $$log; \
+	done
+	$(PYTHON) runs/record_blocks.py build/blocks/*.log > build/blocks/blocks.md
+	mv build/blocks/blocks.md runs/blocks.md
 
 # datasheet curves from the sparam and noise benches at every corner
 # A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.
