@@ -6,7 +6,9 @@ kotare-lna bias block: enable, settling and power-down
 .include $ROOT/ip/lna_bias.sp
 .include $ROOT/ip/lna_output.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+* KLU factors the large matrix of the output stage's single-finger devices
+* several times faster than the default sparse solver, with the same waveform.
+.option method=gear reltol=1e-4 klu
 
 * supplies
 * The bias block has its own source, so that VDD carries its current alone.
