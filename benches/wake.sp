@@ -46,7 +46,7 @@ xdut RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 lna_top
 * The trapezoidal rule keeps the tone's amplitude at a few steps a period,
 * where gear at a relative tolerance of 1e-3 loses 0.6 dB. At 1e-3 it runs
 * four times faster than gear at 1e-4, with the same wake-up time and gain
-* (start-up, wake-up and loop benches, Wake-up).
+* (start-up, wake-up, loop and output benches, Wake-up).
 .option method=trap reltol=1e-3
 
 .control

@@ -57,7 +57,7 @@ Every row that is not met is listed, with its figure and reason, in `signoff/pen
 
 The core (`lna_core`) is drawn by `layout/lna_core.py` from its schematic and judged as drawn: `signoff/lna_core.toml` holds it to DRC, LVS and its own gain row on the extracted netlist, and `signoff/lna.toml` simulates every transistor row with the extracted core. Its floorplan, wiring and extracted figures are in `doc/layout.md`.
 
-The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. The start-up, wake-up and loop benches, and their figures at the four corners, are described in `doc/benches.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
+The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. The start-up, wake-up, loop and output benches, and their figures, are described in `doc/benches.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
 
 ## Commands
 
@@ -70,7 +70,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `make layout` | Draws the core from `ip/lna_core.sp` into `build/gds/lna_core.gds` (needs gdstk, and KLayout's Python module in `$PYTHON_EXE` for the kit's PCells). |
 | `make picture` | Redraws `doc/layout.png` from that GDS (needs `klayout`). |
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
-| `make blocks` | Runs the DAC, bias and output block benches at the four corners and the crossings. |
+| `make blocks` | Runs the DAC, bias and output block benches, the core's gain and the sparam bench at the four corners and the crossings, two simulations at a time (`JOBS=2`), and tables them in `runs/blocks.md` (about 30 minutes). |
 | `make plots` | Redraws `doc/curves.png` from the sparam and noise benches at the four corners (needs matplotlib). |
 
 `signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
@@ -85,6 +85,6 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `trim/codes.sp` | The trim code of each corner |
 | `layout/` | The core's layout script, the reader of the kit's PCells and the picture script |
 | `signoff/` | Sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements, the start-up, wake-up and loop benches and the datasheet curves |
+| `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements, the start-up, wake-up, loop and output benches and the datasheet curves |
 | `runs/` | Recorded results of runs that CI does not repeat: the crossings configuration, block results, and each design attempt's printout in `runs/attempts/` |
 | `tests/` | Tests of the project's own measurements and scripts, their cases, and the planted faults in `tests/faults/` |

@@ -1,6 +1,6 @@
-# Start-up, wake-up and loop benches
+# Start-up, wake-up, loop and output benches
 
-These three benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, and that the shunt-feedback input loop is stable. Each is a plain ngspice deck in `benches/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure below is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The start-up and loop figures come from the whole run, `make signoff` (`signoff run signoff/lna.toml`).
+These benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, that the shunt-feedback input loop is stable, and what intercept the output stage reaches. Each is a plain ngspice deck in `benches/` or `benches/blocks/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure of the first three is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The output bench simulates the output stage and the bias block alone, from their schematics. The start-up and loop figures come from the whole run, `make signoff` (`signoff run signoff/lna.toml`).
 
 ## Start-up
 
@@ -75,3 +75,68 @@ The measurement is proved on `tests/cases/loop_known.sp`, a three-pole loop (10 
 | ff_cold | 136.68 | 0.553 GHz | 13.48 | 12.67 GHz | -3.54 dB |
 
 Each corner has one 0 dB crossing and one -180 deg crossing. The 0 dB crossing is the low one that Cblk and the bias networks set, so pm_deg does not judge the band. The gain margin above the band is the figure that does, and it is least at ff_cold. The plan's 60 deg and 10 dB are met at every corner.
+
+## Output stage
+
+`benches/blocks/output.sp` simulates the output stage from its schematic with the bias block held enabled and the estimated wire loads of both, and drives Z from the follower's 40 ohm. It reads the operating point, then the gain from Z to RFOUT and the capacitance into Z from 3.1 to 10.6 GHz, and then runs a two-tone transient with 0.1 V a tone at 5.20 and 5.21 GHz. `benches/blocks/two_tone.py` correlates RFOUT with each tone and each third-order product (5.19 and 5.22 GHz) over the saved window, and prints the mean output power a tone and the lower of the two sides' intercepts. No row judges the bench. `make blocks` runs it at the four corners and the crossings, and tables its figures in `runs/blocks.md`.
+
+| Figure | Meaning |
+|---|---|
+| i_m4_ma | current that the stage draws from its own supply, which is M4's |
+| v_drain, v_gate | the cascode's drain D and M4's gate G at the operating point |
+| gain_3g1_db, gain_5g2_db, gain_10g6_db | small-signal gain from Z to RFOUT |
+| gain_spread_db | greatest less least of that gain over the band |
+| cin_max_ff | greatest capacitance into Z over the band |
+| pout_tone_dbm | output power a tone into 50 ohm, mean of the two tones |
+| oip3_dbm | output intercept, the lower of the two sides |
+
+The transient runs 110 ns at a 5 ps step and saves the last 100 ns, exactly one period of the 10 MHz beat. Every tone and product then has a whole number of cycles in the window, so no window function is needed. The measurement refuses a window more than 0.1% away from a whole number of beats, because each tone would then leak into the products at about -60 dBc.
+
+At 0.1 V a tone the stage is already compressed by about 0.5 dB, so the bench reads the intercept a few tenths of a dB low, which is the safe side against the plan's +8 dBm. At ss_hot, half the drive gave -12.21 dBm a tone against -6.75 dBm (5.46 dB less for 6.02 dB less drive) and an intercept of +8.91 dBm against +8.51 dBm (`design/attempt.sh design/attempts/output_two_tone_half_drive.patch output ss_hot`, record in `runs/attempts/output_two_tone_half_drive/`).
+
+In `make blocks` on commit 51f7c37 the bench took 6.7 minutes for the four corners (`signoff sim signoff/lna.toml output -j 2 --out build/blocks/lna_output`) and 6.3 minutes for the crossings (`signoff sim runs/crossings.toml output -j 2 --out build/blocks/crossings_output`), two corners at a time, and gave these figures (schematic). The other figures are in `runs/blocks.md`.
+
+| Corner | Supply | pout_tone_dbm | oip3_dbm |
+|---|---|---|---|
+| tt | 1.2 V | -4.885 | 10.694 |
+| ss_hot | 1.14 V | -6.749 | 8.511 |
+| ss_cold | 1.14 V | -6.528 | 8.209 |
+| ff_cold | 1.26 V | -3.494 | 12.399 |
+| ss_bcs | 1.14 V | -5.552 | 8.784 |
+| ff_low_hot | 1.14 V | -4.842 | 10.461 |
+| sf | 1.2 V | -5.093 | 10.353 |
+| fs | 1.2 V | -4.689 | 10.991 |
+
+The plan's +8 dBm at 1.14 V is met at all four corners with that supply, with the least margin at ss_cold (0.21 dB).
+
+### Run time
+
+The first version of the bench ran 120 ns at a 1 ps step with ngspice's default sparse solver. It did not finish within signoff's 30 minutes at tt, ss_cold and every crossing in `make blocks`, and at tt alone it stopped the same way (`signoff sim signoff/lna.toml output --corner tt --out build/blocks_out_tt`). ngspice's own statistics (`rusage all`) on a 10 ns cut of that deck at tt show where the time went. That cut was run with `signoff sim` outside the project's configurations and is not kept.
+
+| Item | 10 ns at tt |
+|---|---|
+| Equations | 8097 |
+| Time points | 10058, each 1 ps, the tran step |
+| Newton iterations | 29699, 3 a point |
+| Factoring the matrix | 126 s |
+| Loading the devices | 88 s |
+| Whole transient | 237 s |
+
+The 183 single-finger RF devices make the matrix large, and the local error never limited the step below the tran step, so the time grew with the number of points. Three changes bring a corner to 3 to 4 minutes. Gear integration at a relative tolerance of 1e-4 is kept.
+
+| Change | Effect |
+|---|---|
+| KLU in place of the sparse solver | It solves the same equations. On the 10 ns cut, factoring took 19 s in place of 126 s, the whole transient 96 s, and the waveform agreed within 1 nV. |
+| 5 ps step in place of 1 ps | It leaves 38 points a cycle at 5.2 GHz and 13 at the third harmonic, and about 4 times fewer points. |
+| 10 ns of settling in place of 20 ns | On a 1 ps waveform saved from 0 ns at tt (also outside the project), a window starting at 10 ns gave the same intercept as one starting at 20 ns within 0.01 dB. |
+
+The step and the settling were compared with the first version's at ss_hot, both with KLU. Only the transient differs, so the small-signal figures are the same.
+
+| Step and settling | pout_tone_dbm | oip3_dbm | Wall time of the attempt | Record in `runs/attempts/` |
+|---|---|---|---|---|
+| 5 ps and 10 ns, the bench | -6.749 | 8.511 | 3.8 min | `built/output_ss_hot.log` |
+| 1 ps and 20 ns | -6.768 | 8.511 | 15.7 min | `output_two_tone_1ps/output_ss_hot.log` |
+
+The runs are `design/attempt.sh none output ss_hot` and `design/attempt.sh design/attempts/output_two_tone_1ps.patch output ss_hot` on commit 0dc29a9, and each wall time includes copying the project and drawing the core. The first version, with the sparse solver, gave +8.51 dBm at ss_hot on commit f4d2cf0 (design trades, Results of the whole run), whose output stage and bias block differ from these only in comments.
+
+The bias bench (`benches/blocks/bias.sp`) loads VB4 with the same output stage over a 400 ns transient, so it solves with KLU as well. That change was not compared in a kept run against the sparse solver.

@@ -264,7 +264,7 @@ With the settled start taken from the power-down operating point and gear at a r
 
 Cause: the gear method damps a tone that it samples with only 12 steps a period, which is what a tolerance of 1e-3 allowed.
 
-Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in Start-up, wake-up and loop benches, section Wake-up.
+Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in Start-up, wake-up, loop and output benches, section Wake-up.
 
 ## DAC code error over 1.5% in a mismatch sample
 
@@ -281,3 +281,11 @@ After the W-side switch of Mp2's divider was narrowed again, the startup bench s
 Cause: the gear integration at the sign-off's default charge and current tolerances failed to converge on the wake-up transient through the input coils, a numerical failure that moves with details of the netlist which leave the operating point alone.
 
 Fix: the startup deck sets chgtol to 1e-16 and abstol to 1e-13. It then runs at all four corners with the same figures to 0.02 ns and 0.0001 of the ratio, and the planted start-up fault still reads 999.95 ns at every corner (`signoff sim signoff/lna.toml startup` on a copy with and without `tests/faults/startup_gate_grounded.patch`). The trapezoidal rule ran at ss_cold but stopped at tt, so it was not taken.
+
+## Output bench over the 30 minute limit
+
+In `make blocks` the output stage's two-tone bench had not finished after 30 minutes at tt, ss_cold and every crossing on a loaded machine, so the OIP3 had no figure there and `runs/blocks.md` kept the first cut's figures. At tt alone it stopped the same way (`signoff sim signoff/lna.toml output --corner tt --out build/blocks_out_tt`).
+
+Cause: the RF devices written as single fingers give 8097 equations, and the transient took 120000 points at the 1 ps tran step, with three Newton iterations each. More than half of the time went to factoring the matrix in ngspice's default sparse solver.
+
+Fix: the bench solves with KLU and runs at a 5 ps step after 10 ns of settling. A corner takes 3 to 4 minutes, and at ss_hot the intercept is the same as with the first step and settling to the printed 0.001 dB, and the tone power is within 0.02 dB (Start-up, wake-up, loop and output benches, Output stage).
