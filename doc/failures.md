@@ -264,7 +264,7 @@ With the settled start taken from the power-down operating point and gear at a r
 
 Cause: the gear method damps a tone that it samples with only 12 steps a period, which is what a tolerance of 1e-3 allowed.
 
-Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in Start-up, wake-up and loop benches, section Wake-up.
+Fix: the bench integrates with the trapezoidal rule, which does not damp the tone. On the schematic core at tt, in the probe deck above, it gave 13.29 dB against 13.23 dB with gear at 1e-4 and 13.24 dB with gear limited to 4 ps steps, in 70 s against 279 s and 233 s for the settled start. The kept comparison with the extracted core is in Start-up, wake-up, loop and output benches, section Wake-up.
 
 ## DAC code error over 1.5% in a mismatch sample
 
@@ -300,3 +300,11 @@ With the new bias reference the supply bench stopped at tt 0.2 ps after the star
 Cause: gear at reltol 1e-4 fails to take its first step from the power-down operating point, a numerical failure that comes and goes with details of the netlist which leave the operating point alone. The charge and current tolerances that cured the startup bench did not cure this one (the same run with chgtol 1e-16 and abstol 1e-13, in a scratch copy that is not kept).
 
 Fix: the supply deck uses the trapezoidal rule at reltol 1e-3, as the wake bench does. At tt and 85 C, where both rules converge, it gives 21.854 mW and 0.4441 uA as gear does. It converges at tt (21.40 mW), ss_hot and ss_cold, and at 85 C at all four corners, which is every run that a row reads. At ff_cold and -20 C it stops 64 ns into the run, during the wake-up, at the input coil's node A1, and that run is read by no row (`signoff sim signoff/lna.toml supply --corner NAME`).
+
+## Output bench over the 30 minute limit
+
+In `make blocks` the output stage's two-tone bench had not finished after 30 minutes at tt, ss_cold and every crossing on a loaded machine, so the OIP3 had no figure there and `runs/blocks.md` kept the first cut's figures. At tt alone it stopped the same way (`signoff sim signoff/lna.toml output --corner tt --out build/blocks_out_tt`).
+
+Cause: the RF devices written as single fingers give 8097 equations, and the transient took 120000 points at the 1 ps tran step, with three Newton iterations each. More than half of the time went to factoring the matrix in ngspice's default sparse solver.
+
+Fix: the bench solves with KLU and runs at a 5 ps step after 10 ns of settling. A corner takes 3 to 4 minutes, and at ss_hot the intercept is the same as with the first step and settling to the printed 0.001 dB, and the tone power is within 0.02 dB (Start-up, wake-up, loop and output benches, Output stage).
