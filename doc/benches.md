@@ -94,20 +94,22 @@ The transient runs 110 ns at a 5 ps step and saves the last 100 ns, exactly one 
 
 At 0.1 V a tone the stage is already compressed by about 0.5 dB, so the bench reads the intercept a few tenths of a dB low, which is the safe side against the plan's +8 dBm. At ss_hot, half the drive gave -12.21 dBm a tone against -6.75 dBm (5.46 dB less for 6.02 dB less drive) and an intercept of +8.91 dBm against +8.51 dBm (`design/attempt.sh design/attempts/output_two_tone_half_drive.patch output ss_hot`, record in `runs/attempts/output_two_tone_half_drive/`).
 
-In `make blocks` on commit 51f7c37 the bench took 6.7 minutes for the four corners (`signoff sim signoff/lna.toml output -j 2 --out build/blocks/lna_output`) and 6.3 minutes for the crossings (`signoff sim runs/crossings.toml output -j 2 --out build/blocks/crossings_output`), two corners at a time, and gave these figures (schematic). The other figures are in `runs/blocks.md`.
+In `make blocks` on commit 785884a, with the reference that sets a MOS gate-source voltage across rppd and the larger DAC units, the bench took 6.0 minutes for the four corners (`signoff sim signoff/lna.toml output -j 2 --out build/blocks/lna_output`) and 5.9 minutes for the crossings (`signoff sim runs/crossings.toml output -j 2 --out build/blocks/crossings_output`), two corners at a time, and gave these figures (schematic). The other figures are in `runs/blocks.md`.
 
 | Corner | Supply | pout_tone_dbm | oip3_dbm |
 |---|---|---|---|
-| tt | 1.2 V | -4.885 | 10.694 |
-| ss_hot | 1.14 V | -6.749 | 8.511 |
-| ss_cold | 1.14 V | -6.528 | 8.209 |
-| ff_cold | 1.26 V | -3.494 | 12.399 |
-| ss_bcs | 1.14 V | -5.552 | 8.784 |
-| ff_low_hot | 1.14 V | -4.842 | 10.461 |
-| sf | 1.2 V | -5.093 | 10.353 |
-| fs | 1.2 V | -4.689 | 10.991 |
+| tt | 1.2 V | -4.933 | 10.671 |
+| ss_hot | 1.14 V | -6.871 | 8.392 |
+| ss_cold | 1.14 V | -5.511 | 8.751 |
+| ff_cold | 1.26 V | -3.522 | 12.392 |
+| ss_bcs | 1.14 V | -4.905 | 9.291 |
+| ff_low_hot | 1.14 V | -5.408 | 10.130 |
+| sf | 1.2 V | -5.016 | 10.405 |
+| fs | 1.2 V | -4.890 | 10.899 |
 
-The plan's +8 dBm at 1.14 V is met at all four corners with that supply, with the least margin at ss_cold (0.21 dB).
+The plan's +8 dBm at 1.14 V is met at all four corners with that supply, with the least margin at ss_hot (0.39 dB), where M4 carries 8.0 mA.
+
+The gain spread and the capacitance into Z (16 dB and about 0.8 pF at every corner) are read against Z's own voltage, which the 40 ohm source and the stage's input, LG in series with M4's gate, pull far down near their series resonance in the band. They describe the stage's input more than its gain, and no row or budget reads them. The whole amplifier's S21 is in the sparam bench.
 
 ### Run time
 
