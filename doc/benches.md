@@ -109,7 +109,7 @@ In `make blocks` on commit 785884a, with the reference that sets a MOS gate-sour
 
 The plan's +8 dBm at 1.14 V is met at all four corners with that supply, with the least margin at ss_hot (0.39 dB), where M4 carries 8.0 mA.
 
-The gain spread and the capacitance into Z (16 dB and about 0.8 pF at every corner) are read against Z's own voltage, which the 40 ohm source and the stage's input, LG in series with M4's gate, pull far down near their series resonance in the band. They describe the stage's input more than its gain, and no row or budget reads them. The whole amplifier's S21 is in the sparam bench.
+The gain spread and the capacitance into Z (16 dB and about 0.8 pF at every corner, against about 7 dB and 258 fF in the first cut, which had no LG) are read against Z's own voltage, which moves with the stage's input impedance, LG in series with M4's gate, across the band. Their cause was not traced further, and no row or budget reads them. The whole amplifier's S21 is in the sparam bench.
 
 ### Run time
 
