@@ -136,7 +136,7 @@ None of the attempts was kept. A 5 dB NF needs F - 1 of 2.16 across the band. Ev
 
 ### What is not shown
 
-The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. The output stage's OIP3 has no figure at tt, ss_cold or any crossing, because its block bench had not finished after 30 minutes, and the power-down current has none at ss_hot and ss_cold at 85 C, because the supply bench stopped there. Codes 0 and 15 were run in the DAC's own bench, and in the whole amplifier only once, code 15 in the headroom bench at ss_hot (Trim DAC units). At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point, and no row of the whole amplifier is judged there.
+The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. Codes 0 and 15 were run in the DAC's own bench, and in the whole amplifier only once, code 15 in the headroom bench at ss_hot (Trim DAC units). The DAC's own bench holds Z at 0.45 V, where the amplifier runs Z at about 0.39 V at tt and 0.31 V at ss_hot, so its I3 reads about 1% away from the amplifier's and its code law is not checked at Z's running level. At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point (`runs/blocks.md`), and no row of the whole amplifier is judged there.
 
 ### Bias reference over corners
 
