@@ -21,26 +21,26 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run, `make test` on a clean clone (signoff run of `signoff/lna_core.toml` and `signoff/lna.toml`), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is.
+The table is from the last whole run, `make test` on a clean clone of commit 6ea5878 (signoff run of `signoff/lna_core.toml` and `signoff/lna.toml`), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.44 | 9.88 | ss_hot | met |
-| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.85 | -8.28 | ff_cold | met |
-| Noise figure, greatest in band | at most 5 dB | 7.22 | 8.92 | ss_hot | missed |
-| Noise figure over 10 mismatch samples | at most 5 dB | | 7.34 | tt sample 10 | missed |
-| Rollett K, 0.1 to 30 GHz | above 1 | 15.9 | 11.7 | ff_cold | met |
-| Input loop phase margin | at least 45 deg | 133.6 | 129.7 | ss_cold | met |
-| Supply power | at most 24 mW | 21.62 | | tt only | met |
-| Wake-up, later of a settled and a discharged start | at most 40 ns | 21.91 | 27.66 | ss_cold | met |
-| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 13.02 | 9.83 | ss_hot | met |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.29 | 9.73 | ss_hot | met |
+| S11, greatest from 3.1 to 10.6 GHz | at most -7 dB | -8.89 | -8.32 | ff_cold | met |
+| Noise figure, greatest in band | at most 5 dB | 7.23 | 8.93 | ss_hot | missed |
+| Noise figure over 10 mismatch samples | at most 5 dB | | 7.39 | tt sample 5 | missed |
+| Rollett K, 0.1 to 30 GHz | above 1 | 16.1 | 11.8 | ff_cold | met |
+| Input loop phase margin | at least 45 deg | 133.6 | 129.7 | ss_hot | met |
+| Supply power | at most 24 mW | 21.37 | | tt only | met |
+| Wake-up, later of a settled and a discharged start | at most 40 ns | 21.91 | 27.64 | ss_cold | met |
+| Whole circuit, 5.2 GHz gain in transient | at least 9 dB | 12.86 | 9.54 | ss_hot | met |
 | Bias start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | every corner | met |
-| Reference current over its 50 uA design value (own row) | 0.9 to 1.1 | 1.066 | 0.724 | ss_cold | missed |
-| Reference start-up time from its stuck state (own row) | at most 10 ns | 3.38 | 5.01 | ss_hot | met |
-| Least current-source headroom (own row) | at least 50 mV | | 51.1 | ss_hot | met |
-| Trim DAC code error, without mismatch (own row) | at most 1.5 % | 0.00001 | 0.00005 | ss_hot | met |
-| Trim DAC code error, 10 mismatch samples (own row) | at most 1.5 % | | 1.97 | tt sample 6 | missed |
-| Gain from X to Z at 5.2 GHz, extracted core (own row) | 11 to 13 dB | | 4.64 | ss_cold | missed |
+| Reference current over its 50 uA design value (own row) | 0.9 to 1.1 | 0.977 | 0.955 | ss_hot | met |
+| Reference start-up time from its stuck state (own row) | at most 10 ns | 3.37 | 4.91 | ss_hot | met |
+| Least current-source headroom (own row) | at least 50 mV | | 75.6 | ss_hot | met |
+| Trim DAC code error, without mismatch (own row) | at most 1.5 % | 0.00008 | 0.00016 | ss_hot | met |
+| Trim DAC code error, 10 mismatch samples (own row) | at most 1.5 % | | 0.83 | tt sample 10 | met |
+| Gain from X to Z at 5.2 GHz, extracted core (own row) | 11 to 13 dB | | 4.75 | ss_hot | missed |
 | IIP3 after trim, its mismatch row and the model's agreement | at least -8 dBm, 0.7 dB | | | | model not built |
 | Drawn core area (reported) | | 72,114 um2 (250.5 x 287.9 um) | | | reported |
 
@@ -49,9 +49,9 @@ These rows are reported apart and gate nothing:
 | Stretch row | Limit | Status |
 |---|---|---|
 | IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
-| Power-down current at 85 C (stretch) | at most 2 uA | missed: 2.06 uA at ff_cold, 0.49 uA at tt (supply bench, extracted core) |
+| Power-down current at 85 C (stretch) | at most 2 uA | met: 1.93 uA at ff_cold, 0.44 uA at tt (supply bench, extracted core) |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit 093008f, the design of the last whole run, with the core extracted, code 8).
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit 093008f, whose circuits are those of the last whole run, with the core extracted, code 8).
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
 

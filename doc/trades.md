@@ -39,31 +39,31 @@ RZ was removed. It cost 2 dB of gain from X to Z, and S21 missed 9 dB at the slo
 
 | Row | Target | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S11, greatest in band | -8 dB or less | -8.85 dB | -9.46 dB | -9.35 dB | -8.28 dB | sparam |
-| S21, least in band | 11.5 dB at tt, 10 dB at the worst corner | 12.44 dB | 9.88 dB | 10.46 dB | 13.98 dB | sparam |
-| Rollett K, least from 0.1 to 30 GHz | 1.3 or more at ff_cold | 15.91 | 24.29 | 28.44 | 11.67 | sparam |
+| S11, greatest in band | -8 dB or less | -8.89 dB | -9.51 dB | -9.37 dB | -8.32 dB | sparam |
+| S21, least in band | 11.5 dB at tt, 10 dB at the worst corner | 12.29 dB | 9.73 dB | 11.84 dB | 13.84 dB | sparam |
+| Rollett K, least from 0.1 to 30 GHz | 1.3 or more at ff_cold | 16.14 | 25.32 | 21.17 | 11.79 | sparam |
 | Magnitude of delta, greatest | below 1 | 0.961 | 0.962 | 0.962 | 0.961 | sparam |
-| Capacitance at X at 10 GHz | 0.7 pF or less | 531 fF | 525 fF | 537 fF | 537 fF | sparam |
-| Gain from X to Z at 5.2 GHz | 11 to 13 dB | 6.74 dB | 4.92 dB | 4.64 dB | 8.18 dB | core_gain |
-| NF, greatest in band | the specification's 5 dB | 7.22 dB | 8.92 dB | 7.39 dB | 5.97 dB | noise |
-| NF at 3.1 GHz | | 5.21 dB | 6.25 dB | 4.90 dB | 4.55 dB | noise |
-| NF, greatest over 10 mismatch samples | 5 dB | 7.18 to 7.34 dB | | | | noise |
-| Input loop, phase and gain margin | 60 deg and 10 dB | 133.6 deg, 14.3 dB | 129.9 deg, 15.4 dB | 129.7 deg, 15.6 dB | 137.0 deg, 13.4 dB | loop |
-| Supply power | 22.5 mW or less at tt | 21.62 mW | | | | supply |
-| Power-down current at 85 C | 1 uA or less | 0.49 uA | 0.11 uA | 0.11 uA | 2.06 uA (1.26 V) | supply |
-| Least current-source headroom | 50 mV at ss_hot and ss_cold | | 51.1 mV | 160.7 mV | | headroom |
-| Header drop | | | 13.3 mV | 7.7 mV | | headroom |
-| OIP3 of the output stage | +8 dBm or more at 1.14 V | not finished | +8.51 dBm | not finished | +12.41 dBm (1.26 V) | output, schematic |
-| DAC code error | 1.5 % | 1.97 % (worst of 10 samples), 0.00001 % without mismatch | 0.00005 % | 0.00001 % | 0.00004 % | dac, schematic |
-| Start-up ratio | 0.95 to 1.05 | 1.0002 | 1.0003 | 1.0003 | 1.0003 | startup |
-| Reference current over its design value | 0.9 to 1.1 | 1.066 | 1.105 | 0.724 | 1.081 | startup |
-| Reference start-up time | 10 ns or less | 3.38 ns | 4.98 ns | 3.79 ns | 2.45 ns | startup |
-| Wake-up, later of both starts | 25 ns or less | 21.91 ns | 27.28 ns | 27.66 ns | 17.53 ns | wake |
-| Gain in the wake bench's transient | 9 dB | 13.02 dB | 9.83 dB | 9.95 dB | 15.27 dB | wake |
+| Capacitance at X at 10 GHz | 0.7 pF or less | 530 fF | 523 fF | 543 fF | 535 fF | sparam |
+| Gain from X to Z at 5.2 GHz | 11 to 13 dB | 6.65 dB | 4.75 dB | 5.84 dB | 8.10 dB | core_gain |
+| NF, greatest in band | the specification's 5 dB | 7.23 dB | 8.93 dB | 7.01 dB | 5.98 dB | noise |
+| NF at 3.1 GHz | | 5.22 dB | 6.24 dB | 4.65 dB | 4.59 dB | noise |
+| NF, greatest over 10 mismatch samples | 5 dB | 7.11 to 7.39 dB | | | | noise |
+| Input loop, phase and gain margin | 60 deg and 10 dB | 133.6 deg, 14.3 dB | 129.7 deg, 15.4 dB | 132.1 deg, 14.8 dB | 137.1 deg, 13.3 dB | loop |
+| Supply power | 22.5 mW or less at tt | 21.37 mW | | | | supply |
+| Power-down current at 85 C | 1 uA or less | 0.44 uA | 0.09 uA | 0.09 uA | 1.93 uA (1.26 V) | supply |
+| Least current-source headroom | 50 mV at ss_hot and ss_cold | | 75.6 mV | 95.4 mV | | headroom |
+| Header drop | | | 12.7 mV | 10.5 mV | | headroom |
+| OIP3 of the output stage | +8 dBm or more at 1.14 V | +10.67 dBm | +8.39 dBm | +8.75 dBm | +12.39 dBm (1.26 V) | output, schematic |
+| DAC code error | 1.5 % | 0.83 % (worst of 10 samples), 0.00008 % without mismatch | 0.00016 % | 0.00001 % | 0.00006 % | dac, schematic |
+| Start-up ratio | 0.95 to 1.05 | 1.0003 | 1.0004 | 1.0003 | 1.0003 | startup |
+| Reference current over its design value | 0.9 to 1.1 | 0.977 | 0.955 | 0.960 | 1.000 | startup |
+| Reference start-up time | 10 ns or less | 3.37 ns | 4.91 ns | 4.04 ns | 2.43 ns | startup |
+| Wake-up, later of both starts | 25 ns or less | 21.91 ns | 27.28 ns | 27.64 ns | 17.54 ns | wake |
+| Gain in the wake bench's transient | 9 dB | 12.86 dB | 9.54 dB | 11.98 dB | 15.10 dB | wake |
 
-The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make signoff`, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks`), which had not finished at tt and ss_cold after 30 minutes. The whole run is the clean-clone CI run of commit f4d2cf0.
+The gain from X to Z comes from `signoff run signoff/lna_core.toml` and every other row but the OIP3 from `signoff run signoff/lna.toml`, both in the whole run, `make test` on a clean clone of commit 6ea5878, with the core extracted and every other block from its schematic. The DAC bench simulates the DAC and the bias block alone, from their schematics. The OIP3 comes from the output stage's block bench on the schematic (`signoff sim signoff/lna.toml output`, run by `make blocks` on commit 785884a, `runs/blocks.md`).
 
-S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the start-up ratio and time, the DAC without mismatch and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, the gain from X to Z misses 11 dB at every corner, and the reference current is outside 10% at ss_cold and ss_hot. The DAC code error misses 1.5% in mismatch sample 6 (pending), which the larger units of Trim DAC units below meet outside the whole run. The power-down current misses the plan's 1 uA and the specification's 2 uA stretch row at ff_cold and 85 C.
+S11, K, delta, the capacitance at X, the loop margins, the power at tt, the headroom, the OIP3 at 1.14 V, the DAC code error, the reference current, the start-up ratio and time and the wake bench's gain meet their targets. S21 meets the specification's 9 dB at every corner but misses the plan's 10 dB at ss_hot. The wake-up meets the specification's 40 ns but misses the plan's 25 ns at both ss corners. NF misses 5 dB at every corner, and the gain from X to Z misses 11 dB at every corner. The power-down current meets the specification's 2 uA stretch row at every corner but misses the plan's 1 uA at ff_cold and 85 C.
 
 ### Review findings
 
