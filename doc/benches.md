@@ -1,6 +1,6 @@
 # Start-up, wake-up, loop and output benches
 
-These benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, that the shunt-feedback input loop is stable, and what intercept the output stage reaches. Each is a plain ngspice deck in `benches/` or `benches/blocks/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure of the first three is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The output bench simulates the output stage and the bias block alone, from their schematics. The start-up and loop figures come from the whole run, `make signoff` (`signoff run signoff/lna.toml`).
+These benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, that the shunt-feedback input loop is stable, and what intercept the output stage reaches. Each is a plain ngspice deck in `benches/` or `benches/blocks/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure of the first three is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The output bench simulates the output stage and the bias block alone, from their schematics. The start-up, wake-up and loop figures come from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`).
 
 ## Start-up
 
@@ -52,12 +52,12 @@ In power-down every coupled node rests at 0 V. After the EN edge the bias block 
 
 | Corner | t_wake, settled | t_wake, discharged | Gain (lower case) | Highest node | Lowest node |
 |---|---|---|---|---|---|
-| tt | 21.91 ns | 21.91 ns | 13.02 dB | 1.206 V (G3) | -0.079 V (RFOUT) |
-| ss_hot | 27.28 ns | 27.27 ns | 9.83 dB | 1.141 V (G3) | -0.046 V (RFOUT) |
-| ss_cold | 27.66 ns | 27.61 ns | 9.95 dB | 1.148 V (M4 drain) | -0.089 V (RFOUT) |
-| ff_cold | 17.52 ns | 17.52 ns | 15.27 dB | 1.270 V (G3) | -0.151 V (RFOUT) |
+| tt | 21.91 ns | 21.91 ns | 12.86 dB | 1.205 V (G3) | -0.087 V (RFOUT) |
+| ss_hot | 27.28 ns | 27.27 ns | 9.54 dB | 1.140 V (G3) | -0.054 V (RFOUT) |
+| ss_cold | 27.64 ns | 27.62 ns | 11.98 dB | 1.143 V (M4 drain) | -0.060 V (RFOUT) |
+| ff_cold | 17.54 ns | 17.54 ns | 15.10 dB | 1.270 V (G3) | -0.183 V (RFOUT) |
 
-The figures come from `signoff sim signoff/lna.toml wake --corner NAME` with the extracted core at code 8. G3 rises 6 mV above the supply at tt and 10 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies up to a few tenths of a dB under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
+The figures come from the whole run of commit 6ea5878 (`signoff run signoff/lna.toml`, wake bench) with the extracted core at code 8. G3 rises 5 mV above the supply at tt and 10 mV at ff_cold for a moment as SETTLE falls, through Cy. The lowest node is RFOUT, which swings below 0 V through Co while the output stage wakes. The gain in the final 10 ns lies up to a few tenths of a dB under the sparam bench's S21 at 5.2 GHz, because Mn2's and Mp2's gates are still creeping through their 5 kohm resistors. The wake-up time is set by SETTLE's fall, where the envelope steps from about -3 dB to within 0.6 dB, so it does not move with that tail.
 
 The integration was checked against the sign-off's own setting, gear at 1e-4, with `design/attempt.sh design/attempts/wake_gear_reltol_1e-4.patch wake tt` (record in `runs/attempts/wake_gear_reltol_1e-4/wake_tt.log`). It gave a wake-up of 22.02 ns and a gain of 12.68 dB, against 22.03 ns and 12.75 dB from the bench's own setting at tt, and took about eight times as long on a loaded machine.
 
@@ -69,10 +69,10 @@ The measurement is proved on `tests/cases/loop_known.sp`, a three-pole loop (10 
 
 | Corner | pm_deg | 0 dB crossing | gm_db | -180 deg crossing | Loop gain in band, greatest |
 |---|---|---|---|---|---|
-| tt | 133.34 | 0.368 GHz | 14.38 | 12.50 GHz | -4.84 dB |
-| ss_hot | 129.72 | 0.257 GHz | 15.40 | 12.33 GHz | -6.26 dB |
-| ss_cold | 129.45 | 0.258 GHz | 15.66 | 12.25 GHz | -6.26 dB |
-| ff_cold | 136.68 | 0.553 GHz | 13.48 | 12.67 GHz | -3.54 dB |
+| tt | 133.61 | 0.369 GHz | 14.29 | 12.46 GHz | -4.72 dB |
+| ss_hot | 129.71 | 0.255 GHz | 15.43 | 12.29 GHz | -6.20 dB |
+| ss_cold | 132.10 | 0.303 GHz | 14.82 | 12.32 GHz | -5.46 dB |
+| ff_cold | 137.09 | 0.561 GHz | 13.34 | 12.61 GHz | -3.40 dB |
 
 Each corner has one 0 dB crossing and one -180 deg crossing. The 0 dB crossing is the low one that Cblk and the bias networks set, so pm_deg does not judge the band. The gain margin above the band is the figure that does, and it is least at ff_cold. The plan's 60 deg and 10 dB are met at every corner.
 
