@@ -24,24 +24,23 @@ Mn1's bias leg is grouped with the bias block, because it is a bias generator fe
 
 When a block gains a device or the core gains a net, add it to `GROUPS` or `CORE_RULES`. `tests/test_noise_shares.py` checks that every noisy device in `ip/` falls in a group and that every name in the two tables exists there. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core with the present core's nets in both forms, and the tests check that they give the same groups. `tests/cases/noise_grouped.raw` holds spectra with one or two devices of every group and known shares.
 
-The table below comes from the whole run `make signoff` on commit c518ac0, before the W-side switch of Mp2's divider was narrowed again (NF at ss_hot 9.07 dB there, 8.92 dB in the present design) (`signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
+The table below comes from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
 
 | Group | tt, 3.1 GHz | tt, 10.6 GHz | ss_hot, 3.1 GHz | ss_hot, 10.6 GHz |
 |---|---|---|---|---|
-| input_pair | 0.074 | 0.571 | 0.088 | 0.659 |
-| rf | 0.332 | 0.636 | 0.389 | 0.826 |
-| cancelling | 1.037 | 1.653 | 1.479 | 2.835 |
-| follower | 0.167 | 0.263 | 0.228 | 0.429 |
-| dac | 0.270 | 0.324 | 0.346 | 0.545 |
-| output | 0.220 | 0.432 | 0.411 | 0.936 |
-| coils | 0.150 | 0.335 | 0.208 | 0.518 |
-| gate_bias | 0.081 | 0.207 | 0.096 | 0.267 |
-| bias | 0.029 | 0.032 | 0.038 | 0.035 |
-| capacitors | 0.003 | 0.005 | 0.003 | 0.007 |
-| other | 0.008 | 0.008 | 0.017 | 0.019 |
-| z_load, dummies, floating | 0.000 | 0.000 | 0.000 | 0.000 |
-| F - 1 | 2.370 | 4.465 | 3.303 | 7.076 |
-| NF (dB) | 5.28 | 7.38 | 6.34 | 9.07 |
+| input_pair | 0.068 | 0.558 | 0.081 | 0.636 |
+| rf | 0.328 | 0.634 | 0.384 | 0.825 |
+| cancelling | 1.028 | 1.601 | 1.467 | 2.784 |
+| follower | 0.164 | 0.254 | 0.226 | 0.423 |
+| dac | 0.268 | 0.309 | 0.317 | 0.501 |
+| output | 0.215 | 0.387 | 0.392 | 0.853 |
+| coils | 0.156 | 0.328 | 0.221 | 0.516 |
+| gate_bias | 0.070 | 0.160 | 0.082 | 0.208 |
+| bias | 0.028 | 0.051 | 0.037 | 0.066 |
+| capacitors | 0.003 | 0.004 | 0.003 | 0.007 |
+| dummies, floating | 0.000 | 0.000 | 0.000 | 0.000 |
+| F - 1 | 2.327 | 4.288 | 3.210 | 6.819 |
+| NF (dB) | 5.22 | 7.23 | 6.24 | 8.93 |
 
 The `other` group held 38 devices in that run, which the groups now take. Nearly all of it was the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), now under coils. The rest were the devices of Mn1's bias leg on PB1 and NB1 and the p bypasses driven from SETTLE_N, now under bias, which give under 0.001. The present design's groups are given beside the plan's budget in the design trades (Noise figure attempts).
 
@@ -57,11 +56,11 @@ Every net that a replica copies must be labelled in the core's layout, or the ex
 
 `tests/test_headroom.py` simulates the bench on the schematic at tt on every run of the tests and holds the margins of the Mn2, Mp2 and Mn3 replicas to those of the core's own first fingers, read directly, within 2 mV.
 
-The least margins come from the whole run `make signoff` on commit c518ac0 (the same figures in the run of commit f4d2cf0) (`signoff run signoff/lna.toml`, headroom bench at ss_hot and ss_cold), with the core extracted, every other block from its schematic, and trim code 8. Each core column is the margin of its replica, and the DAC column is the least of its fixed part and slices.
+The least margins come from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`, headroom bench at ss_hot and ss_cold), with the core extracted, every other block from its schematic, and trim code 8. Each core column is the margin of its replica, and the DAC column is the least of its fixed part and slices.
 
 | Corner | Least margin (mV) | Where | Mn1 | Mn2 | Mp2 | Mn3 | Mn1's bias leg | DAC units | M4 | Header drop (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 51.1 | bias block, Mpv (VDS 253.0 mV, Vdsat 201.9 mV) | 130.7 | 83.5 | 363.2 | 550.5 | 172.8 | 79.9 | 74.5 | 13.3 |
-| ss_cold | 160.7 | output stage, M4 (VDS 397.8 mV, Vdsat 237.1 mV) | 214.1 | 246.8 | 364.0 | 575.1 | 263.2 | 163.5 | 160.7 | 7.7 |
+| ss_hot | 75.6 | bias block, Mpv (VDS 269.8 mV, Vdsat 194.2 mV) | 142.7 | 106.9 | 352.7 | 547.0 | 184.9 | 92.1 | 91.2 | 12.7 |
+| ss_cold | 95.4 | output stage, M4 (VDS 360.6 mV, Vdsat 265.1 mV) | 151.8 | 125.5 | 416.3 | 591.5 | 204.4 | 124.1 | 95.4 | 10.5 |
 
-The row is met, by 1.1 mV at ss_hot, where the bias block's Mpv sets the least margin. The core's own current sources keep 83 mV or more.
+The row is met, by 25.6 mV at ss_hot, where the bias block's Mpv sets the least margin. The core's own current sources keep 106 mV or more.
