@@ -42,7 +42,7 @@ The table below comes from the whole run on a clean clone of commit 6ea5878 (`ma
 | F - 1 | 2.327 | 4.288 | 3.210 | 6.819 |
 | NF (dB) | 5.22 | 7.23 | 6.24 | 8.93 |
 
-The `other` group held 38 devices in that run, which the groups now take. Nearly all of it was the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), now under coils. The rest were the devices of Mn1's bias leg on PB1 and NB1 and the p bypasses driven from SETTLE_N, now under bias, which give under 0.001. The present design's groups are given beside the plan's budget in the design trades (Noise figure attempts).
+In the whole run of commit c518ac0, before every source had a group, an `other` group held 38 devices. Nearly all of it was the loss resistor of the output coil LO (`xdut.xoutput.rlo`, 0.008 at tt and 0.017 at ss_hot at 3.1 GHz), now under coils. The rest were the devices of Mn1's bias leg on PB1 and NB1 and the p bypasses driven from SETTLE_N, now under bias, which give under 0.001. The present design's groups are given beside the plan's budget in the design trades (Noise figure attempts).
 
 ## Headroom
 
