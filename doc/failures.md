@@ -283,7 +283,7 @@ Fix: every unit, the six of the diode included, is 1.1 um by 0.26 um in two fing
 | DAC units' own margin at ss_hot and ss_cold | 79.9 and 163.5 mV | 80.3 and 183.3 mV | the same |
 | Wake-up and gain at ss_cold | 27.655 ns, 9.95 dB | 27.653 ns, 9.90 dB | `signoff sim signoff/lna.toml wake --corner ss_cold` |
 
-The dac bench runs the DAC and the bias block from their schematics. The headroom and wake figures come from the schematic DAC with the extracted core (after `make layout`), at code 8. Before is commit 472857b, after is the DAC as it now stands. Every sample now meets the dac_code_error row with 0.65% to spare, so its line in `signoff/pending` no longer applies. The whole run has not been repeated with the new units.
+The dac bench runs the DAC and the bias block from their schematics. The headroom and wake figures come from the schematic DAC with the extracted core (after `make layout`), at code 8. Before is commit 472857b, after is the DAC as it now stands. With the reference that sets a MOS gate-source voltage across rppd as well, the whole run on a clean clone of commit 6ea5878 gives 0.20 to 0.83% over the ten samples (sample 10 worst), so the row is met.
 
 ## Start-up bench stopped at ss_cold
 

@@ -72,13 +72,13 @@ S11, K, delta, the capacitance at X, the loop margins, the power at tt, the head
 | RR1, G3's conflicting connections | yes | G3's 5 kohm and its bypass return to VDDS, which is clamped to VSS in power-down, and G3 has no clamp of its own. G3 and VDDS rise together, then Y. |
 | RR2, clamps bypass the header-footer stack | yes, differently | The footer is removed and the header alone is budgeted. VDDS is clamped, so the header's leakage goes to VSS. The header leaks 1.30 uA of the 1.91 uA at ff, 1.14 V and 85 C on the schematic (design failures, Power-down current over 1 uA at ff and 85 C). |
 | RR3, capacitance at Y | yes | Not recounted by hand. The input network was chosen by sparam runs of the whole circuit at every corner instead of the hand model. |
-| RR4, S21 at 10.6 GHz | yes | RZ removed, output series peaking added, with ss_hot as the gate. S21 is 9.67 dB least at ss_hot in the whole run, under the plan's 10 dB. |
+| RR4, S21 at 10.6 GHz | yes | RZ removed, output series peaking added, with ss_hot as the gate. S21 is 9.73 dB least at ss_hot in the whole run of commit 6ea5878, under the plan's 10 dB. |
 | RR5, coupling dividers | yes | Cgn and Cgp are 4 pF, Mn1's coupling capacitor 3 pF. |
 | RR6, VCASN settling | yes | VCASN's 4 pF goes to VDD, and VCASN sits at VDD in power-down. |
-| RR7, footer and header drops | yes | Footer removed. The headroom bench prints the header's drop, 13.3 mV at ss_hot and 7.7 mV at ss_cold in the whole run. |
-| RR8, DAC headroom | yes, differently | The units are not degenerated, so the DAC's gm is 11.6 mS at tt, not 5 mS. Their least margin is 79.9 mV at ss_hot at code 8 in the whole run. The headroom bench was not run at codes 0 and 15. |
+| RR7, footer and header drops | yes | Footer removed. The headroom bench prints the header's drop, 12.7 mV at ss_hot and 10.5 mV at ss_cold in the whole run of commit 6ea5878. |
+| RR8, DAC headroom | yes, differently | The units are not degenerated, so the DAC's gm is 11.6 mS at tt, not 5 mS. Their least margin is 92.1 mV at ss_hot at code 8 in the whole run of commit 6ea5878. The headroom bench was run at code 15 once, at ss_hot with the earlier reference (50.2 mV, Trim DAC units), and never at code 0. |
 | RR9, noise terms by scaling | yes | Every term below comes from the noise bench. |
-| RR10, power at ff_cold | yes | The 22.5 mW budget is held at tt, where the specification's row applies, and the whole run gives 21.62 mW there. The whole run measures the power at tt only. ff_cold drew 24.05 mW on the schematic before the DAC's reference mirror became 1:3 (`signoff sim signoff/lna.toml supply --corner ff_cold`). |
+| RR10, power at ff_cold | yes | The 22.5 mW budget is held at tt, where the specification's row applies, and the whole run of commit 6ea5878 gives 21.37 mW there. The whole run measures the power at tt only. ff_cold drew 24.05 mW on the schematic before the DAC's reference mirror became 1:3 (`signoff sim signoff/lna.toml supply --corner ff_cold`). |
 | RR11, Mp2's shift network | yes | A divider of the same poly with resistors switched across, so no MOS path sets the shift and no sink adds noise. |
 
 ### Noise figure attempts
@@ -233,7 +233,7 @@ The loads add 2.1 ns to NBIAS's settling and under 0.01 ns to PWR_N's edges. VB4
 
 #### On the bias block with the header delay
 
-The reference core, the SREF-driven start-up device and the wire loads are as in attempt 2. The NBIAS leg keeps twice what its diodes need, now 124 fingers for 500 uA, and the VB4 leg has 45. VP's and NBIAS's loads are 30 fF and 25 fF for the longer rows. Before is the design with the constant-gm core (`design/attempt.sh none BENCH CORNER` on commit 472857b, records in `runs/attempts/built/`, and the whole run of that commit), and after is `signoff sim signoff/lna.toml BENCH --corner NAME` on the design with the new reference, both with the core extracted, at code 8.
+The reference core, the SREF-driven start-up device and the wire loads are as in attempt 2. The NBIAS leg keeps twice what its diodes need, now 124 fingers for 500 uA, and the VB4 leg has 45. The block is taken as about 120 um by 100 um for the longer rows, so VP's and NBIAS's loads are 30 fF and 25 fF. Before is the design with the constant-gm core (`design/attempt.sh none BENCH CORNER` on commit 472857b, records in `runs/attempts/built/`, and the whole run of that commit), and after is `signoff sim signoff/lna.toml BENCH --corner NAME` on the design with the new reference, both with the core extracted, at code 8.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
