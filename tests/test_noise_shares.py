@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 ATTENUATOR = CASES / "noise_attenuator.sp"
 SCHEMATIC_CORE = CASES / "noise_core_schematic.sp"
 EXTRACTED_CORE = CASES / "noise_core_extracted.sp"
-GROUPED = CASES / "noise_grouped.raw"
+GROUPED = CASES / "noise_grouped.csv"
 IP = ROOT / "ip"
 BENCH = ROOT / "benches" / "noise.sp"
 sys.path.insert(0, str(SCRIPT.parent))
@@ -401,9 +401,53 @@ GROUPED_SHARES = {
 GROUPED_NF = {"3g1": 10 * math.log10(3.3106), "10g6": 10 * math.log10(5.2254)}
 
 
+# parts that ngspice prints under each source, as fractions of its total
+PARTS = {
+    "nsg13_lv_nmos": ["_flicker", "_idid", "_igig", "_rgate"],
+    "nsg13_lv_pmos": ["_flicker", "_idid", "_igig", "_rgate"],
+    "nr1": ["_body thermal noise", "_end 1 resistance thermal noise"],
+    "r1": ["_1overf", "_thermal"],
+    "rlo": ["_1overf", "_thermal"],
+    "rfloat0": ["_1overf", "_thermal"],
+}
+PART_FRACTIONS = [0.3, 0.5, 0.7, 0.9]
+
+
+def grouped_raw():
+    """Write the grouped case as an ngspice ASCII noise plot, with a gain of 6 falling to 3."""
+    lines = [line for line in GROUPED.read_text().splitlines() if line and not line.startswith("#")]
+    frequency = np.array([float(word) * 1e9 for word in lines[0].split(",")[1:]])
+    gain = np.linspace(6, 3, len(frequency))
+    sources = [(line.split(",")[0], np.array([float(word) for word in line.split(",")[1:]])) for line in lines[1:]]
+    excess = sum(share for _, share in sources)
+    names = ["frequency", "inoise_spectrum"]
+    columns = [frequency, np.sqrt(excess * SOURCE)]
+    for name, share in sources:
+        total = np.sqrt(share * SOURCE) * gain
+        names.append(name)
+        columns.append(total)
+        for part, fraction in zip(PARTS[name.rsplit(".", 1)[1]], PART_FRACTIONS):
+            names.append(name + part)
+            columns.append(fraction * total)
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(excess * SOURCE) * gain)
+
+    # format the plot as ngspice writes it
+    text = ["Title: * kotare-lna noise contributors, known-answer case", "Date: none",
+            "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    text.append("\t0\tfrequency\tfrequency")
+    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names) if index]
+    text.append("Values:")
+    for point in range(len(frequency)):
+        text.append(f" {point}\t{columns[0][point]:.15e}")
+        text += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    return "\n".join(text) + "\n\n"
+
+
 def grouped_folder(folder, raw=None, cells=None):
     folder = pathlib.Path(folder)
-    (folder / noise_shares.SPECTRA_FILE).write_text(GROUPED.read_text() if raw is None else raw)
+    (folder / noise_shares.SPECTRA_FILE).write_text(grouped_raw() if raw is None else raw)
     (folder / noise_shares.CELLS_FILE).write_text(EXTRACTED_CORE.read_text() if cells is None else cells)
     return folder
 
@@ -430,7 +474,7 @@ def test_known_answer_printout(tmp_path):
 ], ids=["block_device", "core_device_on_a_new_net"])
 def test_ungrouped_source_fails(tmp_path, old, new, where, named):
     print(f"checking that a source in no group fails the run and is named ({named})")
-    raw, cells = GROUPED.read_text(), EXTRACTED_CORE.read_text()
+    raw, cells = grouped_raw(), EXTRACTED_CORE.read_text()
     if where == "raw":
         assert old in raw
         raw = raw.replace(old, new)
@@ -453,7 +497,7 @@ def test_ungrouped_source_fails(tmp_path, old, new, where, named):
 ])
 def test_damaged_grouped_case_fails(tmp_path, damage, message):
     print(f"checking that the grouped case fails when damaged ({damage})")
-    raw = GROUPED.read_text()
+    raw = grouped_raw()
     if damage == "garbled_value":
         lines = raw.split("\n")
         index = lines.index("Values:") + 5

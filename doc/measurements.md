@@ -22,7 +22,7 @@ Devices outside the core keep their schematic names and are grouped by instance 
 
 Mn1's bias leg is grouped with the bias block, because it is a bias generator fed from NBIAS like the NBIAS diode that biases Mn2. A resistor's ends are matched in either order, since the extraction may swap them. Subcircuits that the core places are flattened first. A noise source that fits no group fails the run, and the script names the largest of them with its model and nets, so that you can give it a group. A core device in the spectra that the netlist does not hold, a missing or garbled `cells.spice`, and core devices without an `lna_core` in it, also fail the run.
 
-When a block gains a device or the core gains a net, add it to `GROUPS` or `CORE_RULES`. `tests/test_noise_shares.py` checks that every noisy device in `ip/` falls in a group and that every name in the two tables exists there. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core with the present core's nets in both forms, and the tests check that they give the same groups. `tests/cases/noise_grouped.raw` holds spectra with one or two devices of every group and known shares.
+When a block gains a device or the core gains a net, add it to `GROUPS` or `CORE_RULES`. `tests/test_noise_shares.py` checks that every noisy device in `ip/` falls in a group and that every name in the two tables exists there. `tests/cases/noise_core_schematic.sp` and `tests/cases/noise_core_extracted.sp` hold one small made-up core with the present core's nets in both forms, and the tests check that they give the same groups. `tests/cases/noise_grouped.csv` lists one or two sources of every group with their shares at four frequencies, and the tests write it out as an ngspice noise plot with a gain of 6 falling to 3.
 
 The table below comes from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`, noise bench at tt and ss_hot, no mismatch), with the core extracted, every other block from its schematic, and trim code 8.
 
