@@ -23,16 +23,18 @@ def test_summaries_become_columns_by_corner():
     assert "| v_nbias | 0.693 | 0.729 |" in lines
 
 
-def test_no_summary_or_garbled_item_fails():
-    print("no summary line, a repeated corner or a garbled figure fails")
-    with pytest.raises(record_blocks.RecordError, match="no summary"):
-        record_blocks.read_summaries("Not a sign-off.\n")
-    with pytest.raises(record_blocks.RecordError, match="twice"):
-        record_blocks.read_summaries("dac tt: a=1\ndac tt: a=2\n")
-    with pytest.raises(record_blocks.RecordError, match="not name=value"):
-        record_blocks.read_summaries("dac tt: a=1, b 2\n")
-    with pytest.raises(record_blocks.RecordError, match="gave no figures"):
-        record_blocks.read_summaries("sparam tt: ngspice: Error: no such device\n")
+@pytest.mark.parametrize("text, message", [
+    ("Not a sign-off.\n", "no summary"),
+    ("dac tt: a=1\ndac tt: a=2\n", "twice"),
+    ("dac tt: a=1, b 2\n", "not name=value"),
+    ("sparam tt: ngspice: Error: no such device\n", "gave no figures"),
+    ("output tt: oip3_dbm=none, pout_tone_dbm=-8.4\n", "no number"),
+    ("wake tt: a=1, b=2 and 3 more\n", "more figures"),
+], ids=["no_summary", "repeated_corner", "garbled_item", "no_figures", "figure_without_number", "cut_summary"])
+def test_bad_summary_fails(text, message):
+    print(f"checking that a bad summary is refused with '{message}'")
+    with pytest.raises(record_blocks.RecordError, match=message):
+        record_blocks.read_summaries(text)
 
 
 def write_configs(root):
@@ -65,14 +67,6 @@ def test_log_missing_a_corner_or_its_header_fails(tmp_path):
         record_blocks.read_log("command signoff sim lna.toml bias\nbias tt: v_nbias=0.693\n", tmp_path)
     only_tt = log("bias tt: v_nbias=0.693", command="signoff sim lna.toml bias --corner tt")
     assert list(record_blocks.read_log(only_tt, tmp_path)[2]["bias"]) == ["tt"]
-
-
-def test_failed_or_cut_figures_fail():
-    print("a figure without a number, or a summary cut short, fails")
-    with pytest.raises(record_blocks.RecordError, match="no number"):
-        record_blocks.read_summaries("output tt: oip3_dbm=none, pout_tone_dbm=-8.4\n")
-    with pytest.raises(record_blocks.RecordError, match="more figures"):
-        record_blocks.read_summaries("wake tt: a=1, b=2 and 3 more\n")
 
 
 def test_logs_of_two_commits_fail_and_one_commit_is_named(tmp_path):
