@@ -11,8 +11,9 @@ XMenb_p ENI ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 * header delay
 * PWR_N falls about 13 ns after the EN edge (16 ns at the ss corners, 10 ns
 * at ff_cold), once the reference, NBIAS and the DAC are up, so the core
-* wakes into its final bias and Z never rises above its running level. DLYP charges through 20 kohm
-* into 0.72 pF and is emptied at once by ENB, so power-down is immediate.
+* wakes into its final bias and Z never rises above its running level.
+* DLYP charges through 20 kohm into 0.72 pF and is emptied at once by ENB,
+* so power-down is immediate.
 * The last stage drives the 1.8 mm header's gate, about 2.3 pF.
 XRdlyp ENI DLYP VSS rppd w=0.5u l=38u b=0
 XCdlyp DLYP VSS cap_cmim w=22u l=22u

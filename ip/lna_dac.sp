@@ -8,7 +8,8 @@
 * about 12 mS at code 8.
 * The unit is 1.1 um by 0.26 um, so that a slice holds its weight under
 * mismatch (a unit's current varies by 6.5%, against 10.7% for 0.7 um by
-* 0.13 um). Its two fingers share the drain to keep it near 0.58 fF at Z.
+* 0.13 um). Its two fingers share the drain, so the 75 units put about
+* 56 fF on Z, 5 fF more than units of 0.7 um by 0.13 um.
 * The kit's threshold is about 0.12 V lower at 0.26 um than at 0.13 um, so
 * the longer unit keeps its Vdsat at well under twice the width.
 .subckt lna_dac_unit D G VSS

@@ -18,7 +18,7 @@ XRb G VB4 VSS rppd w=1u l=19u b=0
 XMst_n SETTLE_N SETTLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMst_p SETTLE_N SETTLE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * The gate sits near 0.8 V, where the n device is nearly off at ss_cold, so
-* the p device is four times wider.
+* the p device is eight times wider.
 XMbp_n G SETTLE VB4 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMbp_p G SETTLE_N VB4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
 

@@ -22,9 +22,10 @@ xwire_vcasn vcasn 0 cparasitic c=20f
 xwire_settle settle 0 cparasitic c=30f
 
 * drive Z from the follower's 40 ohm with two tones 10 MHz apart
-* 0.1 V a tone gives about -5 dBm a tone at the output at tt, where the
-* stage is already 0.5 dB compressed, so the intercept reads low rather
-* than high (Start-up, wake-up, loop and output benches, Output stage).
+* 0.1 V a tone gives about -5 dBm a tone at the output at tt and -7 dBm at
+* ss_hot, where the stage is already about 0.5 dB compressed, so the
+* intercept reads low rather than high (Start-up, wake-up, loop and output
+* benches, Output stage).
 VTONE1 src1 0 dc 0 ac 1 sin(0 0.1 5.20g)
 VTONE2 src src1 dc 0 sin(0 0.1 5.21g)
 RSOURCE src z 40
