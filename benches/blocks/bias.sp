@@ -6,8 +6,9 @@ kotare-lna bias block: enable, settling and power-down
 .include $ROOT/ip/lna_bias.sp
 .include $ROOT/ip/lna_output.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* KLU factors the large matrix of the output stage's single-finger devices
-* several times faster than the default sparse solver, with the same waveform.
+* KLU solves the large matrix of the output stage's single-finger devices
+* faster than the default sparse solver (3.1 against 5.1 minutes at tt), with
+* the same figures (Start-up, wake-up, loop and output benches, Output stage).
 .option method=gear reltol=1e-4 klu
 
 * supplies

@@ -141,4 +141,4 @@ The step and the settling were compared with the first version's at ss_hot, both
 
 The runs are `design/attempt.sh none output ss_hot` and `design/attempt.sh design/attempts/output_two_tone_1ps.patch output ss_hot` on commit 0dc29a9, and each wall time includes copying the project and drawing the core. The first version, with the sparse solver, gave +8.51 dBm at ss_hot on commit f4d2cf0 (design trades, Results of the whole run), whose output stage and bias block differ from these only in comments.
 
-The bias bench (`benches/blocks/bias.sp`) loads VB4 with the same output stage over a 400 ns transient, so it solves with KLU as well. That change was not compared in a kept run against the sparse solver.
+The bias bench (`benches/blocks/bias.sp`) loads VB4 with the same output stage over a 400 ns transient, so it solves with KLU as well. With the default sparse solver it gives every figure at tt to the printed digits (`design/attempt.sh design/attempts/bias_sparse_solver.patch bias tt` on commit 1747197, record in `runs/attempts/bias_sparse_solver/`, against the bias table of `runs/blocks.md`), in 5.1 minutes of simulation against 3.1 minutes with KLU, the two run side by side.
