@@ -1,4 +1,4 @@
-# Noise contributors and headroom
+# Noise contributors, headroom and trim
 
 Two benches read the inside of the core: the noise bench, which splits the noise figure into its contributors, and the headroom bench, which holds every current source above its saturation voltage. In `signoff/lna.toml` the core is simulated as Magic extracted it. The extraction renumbers the core's devices (`X0`, `X1`, ...) and keeps the names of its labelled nets in lower case, so neither bench may name a core device. Both read the core through its nets instead, so that they work alike on the schematic and on the extracted core.
 
@@ -64,3 +64,75 @@ The least margins come from the whole run on a clean clone of commit 6ea5878 (`m
 | ss_cold | 95.4 | output stage, M4 (VDS 360.6 mV, Vdsat 265.1 mV) | 151.8 | 125.5 | 416.3 | 591.5 | 204.4 | 124.1 | 95.4 | 10.5 |
 
 The row is met, by 25.6 mV at ss_hot, where the bias block's Mpv sets the least margin. The core's own current sources keep 106 mV or more.
+
+## Trim procedure
+
+The trim DAC sets the follower's current, I3 = I3nom (0.75 + code/30), and with it how well the input pair's third-order products cancel at Z. The code is picked from a two-tone measurement (5.2 GHz, 10 MHz spacing) made at each of the 16 codes. `model/trim.py` reads the measurement as a table and picks the code with the best input intercept (IIP3). In this project the two-tone is run on the behavioural model by the model bench at each corner, and `make trim` writes the four codes into `trim/codes.sp`, which every bench includes.
+
+### Input table
+
+The table is a CSV file with a header and one row for each code 0 to 15, in any order. Other columns are ignored.
+
+| Column | Content |
+|---|---|
+| `code` | DAC code, an integer from 0 to 15 |
+| `pin_dbm` | available power of each input tone (dBm) |
+| `pout_dbm` | output power of one fundamental tone, the mean of the two (dBm) |
+| `pim3_dbm` | output power of the larger of the two third-order products (dBm) |
+
+### Running it
+
+To pick the code of one table, run
+
+```
+python3 model/trim.py pick TABLE.csv
+```
+
+It prints three figures on stdout, as `name = value` lines, and its progress on stderr.
+
+| Figure | Content |
+|---|---|
+| `trim_code` | the picked code |
+| `trim_iip3_dbm` | measured IIP3 at the picked code (dBm) |
+| `trim_gain_db` | measured gain at the picked code (dB) |
+
+To write the codes file for the four corners, run
+
+```
+python3 model/trim.py codes --tt A.csv --ss_hot B.csv --ss_cold C.csv --ff_cold D.csv --out trim/codes.sp
+```
+
+Each corner takes a table, or a code given directly as a plain integer. Without `--out` the text goes to stdout. With `--out` the file is replaced only when all four corners give a code, so a failed run leaves the old file as it was. The file's first line says that it is generated, and its `trim_code` parameter selects the code by `corner_index` (tt 0, ss_hot 1, ss_cold 2, ff_cold 3). The four bit parameters `trim_bit0` to `trim_bit3` decode `trim_code` for the TRIM pins.
+
+A bench or test in Python can call `trim.pick(rows)` directly, with the rows as a list of dicts keyed by the column names. It returns the code, the measured IIP3 and gain there, the rule that gave the code, and the measured and fitted IIP3 at every code.
+
+### Rule
+
+At each code the gain is pout - pin and the IIP3 is pin + (pout - pim3)/2. The output IM3 is the vector sum of the output stage's own product and the first stage's, which moves about linearly with I3. The input-referred IM3 power, 10^(-IIP3/5) in mW for 0 dBm tones, is therefore close to a quadratic in the code, with its least value at the cancelling code. The script fits that quadratic by least squares and weights each code by the inverse of the previous pass's fit (six passes), so that the residuals are relative, as the noise of a power measurement is. A fit over all 16 codes is far less sensitive to noise of a few tenths of a dB than the single best measured code is.
+
+| Case | Condition | Code picked |
+|---|---|---|
+| Peak | a code measures more than 1.5 dB above the fitted IIP3 at that code, and no lower than the measured IIP3 at the fitted code | the highest such code |
+| Flat | no peak, and the fitted IIP3 spans less than 0.5 dB over codes 0 to 15 | 8 (mid-scale) |
+| Fit | otherwise | the integer code where the fitted IM3 power is least |
+
+The 1.5 dB margin is five times the 0.3 dB rms noise expected of a measurement, so only a real peak that the quadratic cannot follow passes it. On a flat curve mid-scale loses less than 0.5 dB, and it leaves the most range either way for drift. A code of 0 or 15 is picked as usual but gives a warning on stderr, because the best code may then lie beyond the DAC's range.
+
+### Failures
+
+The script stops with exit status 1 and a message on stderr, and prints no figure, when the table:
+
+- does not exist or is empty,
+- lacks one of the four columns, or has a row with more or fewer fields than its header,
+- holds a field that is not a number, or is NaN or infinite,
+- holds a code that is not an integer or lies outside 0 to 15,
+- repeats a code or lacks one of the codes 0 to 15,
+- has a header and no rows.
+
+In the `codes` form the message names the corner, and a code given directly outside 0 to 15 also fails. `trim.pick` raises `trim.TrimError` for the same cases.
+
+### Tests
+
+`tests/test_trim.py` holds the procedure to known answers: made-up powers whose IIP3 and gain are worked by hand, quadratic IM3 curves with their null at codes 5, 12 and 6.4, the same rows in ascending, descending and shuffled order, flat and nearly flat curves, a lone peak 6 dB above its flat neighbours, and a sharp null whose neighbours are 6 dB lower. A curve whose best is code 11 (IIP3 1.5 dB down at 3 codes away) is given 0.3 dB rms noise with the fixed seeds 1 to 6, and each pick must lie within one code of 11 and within 0.3 dB of the best true IIP3. Every failure case above is run through `trim.pick` and through the command line. The generated `trim/codes.sp` is parsed back for each `corner_index`, and its bit parameters are evaluated for all 16 codes.
+
+The procedure has not yet been run on the model, so `trim/codes.sp` still holds code 8 at every corner.
