@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks plots layout picture clean
+.PHONY: all typical test unit signoff pending gmid blocks plots layout picture model trim trim-fresh clean
 
 all: typical
 
@@ -30,15 +30,45 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, so that CI prints every verdict.
-signoff: layout
+# The fresh trim codes, which the second run compares with the committed ones,
+# are picked while the drawn core is checked.
+signoff: layout model
 	@status=0; \
+	$(MAKE) --no-print-directory trim-fresh > build/trim-fresh.log 2>&1 & trim=$$!; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	wait $$trim || { echo "== make trim-fresh failed"; status=1; }; \
+	cat build/trim-fresh.log; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# behavioural model, compiled with OpenVAF
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf model/lna.va -o $@
+
+# trim codes of the four corners from the model bench
+# trim-fresh writes build/trim/codes.sp, which signoff holds equal to the
+# committed trim/codes.sp; trim also replaces the committed copy. A missed row
+# makes signoff sim exit 1, while a failed run leaves no table and the trim
+# script then refuses to write the codes.
+# trim-fresh simulates the core as drawn in build/gds, so make layout comes first.
+TRIM_TABLES := build/trim/runs/spec/model
+trim-fresh: model
+	@rm -rf build/trim
+	@mkdir -p build/trim
+	-$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 4 --out build/trim/runs
+	$(PYTHON) model/trim.py codes --tt $(TRIM_TABLES)/tt/model_codes.csv --ss_hot $(TRIM_TABLES)/ss_hot/model_codes.csv \
+	  --ss_cold $(TRIM_TABLES)/ss_cold/model_codes.csv --ff_cold $(TRIM_TABLES)/ff_cold/model_codes.csv --out build/trim/codes.sp
+
+trim: layout model
+	$(MAKE) --no-print-directory trim-fresh
+	cp build/trim/codes.sp trim/codes.sp
 
 # gm/ID tables of the kit's devices
 gmid:

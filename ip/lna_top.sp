@@ -4,7 +4,7 @@
 * blocks
 xinput RFIN X F VSS lna_input
 xcore X F_CORE Z NBIAS VDD VSS PWR_N SETTLE lna_core
-xdac Z NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS lna_dac
+xdac Z_DAC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS lna_dac
 xbias EN NBIAS VB4 VCASN PWR_N SETTLE VDD VSS lna_bias
 xoutput Z VB4 VCASN RFOUT SETTLE VDD VSS lna_output
 
@@ -13,6 +13,11 @@ xoutput Z VB4 VCASN RFOUT SETTLE VDD VSS lna_output
 * loop bench, which gives them AC values to break the loop at F (Tian's method).
 VLOOP F_CORE F DC 0 AC 0
 ILOOP VSS F DC 0 AC 0
+
+* DAC current probe
+* The model bench reads the DAC's current at Z's running level through this
+* zero-volt source, which every other bench leaves alone.
+VDAC Z Z_DAC DC 0
 
 * estimated wire loads between blocks
 xwire_x X VSS cparasitic c=15f
