@@ -308,3 +308,19 @@ In `make blocks` the output stage's two-tone bench had not finished after 30 min
 Cause: the RF devices written as single fingers give 8097 equations, and the transient took 120000 points at the 1 ps tran step, with three Newton iterations each. More than half of the time went to factoring the matrix in ngspice's default sparse solver.
 
 Fix: the bench solves with KLU and runs at a 5 ps step after 10 ns of settling. A corner takes 3 to 4 minutes, and at ss_hot the intercept is the same as with the first step and settling to the printed 0.001 dB, and the tone power is within 0.02 dB (Start-up, wake-up, loop and output benches, Output stage).
+
+## Model read the intercept 2 dB high
+
+With a real third-order coefficient in each stage, the model's IIP3 came out 1.95 dB higher than the transistor two-tone of its own front-end run at tt at code 8 (200 MHz spacing, extracted core). It also rose as I3 fell, to +0.4 dBm at code 0, while the transistors stayed near -1.9 dBm.
+
+Cause: the transistors' third-order products lag the fundamental by 53 to 63 degrees in the front end and by 164 degrees in the output stage. Taking each coefficient's magnitude with the sign of its real part made the first stage's product cancel part of the output stage's, where in the transistors the two add at an angle.
+
+Fix: a first-order all-pass ahead of each cubic term carries the product's phase at 5.2 GHz (Behavioural model, Equations). The model then agrees with the front-end run's transistor two-tone within 0.6 dB at the four corners (`make trim` on commit 1e65861).
+
+## DAC code law off at Z's running level
+
+In the whole amplifier the DAC's current departs from 0.75 + code/30 by 1.72% at tt and by up to 2.17% at ss_hot (model bench, extracted core), where the dac bench with Z held at 0.45 V gives at most 0.83% over its mismatch samples.
+
+Cause: Z falls by about 70 mV from code 0 to code 15, because the follower's source drops as its current rises, and the output conductance of the undegenerated units takes 4 to 10% off each step.
+
+Fix: none to the circuit. The trim steps every code, so the code law's slope does not enter the trimmed figures, and the steps stay within 0.13 LSB of one LSB, which the project's row model_dac_dnl holds to 0.5 LSB at every corner. The model bench prints the code error at Z's running level beside the DNL.
