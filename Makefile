@@ -6,8 +6,9 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
+CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical test unit signoff pending gmid blocks plots layout picture clean
+.PHONY: all typical test unit signoff pending gmid blocks touchstone plots layout picture clean
 
 all: typical
 
@@ -70,11 +71,34 @@ blocks: layout
 	$(PYTHON) runs/record_blocks.py build/blocks/*.log > build/blocks/blocks.md
 	mv build/blocks/blocks.md runs/blocks.md
 
-# datasheet curves from the sparam and noise benches at every corner
-# A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.
-plots:
-	-$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
-	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
+# one bench at the four corners into a folder of its own, two simulations at a time
+# The log begins with the command and commit, which the Touchstone files and the
+# plots name. A missed row makes signoff sim exit 1; the scripts that read the
+# run still refuse a missing curve.
+define corner_run
+	@rm -rf $(2) $(2).log
+	@mkdir -p $(dir $(2))
+	@command="$(SIGNOFF) sim $(CONFIG) $(1) -j $(JOBS) --out $(2)"; \
+	echo "== $$command"; \
+	{ echo "command $$command"; echo "commit $$(git describe --always --dirty --abbrev=7)"; } > $(2).log; \
+	$$command >> $(2).log 2>&1 || echo "== $(1): a row is missed or a run failed (see $(2).log)"
+endef
+
+# S-parameter view of the whole amplifier at every corner, from the wide sweep
+touchstone: layout
+	@rm -rf build/touchstone
+	$(call corner_run,sparam,build/touchstone/sparam)
+	@set -e; command=$$(sed -n '1s/^command //p' build/touchstone/sparam.log); \
+	commit=$$(sed -n '2s/^commit //p' build/touchstone/sparam.log); \
+	for corner in $(CORNERS); do \
+	  $(PYTHON) benches/touchstone.py build/touchstone/sparam/spec/sparam/$$corner \
+	    build/touchstone/kotare_lna_$$corner.s2p --corner $$corner --command "$$command" --commit "$$commit"; \
+	done
+
+# datasheet curves, Smith chart and wake-up envelope at every corner
+plots: touchstone
+	$(call corner_run,noise --samples 0,build/plots/noise)
+	$(call corner_run,wake,build/plots/wake)
 	$(PYTHON) design/plot_curves.py
 
 # drawn core, from its schematic, into build/gds/lna_core.gds

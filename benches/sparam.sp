@@ -45,6 +45,10 @@ echo "x_dc_v = $&x_dc"
 echo "nbias_v = $&nbias_dc"
 echo "idd_ma = $&supply_ma"
 
+* read back the trim code from its pins
+let code = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3)) / v(vdd)
+echo "trim_code = $&code"
+
 * S-parameters in the band and from 0.1 to 30 GHz
 set filetype=ascii
 sp lin 76 3.1g 10.6g

@@ -60,10 +60,14 @@ def s_parameters(plot):
 
 def band_figures(plot):
     inside = covers(plot, *BAND_HZ, "band")
-    s11, _, s21, _ = s_parameters(plot)
-    s21_db, s11_db = decibels(s21)[inside], decibels(s11)[inside]
-    return {"s21_min_db": float(np.min(s21_db)), "s21_max_db": float(np.max(s21_db)),
-            "s11_max_db": float(np.max(s11_db)), "s21_5g2_db": float(decibels(spice_raw.at(plot, INPUT_HZ, "s_2_1")))}
+    s11, s12, s21, s22 = (decibels(values)[inside] for values in s_parameters(plot))
+    figures = {"s21_min_db": float(np.min(s21)), "s21_max_db": float(np.max(s21)),
+               "s11_max_db": float(np.max(s11)), "s22_max_db": float(np.max(s22)), "s12_max_db": float(np.max(s12))}
+
+    # read each parameter at the datasheet frequency, which must be a swept point
+    for name, vector in (("s21", "s_2_1"), ("s11", "s_1_1"), ("s22", "s_2_2"), ("s12", "s_1_2")):
+        figures[f"{name}_5g2_db"] = float(decibels(spice_raw.at(plot, INPUT_HZ, vector)))
+    return figures
 
 
 def wide_figures(plot):
@@ -119,9 +123,10 @@ def measure(folder):
 
 
 def write_curves(path, plot, k):
-    s11, _, s21, _ = s_parameters(plot)
-    rows = [" frequency s21db s11db rollett"]
-    rows += [f" {f:.10e} {a:.10e} {b:.10e} {c:.10e}" for f, a, b, c in zip(plot.scale, decibels(s21), decibels(s11), k)]
+    s11, s12, s21, s22 = s_parameters(plot)
+    columns = [plot.scale, decibels(s21), decibels(s11), decibels(s22), decibels(s12), k]
+    rows = [" frequency s21db s11db s22db s12db rollett"]
+    rows += [" " + " ".join(f"{value:.10e}" for value in point) for point in zip(*columns)]
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
 
 

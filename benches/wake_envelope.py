@@ -146,6 +146,13 @@ def settle_time(time, amplitude, final, tolerance_db, edge, window):
     return crossing - edge
 
 
+def output_envelope(waveform, edge):
+    """Return the centred times and the carrier amplitude at the output, from shortly before the EN edge."""
+    step = 1.0 / (CARRIER_HZ * SAMPLES_PER_PERIOD)
+    grid, output = resample(waveform["time"], waveform["v(rfout)"], step, start=edge - ENVELOPE_LEAD_S)
+    return envelope(grid, output, CARRIER_HZ, SAMPLES_PER_PERIOD)
+
+
 def measure(path):
     """Return (t_wake in ns, gain in dB, EN edge in s, waveform) from one case's waveform file."""
     waveform = read_waveform(path)
@@ -158,12 +165,8 @@ def measure(path):
         raise MeasureError(f"the run ends {(time[-1] - edge) * 1e9:.2f} ns after the EN edge, "
                            f"within the final window of {FINAL_WINDOW_S * 1e9:g} ns")
 
-    # demodulate the carrier from shortly before the edge
-    step = 1.0 / (CARRIER_HZ * SAMPLES_PER_PERIOD)
-    grid, output = resample(time, waveform["v(rfout)"], step, start=edge - ENVELOPE_LEAD_S)
-    centres, amplitude = envelope(grid, output, CARRIER_HZ, SAMPLES_PER_PERIOD)
-
     # find the settling time and gain
+    centres, amplitude = output_envelope(waveform, edge)
     final = final_value(centres, amplitude, FINAL_WINDOW_S)
     wake = settle_time(centres, amplitude, final, TOLERANCE_DB, edge, FINAL_WINDOW_S)
     spread = final_spread(centres, amplitude, FINAL_WINDOW_S)

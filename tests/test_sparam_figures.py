@@ -91,7 +91,7 @@ def network(tmp_path_factory):
 
 
 def test_band_figures_against_nodal_analysis(network):
-    print("checking S21 and S11 in the band against the network's own nodal analysis")
+    print("checking the four S-parameters in the band against the network's own nodal analysis")
     values = figures(run_script(network))
     band = np.linspace(3.1e9, 10.6e9, 76)
     s = [expected_s(f) for f in band]
@@ -100,7 +100,23 @@ def test_band_figures_against_nodal_analysis(network):
     assert values["s21_min_db"] == pytest.approx(min(s21), abs=1e-3)
     assert values["s21_max_db"] == pytest.approx(max(s21), abs=1e-3)
     assert values["s11_max_db"] == pytest.approx(max(s11), abs=1e-3)
-    assert values["s21_5g2_db"] == pytest.approx(20 * math.log10(abs(expected_s(5.2e9)[1, 0])), abs=1e-3)
+    assert values["s22_max_db"] == pytest.approx(max(20 * math.log10(abs(one[1, 1])) for one in s), abs=1e-3)
+    assert values["s12_max_db"] == pytest.approx(max(20 * math.log10(abs(one[0, 1])) for one in s), abs=1e-3)
+    at_5g2 = expected_s(5.2e9)
+    for name, (row, column) in (("s21", (1, 0)), ("s11", (0, 0)), ("s22", (1, 1)), ("s12", (0, 1))):
+        assert values[f"{name}_5g2_db"] == pytest.approx(20 * math.log10(abs(at_5g2[row, column])), abs=1e-3)
+
+
+def test_curve_file_against_nodal_analysis(network):
+    print("checking the curve file's four S-parameter columns against the nodal analysis")
+    run_script(network)
+    lines = (network / sparam_figures.CURVE_FILE).read_text().split("\n")
+    assert lines[0].split() == ["frequency", "s21db", "s11db", "s22db", "s12db", "rollett"]
+    for line in lines[1::20]:
+        frequency, s21, s11, s22, s12, _ = map(float, line.split())
+        s = expected_s(frequency)
+        assert [s21, s11, s22, s12] == pytest.approx([20 * math.log10(abs(s[row, column]))
+                                                      for row, column in ((1, 0), (0, 0), (1, 1), (0, 1))], abs=1e-3)
 
 
 def test_k_and_delta_against_nodal_analysis(network):
@@ -170,6 +186,42 @@ def synthetic(loop):
     loop = np.asarray(loop, dtype=complex)
     values = np.column_stack([frequency, np.zeros_like(loop), np.sqrt(loop), np.sqrt(loop), np.zeros_like(loop)])
     return spice_raw.Plot("SP Analysis", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"], values)
+
+
+def attenuator_band(points=76, worst_low=True):
+    """A band sweep of a two-port with 6 dB forward and 10.5 dB reverse loss, a matched input and a mismatched output.
+
+    S22 and S12 are raised at both ends of the band, the higher value at the low end or at the high end.
+    """
+    frequency = np.linspace(3.1e9, 10.6e9, points)
+    s11 = np.full(points, 0.05 + 0j)
+    s21 = np.full(points, -0.5 + 0j)
+    s12 = np.full(points, 0.3j)
+    s22 = np.full(points, 0.1 + 0j)
+    s22[np.argmin(np.abs(frequency - 5.2e9))] = -0.15
+    ends = [0, -1] if worst_low else [-1, 0]
+    s22[ends] = [1 / 3, 0.2]
+    s12[ends] = [0.45j, 0.35j]
+    values = np.column_stack([frequency, s11, s12, s21, s22])
+    return spice_raw.Plot("SP Analysis", ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"], values)
+
+
+@pytest.mark.parametrize("worst_low", [True, False], ids=["worst_low", "worst_high"])
+def test_attenuator_with_output_mismatch(worst_low):
+    print(f"checking S22 and S12 of a known two-port, worst at the {'low' if worst_low else 'high'} end, and the 5.2 GHz figures")
+    found = sparam_figures.band_figures(attenuator_band(worst_low=worst_low))
+    assert found["s22_max_db"] == pytest.approx(-9.5424, abs=1e-4)
+    assert found["s12_max_db"] == pytest.approx(-6.9357, abs=1e-4)
+    assert found["s21_5g2_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert found["s11_5g2_db"] == pytest.approx(-26.0206, abs=1e-4)
+    assert found["s22_5g2_db"] == pytest.approx(-16.4782, abs=1e-4)
+    assert found["s12_5g2_db"] == pytest.approx(-10.4576, abs=1e-4)
+
+
+def test_band_without_the_5g2_point_fails():
+    print("checking that a band sweep with no point at 5.2 GHz fails")
+    with pytest.raises(spice_raw.RawError, match="no point at 5.2e"):
+        sparam_figures.band_figures(attenuator_band(points=75))
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["worst_low", "worst_high"])

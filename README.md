@@ -61,7 +61,7 @@ The trades behind the noise figure, and the attempts made at it, are in `doc/tra
 
 ## Commands
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The machine image provides the PDK, ngspice and `signoff`, and `.ci/run` installs the rest.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, pytest and scikit-rf, and `signoff`, the project's sign-off command. The machine image provides the PDK, ngspice and `signoff`, and `.ci/run` installs the rest.
 
 | Command | What it does |
 |---|---|
@@ -71,7 +71,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy a
 | `make picture` | Redraws `doc/layout.png` from that GDS (needs `klayout`). |
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
 | `make blocks` | Runs the DAC, bias and output block benches, the core's gain and the sparam bench at the four corners and the crossings, two simulations at a time (`JOBS=2`), and tables them in `runs/blocks.md` (about 30 minutes). |
-| `make plots` | Redraws `doc/curves.png` from the sparam and noise benches at the four corners (needs matplotlib). |
+| `make touchstone` | Runs the sparam bench at the four corners, two simulations at a time, and writes the S-parameter view `build/touchstone/kotare_lna_CORNER.s2p` (Touchstone 1.1, 0.1 to 30 GHz) from its wide sweep. |
+| `make plots` | Runs `make touchstone`, then the noise and wake benches at the four corners, and redraws the datasheet pictures in `doc/`: `curves.png` (S21, S11, NF), `curves_s22_s12.png`, `smith.png` (S11 and S22 from the Touchstone files) and `wake.png` (output envelope after the EN edge). It needs matplotlib and scikit-rf. |
 
 `signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
 
