@@ -51,7 +51,7 @@ These rows are reported apart and gate nothing:
 | IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
 | Power-down current at 85 C (stretch) | at most 2 uA | met: 1.93 uA at ff_cold, 0.44 uA at tt (supply bench, extracted core) |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit 093008f, whose circuits are those of the last whole run, with the core extracted, code 8).
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit ddaa2ac, whose circuits are those of the last whole run, with the core extracted, code 8). The same run drew S22 and S12 (`doc/curves_s22_s12.png`), a Smith chart of S11 and S22 from the Touchstone files (`doc/smith.png`) and the output envelope after the EN edge (`doc/wake.png`). Each picture names its `signoff sim` commands in its title.
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
 
@@ -72,7 +72,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, 
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
 | `make blocks` | Runs the DAC, bias and output block benches, the core's gain and the sparam bench at the four corners and the crossings, two simulations at a time (`JOBS=2`), and tables them in `runs/blocks.md` (about 30 minutes). |
 | `make touchstone` | Runs the sparam bench at the four corners, two simulations at a time, and writes the S-parameter view `build/touchstone/kotare_lna_CORNER.s2p` (Touchstone 1.1, 0.1 to 30 GHz) from its wide sweep. |
-| `make plots` | Runs `make touchstone`, then the noise and wake benches at the four corners, and redraws the datasheet pictures in `doc/`: `curves.png` (S21, S11, NF), `curves_s22_s12.png`, `smith.png` (S11 and S22 from the Touchstone files) and `wake.png` (output envelope after the EN edge). It needs matplotlib and scikit-rf. |
+| `make plots` | Runs `make touchstone`, then the noise and wake benches at the four corners, and redraws the datasheet pictures in `doc/`: `curves.png` (S21, S11, NF), `curves_s22_s12.png`, `smith.png` (S11 and S22 from the Touchstone files) and `wake.png` (output envelope after the EN edge). It needs matplotlib and scikit-rf, and takes about 13 minutes. |
 
 `signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
 
