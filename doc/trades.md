@@ -134,6 +134,8 @@ The rows are judged against the limits in `signoff/lna.limits.toml` (S21 9 dB, S
 
 None of the attempts was kept. A 5 dB NF needs F - 1 of 2.16 across the band. Every attempt brings NF at 3.1 GHz at tt under 5 dB (4.73, 4.84 and 4.95 dB), but the term of Mn2 and Mp2 alone exceeds 2.16 at ss_hot and 10.6 GHz in every attempt.
 
+A fourth attempt used the trim range. The model shows that the code moves the intercept by less than 0.5 dB at every corner (Behavioural model, Results), so the code is free to serve the noise figure if it helps. At ss_hot, code 0 gives 8.82 dB and code 15 gives 9.03 dB (`runs/attempts/nf_trim_code_0` and `runs/attempts/nf_trim_code_15`, commit 5b3d81c, extracted core), against 8.93 dB at code 8 in the whole run of commit 6ea5878. From code 0 to code 15 the term of Mn2 and Mp2 at 10.6 GHz falls from 2.90 to 2.70 as the follower carries more of the cancelling current, while the terms of the input pair, the DAC, the follower and the output stage rise by 0.53 together. The trim can move NF by 0.2 dB, far short of the 3.9 dB by which ss_hot misses, so the trim keeps its rule and mid-scale.
+
 ### What is not shown
 
 The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. Codes 0 and 15 were run in the DAC's own bench, and in the whole amplifier only once, code 15 in the headroom bench at ss_hot (Trim DAC units). The DAC's own bench holds Z at 0.45 V, where the amplifier runs Z at about 0.39 V at tt and 0.31 V at ss_hot, so its I3 reads about 1% away from the amplifier's and its code law is not checked at Z's running level. At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point (`runs/blocks.md`), and no row of the whole amplifier is judged there.
