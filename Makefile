@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/lna_core.toml
 CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
 
-.PHONY: all typical test unit signoff pending gmid blocks plots layout picture clean
+.PHONY: all typical test unit signoff pending gmid blocks two-tone plots layout picture clean
 
 all: typical
 
@@ -69,6 +69,30 @@ blocks: layout
 	done
 	$(PYTHON) runs/record_blocks.py build/blocks/*.log > build/blocks/blocks.md
 	mv build/blocks/blocks.md runs/blocks.md
+
+# whole amplifier's two-tone with the extracted core, tabled against the model in runs/two_tone.md
+# Each corner has its own run folder and log, two corners at a time. The model's
+# figures are read from the model bench's last run, where there is one.
+TONE_CORNERS := tt ss_hot ss_cold ff_cold
+TONE_LOGS := $(TONE_CORNERS:%=build/two_tone/%.log)
+MODEL_VALUES ?= build/signoff/lna.sim.model/spec/values.csv
+
+two-tone: layout
+	@rm -rf build/two_tone
+	@mkdir -p build/two_tone
+	@$(MAKE) --no-print-directory -j 2 $(TONE_LOGS)
+	$(PYTHON) runs/record_two_tone.py $(if $(wildcard $(MODEL_VALUES)),--model $(MODEL_VALUES)) $(TONE_LOGS) > build/two_tone/two_tone.md
+	mv build/two_tone/two_tone.md runs/two_tone.md
+
+# A failed run still leaves its log, which record_two_tone.py then refuses.
+build/two_tone/%.log:
+	@command="$(SIGNOFF) sim $(CONFIG) two_tone --corner $* --out build/two_tone/$*"; \
+	echo "== $$command"; \
+	{ echo "command $$command"; echo "commit $$(git describe --always --dirty --abbrev=7)"; } > $@; \
+	started=$$(date +%s); \
+	$$command >> $@ 2>&1; \
+	echo "took $$(( $$(date +%s) - started )) s" >> $@; \
+	tail -n 3 $@
 
 # datasheet curves from the sparam and noise benches at every corner
 # A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.

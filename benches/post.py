@@ -56,3 +56,27 @@ def print_figures(figures, digits=3):
     """Print each figure as 'name = value' for signoff to read."""
     for name, value in figures.items():
         print(f"{name} = {value:.{digits}f}")
+
+
+def tone_amplitude(time, values, frequency):
+    """Return the peak amplitude of one tone over a window of whole cycles."""
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasureError("empty window")
+    phasor = np.trapezoid(values * np.exp(-2j * np.pi * frequency * time), time)
+    return float(2 * abs(phasor) / span)
+
+
+def power_dbm(amplitude, load=50.0):
+    """Return the power of a sine of this peak amplitude into the load."""
+    if not amplitude > 0:
+        raise MeasureError("a tone has zero amplitude")
+    return float(10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3))
+
+
+def whole_beats(time, spacing, slack=1e-3):
+    """Return the number of beats of two tones this far apart in the window, or stop if it is not a whole number."""
+    beats = (time[-1] - time[0]) * spacing
+    if round(beats) < 1 or abs(beats - round(beats)) > slack:
+        raise MeasureError(f"the window holds {beats:.4f} beats, not a whole number, so the tones would leak into the products")
+    return round(beats)

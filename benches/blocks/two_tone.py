@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Output intercept from a two-tone waveform"""
-import math
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import post  # noqa: E402
-from post import MeasureError  # noqa: E402
+from post import MeasureError, power_dbm, tone_amplitude  # noqa: E402
 
 WAVEFORM_FILE = "two_tone.dat"
 TONE_LOW = 5.20e9
@@ -25,22 +22,6 @@ def read_waveform(path):
     return waveform["time"], waveform["v(rfout)"]
 
 
-def tone_amplitude(time, values, frequency):
-    """Return the peak amplitude of one tone over a window of whole cycles."""
-    span = time[-1] - time[0]
-    if span <= 0:
-        raise MeasureError("empty window")
-    phasor = np.trapezoid(values * np.exp(-2j * math.pi * frequency * time), time)
-    return 2 * abs(phasor) / span
-
-
-def power_dbm(amplitude, load=LOAD_OHMS):
-    """Return the power of a sine of this peak amplitude into the load."""
-    if not amplitude > 0:
-        raise MeasureError("a tone has zero amplitude")
-    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
-
-
 def oip3_dbm(fundamentals_dbm, products_dbm):
     """Return the worse output intercept of the two sides of a two-tone."""
     if len(fundamentals_dbm) != 2 or len(products_dbm) != 2:
@@ -51,10 +32,7 @@ def oip3_dbm(fundamentals_dbm, products_dbm):
 
 def whole_beats(time):
     """Return the number of beats in the window, or stop if it is not a whole number."""
-    beats = (time[-1] - time[0]) * (TONE_HIGH - TONE_LOW)
-    if round(beats) < 1 or abs(beats - round(beats)) > BEAT_SLACK:
-        raise MeasureError(f"the window holds {beats:.4f} beats, not a whole number, so the tones would leak into the products")
-    return round(beats)
+    return post.whole_beats(time, TONE_HIGH - TONE_LOW, BEAT_SLACK)
 
 
 def measure(path):
