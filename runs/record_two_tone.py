@@ -74,15 +74,17 @@ def document(runs, model, model_path=None):
         raise RecordError(f"the logs come from different commits: {', '.join(sorted(commits))}")
     commit = commits.pop()
     state = "with uncommitted changes to the tracked files" if commit.endswith("-dirty") else "with no uncommitted changes"
-    source = f"`{model_path}`" if model_path else "no model values file"
+    if model_path:
+        source = f"The model's IIP3 comes from `{model_path}`, which `signoff sim signoff/lna.toml model` wrote. "
+    else:
+        source = "No values of the model bench (`signoff sim signoff/lna.toml model`) were found, so no corner has a model figure. "
     lines = ["# Transistor two-tone against the model", "",
              f"These figures were written by `make two-tone` on commit {commit.removesuffix('-dirty')}, {state}. "
              "The whole amplifier is simulated with the core extracted from its layout and every other block from its schematic, "
              "at the trim code that trim/codes.sp gives the corner. "
              "Two tones at 5.20 and 5.21 GHz are driven from 50 ohm and one 100 ns beat is read at the output. "
              "The intercept is referred to the available input power of a tone and is the worse of the two sides.", "",
-             f"The model's IIP3 comes from {source}, the values that `signoff sim signoff/lna.toml model` wrote. "
-             f"A corner where the two differ by more than {AGREEMENT_DB:g} dB is a design failure, "
+             f"{source}A corner where the two differ by more than {AGREEMENT_DB:g} dB is a design failure, "
              f"and a corner without a model figure says \"{NOT_RUN}\", which is not a pass.", "",
              "| Corner | Trim code | IIP3, transistors (dBm) | Gain (dB) | IIP3, model (dBm) | Difference (dB) | Within 2 dB |",
              "|---|---|---|---|---|---|---|"]

@@ -76,6 +76,7 @@ def test_model_figures_by_corner_and_their_verdicts(tmp_path):
     assert table_row(text, "ss_hot") == "| ss_hot | 8 | -3.00 | 12.84 | -0.50 | -2.50 | fail |"
     assert table_row(text, "ss_cold") == "| ss_cold | 8 | -3.20 | 12.84 | model not run |  | model not run |"
     assert "commit 472857b, with no uncommitted changes" in text
+    assert f"The model's IIP3 comes from `{path}`" in text
     assert "| `signoff sim signoff/lna.toml two_tone --corner tt --out build/two_tone/tt` | 4.5 |" in text
 
 
@@ -83,6 +84,7 @@ def test_without_a_model_every_corner_says_so():
     print("no model values file leaves every corner 'model not run'")
     text = record_two_tone.document([run_entry("tt", "-1.756")], {})
     assert table_row(text, "tt").endswith("| model not run |  | model not run |")
+    assert "No values of the model bench" in text
     assert "pass" not in text.split("## Tones")[0].split("| Corner |")[1]
 
 

@@ -1,6 +1,6 @@
 # Start-up, wake-up, loop and output benches
 
-These benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, that the shunt-feedback input loop is stable, and what intercept the output stage reaches. Each is a plain ngspice deck in `benches/` or `benches/blocks/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure of the first three is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The output bench simulates the output stage and the bias block alone, from their schematics. The start-up, wake-up and loop figures come from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`).
+These benches show that the bias reference starts, that the amplifier wakes from power-down within the specification's 40 ns, that the shunt-feedback input loop is stable, and what intercept the output stage and the whole amplifier reach. Each is a plain ngspice deck in `benches/` or `benches/blocks/` with a Python measurement beside it, and you run one at one corner with `signoff sim signoff/lna.toml BENCH --corner tt`. Every figure of the first three is at trim code 8, with the core extracted from its layout and every other block simulated from its schematic. The output bench simulates the output stage and the bias block alone, from their schematics. The start-up, wake-up and loop figures come from the whole run on a clean clone of commit 6ea5878 (`make test`, which runs `signoff run signoff/lna.toml`).
 
 ## Start-up
 
@@ -142,3 +142,37 @@ The step and the settling were compared with the first version's at ss_hot, both
 The runs are `design/attempt.sh none output ss_hot` and `design/attempt.sh design/attempts/output_two_tone_1ps.patch output ss_hot` on commit 0dc29a9, and each wall time includes copying the project and drawing the core. The first version, with the sparse solver, gave +8.51 dBm at ss_hot on commit f4d2cf0 (design trades, Results of the whole run), whose output stage and bias block differ from these only in comments.
 
 The bias bench (`benches/blocks/bias.sp`) loads VB4 with the same output stage over a 400 ns transient, so it solves with KLU as well. With the default sparse solver it gives every figure at tt to the printed digits (`design/attempt.sh design/attempts/bias_sparse_solver.patch bias tt` on commit 1747197, record in `runs/attempts/bias_sparse_solver/`, against the bias table of `runs/blocks.md`), in 5.1 minutes of simulation against 3.1 minutes with KLU, the two run side by side.
+
+## Whole amplifier two-tone
+
+`benches/two_tone.sp` drives the whole amplifier (`ip/lna_top.sp`) the way the sparam and wake benches do. A 50 ohm source and a 50 ohm load each have 100 fF of pad on their RF pin, EN is raised through a kit buffer, and the TRIM pins are set to the corner's code from `trim/codes.sp`. The core is extracted from its layout and every other block is simulated from its schematic. Two tones at 5.20 and 5.21 GHz, each of 20 mV peak EMF (-30 dBm available), come through the source's 50 ohm. No row judges the bench. `make two-tone` runs it at the four corners and writes `runs/two_tone.md`, where the model's IIP3 stands beside it.
+
+`benches/two_tone_iip3.py` correlates the output and the source EMF with each tone and each third-order product (5.19 and 5.22 GHz) over the saved window, and prints:
+
+| Figure | Meaning |
+|---|---|
+| trim_code | trim code of the run, printed by the deck |
+| iip3_dbm | input intercept, the lower of the two sides, referred to the available input power of a tone |
+| gain_db | output power a tone into 50 ohm over the available input power a tone |
+| pin_tone_dbm | available input power a tone, mean of the two tones |
+| pout_tone_dbm | output power a tone into 50 ohm, mean of the two tones |
+| im3_low_dbm, im3_high_dbm | output power of the products at 5.19 and 5.22 GHz |
+
+The script fails on a missing file or column, a field that is not a number, fewer than 1000 rows, a time axis that does not rise, a step longer than a tenth of a cycle at 5.22 GHz, source tones more than 0.1 dB apart, and a window more than 1e-6 of a beat away from a whole number of beats. `tests/test_two_tone_iip3.py` checks it on a cubic whose intercept (-2.00 dBm) and gain are known, and on products 6 dB apart in either order.
+
+### Window, level and step
+
+The transient runs 150 ns at a 10 ps step with the trapezoidal rule at a relative tolerance of 1e-3 and KLU, and saves the last 100 ns, exactly one beat of the tones. A window off a whole beat by a small fraction leaks each tone into the products at that fraction of its amplitude, which for one step (1e-4) is -80 dBc against products near -57 dBc. A flat PWL source therefore places a breakpoint at the start of the window, so that the first saved point falls on it rather than up to a step later.
+
+The first 50 ns let the bias nodes take up the tones' average. Runs at tt and ss_cold saved from 0 ns to 210 ns (the deck with its window moved, `signoff sim signoff/lna.toml two_tone --corner tt --out build/tone_explore_tt` and the same at ss_cold, not kept) gave windows starting between 1 and 40 ns up to 0.14 dB away from the later ones, and windows starting from 50 to 110 ns within 0.02 dB of each other.
+
+The settling, the level and the step were each checked at tt against the bench with `design/attempt.sh`, on commit 1f4e7c8. The records are in `runs/attempts/`.
+
+| Case | Input a tone | Output a tone | Low product | High product | IIP3 | Gain | Wall time | Record |
+|---|---|---|---|---|---|---|---|---|
+| The bench | -30 dBm | -17.160 dBm | -73.647 dBm | -73.651 dBm | -1.756 dBm | 12.840 dB | 4.4 min | `built/two_tone_tt.log` |
+| Window from 110 ns | -30 dBm | -17.16 dBm | -73.645 dBm | -73.742 dBm | -1.757 dBm | 12.84 dB | 6.9 min | `two_tone_settle_110ns/two_tone_tt.log` |
+| 5 dB less drive | -35 dBm | -22.133 dBm | -88.546 dBm | -88.574 dBm | -1.793 dBm | 12.867 dB | 5.5 min | `two_tone_5db_lower/two_tone_tt.log` |
+| Gear at 1e-4, 1 ps step | -30 dBm | -17.172 dBm | -73.747 dBm | -73.761 dBm | -1.713 dBm | 12.828 dB | 44.4 min | `two_tone_gear_1ps/two_tone_tt.log` |
+
+A later window moves the intercept by 0.001 dB, so 50 ns of settling is enough at tt. With 5 dB less drive the output tones fall by 4.97 dB and the products by 14.90 and 14.92 dB, a slope of 2.98 against the input, and the intercept moves by 0.04 dB. The bench's level is therefore in the region where the products follow their 3:1 slope, about 28 dB under the intercept at tt. Gear at a relative tolerance of 1e-4 with a tenth of the step reads the intercept 0.04 dB higher and the gain 0.01 dB lower, in ten times the time. Each wall time includes copying the project and drawing the core, with two attempts running side by side.
