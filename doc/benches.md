@@ -176,3 +176,18 @@ The settling, the level and the step were each checked at tt against the bench w
 | Gear at 1e-4, 1 ps step | -30 dBm | -17.172 dBm | -73.747 dBm | -73.761 dBm | -1.713 dBm | 12.828 dB | 44.4 min | `two_tone_gear_1ps/two_tone_tt.log` |
 
 A later window moves the intercept by 0.001 dB, so 50 ns of settling is enough at tt. With 5 dB less drive the output tones fall by 4.97 dB and the products by 14.90 and 14.92 dB, a slope of 2.98 against the input, and the intercept moves by 0.04 dB. The bench's level is therefore in the region where the products follow their 3:1 slope, about 28 dB under the intercept at tt. Gear at a relative tolerance of 1e-4 with a tenth of the step reads the intercept 0.04 dB higher and the gain 0.01 dB lower, in ten times the time. Each wall time includes copying the project and drawing the core, with two attempts running side by side.
+
+### Results
+
+`make two-tone` on commit 277fef6 gave these figures, with the core extracted and trim code 8 at every corner, because the trim procedure is not built yet and `trim/codes.sp` holds code 8. Each corner ran as its own command, `signoff sim signoff/lna.toml two_tone --corner CORNER --out build/two_tone/CORNER`, in 4.4 to 4.6 minutes with two corners side by side, and the whole target took 9.2 minutes. `runs/two_tone.md` holds the same table with both products and every command.
+
+| Corner | Supply | IIP3 | Gain | Output a tone |
+|---|---|---|---|---|
+| tt | 1.2 V | -1.76 dBm | 12.84 dB | -17.16 dBm |
+| ss_hot | 1.14 V | -1.66 dBm | 9.81 dB | -20.19 dBm |
+| ss_cold | 1.14 V | -3.26 dBm | 12.25 dB | -17.75 dBm |
+| ff_cold | 1.26 V | -1.81 dBm | 14.90 dB | -15.10 dBm |
+
+On transistors every corner is above the specification's -8 dBm and the plan's -6 dBm, and none reaches the 0 dBm stretch. The intercept is least at ss_cold, where the tones are still 27 dB under it. The 3:1 slope was checked at tt alone. These figures judge no row, since the iip3 rows read the model.
+
+The model bench is not built, so `runs/two_tone.md` says "model not run" at every corner and the 2 dB comparison has not been made. It stands in `signoff/pending` (two_tone_runs). To table a model run beside the transistors, run `signoff sim signoff/lna.toml model` first and then `make two-tone`, which reads the model's figures from `build/signoff/lna.sim.model/spec/values.csv`. You can give another file with `make two-tone MODEL_VALUES=PATH`.
