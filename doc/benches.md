@@ -166,7 +166,7 @@ The transient runs 150 ns at a 10 ps step with the trapezoidal rule at a relativ
 
 The first 50 ns let the bias nodes take up the tones' average. Runs at tt and ss_cold saved from 0 ns to 210 ns (the deck with its window moved, `signoff sim signoff/lna.toml two_tone --corner tt --out build/tone_explore_tt` and the same at ss_cold, not kept) gave windows starting between 1 and 40 ns up to 0.14 dB away from the later ones, and windows starting from 50 to 110 ns within 0.02 dB of each other.
 
-The settling, the level and the step were each checked at tt against the bench with `design/attempt.sh`, on commit 1f4e7c8. The records are in `runs/attempts/`.
+The settling, the level and the step were each checked at tt against the bench on commit 1f4e7c8, with `design/attempt.sh none two_tone tt` and `design/attempt.sh design/attempts/NAME.patch two_tone tt` for NAME two_tone_settle_110ns, two_tone_5db_lower and two_tone_gear_1ps. The records are in `runs/attempts/`.
 
 | Case | Input a tone | Output a tone | Low product | High product | IIP3 | Gain | Wall time | Record |
 |---|---|---|---|---|---|---|---|---|
