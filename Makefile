@@ -8,7 +8,7 @@ CROSSINGS := runs/crossings.toml
 BENCHES := sparam noise wake supply loop startup dac
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all typical test unit signoff pending gmid blocks touchstone plots layout picture model trim trim-fresh clean
+.PHONY: all typical test unit signoff pending gmid blocks two-tone touchstone plots layout picture model trim trim-fresh clean
 
 all: typical
 
@@ -130,6 +130,38 @@ plots: touchstone model
 	$(call corner_run,noise --samples 0,build/plots/noise)
 	$(call corner_run,wake,build/plots/wake)
 	$(MAKE) --no-print-directory trim-fresh
+
+# whole amplifier's two-tone with the extracted core, tabled against the model in runs/two_tone.md
+# Each corner has its own run folder and log, two corners at a time. The model's
+# figures come from the model bench's run at the four corners (make trim-fresh),
+# made first at the same commit.
+TONE_CORNERS := tt ss_hot ss_cold ff_cold
+TONE_LOGS := $(TONE_CORNERS:%=build/two_tone/%.log)
+MODEL_VALUES ?= build/trim/runs/spec/values.csv
+
+two-tone: layout model
+	$(MAKE) --no-print-directory trim-fresh
+	@rm -rf build/two_tone
+	@mkdir -p build/two_tone
+	@$(MAKE) --no-print-directory -j 2 $(TONE_LOGS)
+	$(PYTHON) runs/record_two_tone.py $(if $(wildcard $(MODEL_VALUES)),--model $(MODEL_VALUES)) $(TONE_LOGS) > build/two_tone/two_tone.md
+	mv build/two_tone/two_tone.md runs/two_tone.md
+
+# A failed run still leaves its log, which record_two_tone.py then refuses.
+build/two_tone/%.log:
+	@command="$(SIGNOFF) sim $(CONFIG) two_tone --corner $* --out build/two_tone/$*"; \
+	echo "== $$command"; \
+	{ echo "command $$command"; echo "commit $$(git describe --always --dirty --abbrev=7)"; } > $@; \
+	started=$$(date +%s); \
+	$$command >> $@ 2>&1; \
+	echo "took $$(( $$(date +%s) - started )) s" >> $@; \
+	tail -n 3 $@
+
+# datasheet curves from the sparam and noise benches at every corner
+# A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.
+plots:
+	-$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
+	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
 	$(PYTHON) design/plot_curves.py
 	$(PYTHON) design/plot_trim.py
 
