@@ -75,7 +75,7 @@ def document(runs, model, model_path=None):
     commit = commits.pop()
     state = "with uncommitted changes to the tracked files" if commit.endswith("-dirty") else "with no uncommitted changes"
     if model_path:
-        source = f"The model's IIP3 comes from `{model_path}`, which `signoff sim signoff/lna.toml model` wrote. "
+        source = f"The model's IIP3 comes from `{model_path}`, which `signoff sim signoff/lna.toml model --samples 0` wrote (make trim-fresh, run by make two-tone before the transistor runs). "
     else:
         source = "No values of the model bench (`signoff sim signoff/lna.toml model`) were found, so no corner has a model figure. "
     lines = ["# Transistor two-tone against the model", "",
