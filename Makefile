@@ -130,6 +130,8 @@ plots: touchstone model
 	$(call corner_run,noise --samples 0,build/plots/noise)
 	$(call corner_run,wake,build/plots/wake)
 	$(MAKE) --no-print-directory trim-fresh
+	$(PYTHON) design/plot_curves.py
+	$(PYTHON) design/plot_trim.py
 
 # whole amplifier's two-tone with the extracted core, tabled against the model in runs/two_tone.md
 # Each corner has its own run folder and log, two corners at a time. The model's
@@ -156,14 +158,6 @@ build/two_tone/%.log:
 	$$command >> $@ 2>&1; \
 	echo "took $$(( $$(date +%s) - started )) s" >> $@; \
 	tail -n 3 $@
-
-# datasheet curves from the sparam and noise benches at every corner
-# A missed row makes signoff sim exit 1; the plot script still refuses a missing curve.
-plots:
-	-$(SIGNOFF) sim $(CONFIG) sparam > /dev/null
-	-$(SIGNOFF) sim $(CONFIG) noise --samples 0 > /dev/null
-	$(PYTHON) design/plot_curves.py
-	$(PYTHON) design/plot_trim.py
 
 # drawn core, from its schematic, into build/gds/lna_core.gds
 # The kit's PCell library writes its modules under fixed names in the temporary

@@ -138,7 +138,7 @@ A fourth attempt used the trim range. The model shows that the code moves the in
 
 ### What is not shown
 
-The Verilog-A model, its block benches, the model bench and the trim procedure are not built, so the iip3, iip3_mismatch and model_agreement rows have no figure and every corner runs at code 8. The extracted transistor two-tone is not built either. Codes 0 and 15 were run in the DAC's own bench, and in the whole amplifier only once, code 15 in the headroom bench at ss_hot (Trim DAC units). The DAC's own bench holds Z at 0.45 V, where the amplifier runs Z at about 0.39 V at tt and 0.31 V at ss_hot, so its I3 reads about 1% away from the amplifier's and its code law is not checked at Z's running level. At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point (`runs/blocks.md`), and no row of the whole amplifier is judged there.
+Every corner runs at code 8, which the trim procedure keeps because the model's intercept moves by less than 0.5 dB over the codes (Behavioural model, Results). Codes 0 and 15 were run in the whole amplifier's noise bench at ss_hot (Noise figure attempts), in the model bench at every corner, and once in the headroom bench, code 15 at ss_hot (Trim DAC units). The DAC's own bench holds Z at 0.45 V. The model bench reads the DAC at Z's running level, where the code law is 1.5 to 2.2% off and the steps within 0.13 LSB of one LSB (design failures, DAC code law off at Z's running level). At the crossings (ss_bcs, ff_low_hot, sf and fs) `make blocks` runs the block benches, the core's gain and the sparam bench's operating point (`runs/blocks.md`), and no row of the whole amplifier is judged there. The model bench is not run at the crossings.
 
 ### Bias reference over corners
 
