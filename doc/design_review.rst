@@ -3,7 +3,7 @@ Design review
 
 The plan of kotare-lna was reviewed before design work (DR1 to DR10), and its revision once more (R2-1 and R2-2). The first cut was then reviewed block by block (FC1 to FC12), the plan revised again was reviewed against its budgets (BR1 to BR5), and the redesign of the core was reviewed before it was built (RR1 to RR11). Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-Unless a row names another run, every figure comes from the whole run that ``make test`` made on a clean clone of commit 6ea5878, which runs the project's tests, draws the core and then runs ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8, because the trim procedure is not built yet. The sign-off tool words every status as "on the schematic", but every bench whose deck holds the core simulates the extracted core, and this table calls such figures extracted core. The dac bench holds no core and simulates the DAC and the bias block from their schematics. Both verdicts are SIGNOFF OPEN, so neither cell is signed off. lna_core is open on core_gain_xz, and lna on nf, nf_mismatch, iip3, iip3_mismatch and model_agreement, each of which is in ``signoff/pending``. A block bench figure comes from ``make blocks`` on commit 785884a, whose circuit is the one of the whole run, as tabled in ``runs/blocks.md``. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
+Unless a row names another run, every figure comes from the whole run that ``make test`` made on a clean clone of commit 6ea5878, which runs the project's tests, draws the core and then runs ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8. The whole run of commit d3cf34a, which adds the model, the trim and the DAC fault, gives the same figure for every transistor row, and the trim keeps code 8 at every corner. It gives the model rows: iip3 of -1.86 dBm at tt and -3.53 dBm at ss_cold, iip3_mismatch of -2.58 dBm worst over 5 samples, each trimmed to code 8, and model_agreement of 0.0005 dB at most (all met). The sign-off tool words every status as "on the schematic", but every bench whose deck holds the core simulates the extracted core, and this table calls such figures extracted core. The dac bench holds no core and simulates the DAC and the bias block from their schematics. Both verdicts are SIGNOFF OPEN, so neither cell is signed off. lna_core is open on core_gain_xz, and lna on nf and nf_mismatch, each of which is in ``signoff/pending``. The model figures that name ``make trim`` on commit 1e65861 are the same as in the whole run of commit d3cf34a. A block bench figure comes from ``make blocks`` on commit 785884a, whose circuit is the one of the whole run, as tabled in ``runs/blocks.md``. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
 
 .. list-table::
    :header-rows: 1

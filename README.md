@@ -21,7 +21,7 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run, `make test` on a clean clone of commit 6ea5878 (signoff run of `signoff/lna_core.toml` and `signoff/lna.toml`), with the core extracted from its drawn layout and every other block simulated from its schematic, at trim code 8, because the trim procedure is not built yet. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is.
+The table is from the last whole run, `make test` on a clean clone of commit d3cf34a (it ran in 37 minutes, with a `make two-tone` beside it), with the core extracted from its drawn layout and every other block simulated from its schematic, at the trimmed code, which is 8 at every corner. The IIP3 rows are judged on the Verilog-A model, fitted in the same run from block benches of the transistors. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list, and its rebuilt check and its four planted faults pass. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is. The datasheet (`doc/datasheet.md`) gives every figure at each corner, with S22 and S12.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -30,6 +30,9 @@ The table is from the last whole run, `make test` on a clean clone of commit 6ea
 | Noise figure, greatest in band | at most 5 dB | 7.23 | 8.93 | ss_hot | missed |
 | Noise figure over 10 mismatch samples | at most 5 dB | | 7.39 | tt sample 5 | missed |
 | Rollett K, 0.1 to 30 GHz | above 1 | 16.1 | 11.8 | ff_cold | met |
+| IIP3 at 5.2 GHz after trim (model) | at least -8 dBm | -1.86 | -3.53 | ss_cold | met |
+| IIP3 over 5 mismatch samples, each trimmed (model) | at least -8 dBm | | -2.58 | tt sample 4 | met |
+| Model S21 at 5.2 GHz against the transistors | at most 0.7 dB | 0.0003 | 0.0005 | ss_hot | met |
 | Input loop phase margin | at least 45 deg | 133.6 | 129.7 | ss_hot | met |
 | Supply power | at most 24 mW | 21.37 | | tt only | met |
 | Wake-up, later of a settled and a discharged start | at most 40 ns | 21.91 | 27.64 | ss_cold | met |
@@ -40,39 +43,42 @@ The table is from the last whole run, `make test` on a clean clone of commit 6ea
 | Least current-source headroom (own row) | at least 50 mV | | 75.6 | ss_hot | met |
 | Trim DAC code error, without mismatch (own row) | at most 1.5 % | 0.00008 | 0.00016 | ss_hot | met |
 | Trim DAC code error, 10 mismatch samples (own row) | at most 1.5 % | | 0.83 | tt sample 10 | met |
+| Trim DAC steps at Z's running level (own row, model bench) | at most 0.5 LSB | 0.095 | 0.125 | ss_hot | met |
 | Gain from X to Z at 5.2 GHz, extracted core (own row) | 11 to 13 dB | | 4.75 | ss_hot | missed |
-| IIP3 after trim, its mismatch row and the model's agreement | at least -8 dBm, 0.7 dB | | | | model not built |
 | Drawn core area (reported) | | 72,114 um2 (250.5 x 287.9 um) | | | reported |
 
 These rows are reported apart and gate nothing:
 
 | Stretch row | Limit | Status |
 |---|---|---|
-| IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | model not built |
+| IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | missed: -1.86 dBm at tt, -3.53 dBm at ss_cold (model) |
 | Power-down current at 85 C (stretch) | at most 2 uA | met: 1.93 uA at ff_cold, 0.44 uA at tt (supply bench, extracted core) |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit ddaa2ac, whose circuits are those of the last whole run, with the core extracted, code 8). The same run drew S22 and S12 (`doc/curves_s22_s12.png`), a Smith chart of S11 and S22 from the Touchstone files (`doc/smith.png`) and the output envelope after the EN edge (`doc/wake.png`). Each picture names its `signoff sim` commands in its title.
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The transistor two-tone with the extracted core (`make two-tone` on commit d3cf34a, `runs/two_tone.md`) gives IIP3 of -1.76 dBm at tt and -3.26 dBm at ss_cold, 0.11 to 0.74 dB above the model at the four corners. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit ddaa2ac, whose circuits and codes are those of the last whole run, with the core extracted).
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
 
 The core (`lna_core`) is drawn by `layout/lna_core.py` from its schematic and judged as drawn: `signoff/lna_core.toml` holds it to DRC, LVS and its own gain row on the extracted netlist, and `signoff/lna.toml` simulates every transistor row with the extracted core. Its floorplan, wiring and extracted figures are in `doc/layout.md`.
 
-The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. The start-up, wake-up, loop and output benches, and their figures, are described in `doc/benches.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
+The behavioural model, its fit and its bench are described in `doc/model.md`, and the trim procedure in `doc/measurements.md`. The trades behind the noise figure, and the attempts made at it, are in `doc/trades.md`. How the noise bench splits the noise figure into its contributors, and how the headroom bench reads the core's current sources, is described in `doc/measurements.md`. The start-up, wake-up, loop and output benches, and their figures, are described in `doc/benches.md`. Block results at the corners and the crossings are in `runs/blocks.md`.
 
 ## Commands
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, pytest and scikit-rf, and `signoff`, the project's sign-off command. The machine image provides the PDK, ngspice and `signoff`, and `.ci/run` installs the rest.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Python 3 with NumPy, pytest and scikit-rf, and `signoff`, the project's sign-off command. The machine image provides the PDK, ngspice, OpenVAF and `signoff`, and `.ci/run` installs the rest.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench at the typical corner and prints the results table. |
-| `make test` | CI's check: the project's own tests, the core's layout, then `signoff run` whole on `signoff/lna_core.toml` and `signoff/lna.toml`, then the pending list. |
+| `make test` | CI's check: the project's own tests, the core's layout and the model, then `signoff run` whole on `signoff/lna_core.toml` and `signoff/lna.toml`, with `make trim-fresh` beside the first, then the pending list (about 35 minutes on 8 cores). |
+| `make model` | Compiles `model/lna.va` with OpenVAF into `build/model/lna.osdi`. |
+| `make trim` | Runs the model bench at the four corners and writes the trimmed codes into `trim/codes.sp`. `make trim-fresh` writes them into `build/trim/codes.sp` only, which sign-off holds equal to the committed file. |
+| `make two-tone` | Runs the model bench and the transistor two-tone of the whole amplifier at the four corners, and tables them side by side in `runs/two_tone.md` (about 20 minutes). |
 | `make layout` | Draws the core from `ip/lna_core.sp` into `build/gds/lna_core.gds` (needs gdstk, and KLayout's Python module in `$PYTHON_EXE` for the kit's PCells). |
 | `make picture` | Redraws `doc/layout.png` from that GDS (needs `klayout`). |
 | `make gmid` | Writes the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` (summary in `design/gmid_tables.md`). |
 | `make blocks` | Runs the DAC, bias and output block benches, the core's gain and the sparam bench at the four corners and the crossings, two simulations at a time (`JOBS=2`), and tables them in `runs/blocks.md` (about 30 minutes). |
-| `make touchstone` | Runs the sparam bench at the four corners, two simulations at a time, and writes the S-parameter view `build/touchstone/kotare_lna_CORNER.s2p` (Touchstone 1.1, 0.1 to 30 GHz) from its wide sweep. |
-| `make plots` | Runs `make touchstone`, then the noise and wake benches at the four corners, and redraws the datasheet pictures in `doc/`: `curves.png` (S21, S11, NF), `curves_s22_s12.png`, `smith.png` (S11 and S22 from the Touchstone files) and `wake.png` (output envelope after the EN edge). It needs matplotlib and scikit-rf, and takes about 13 minutes. |
+| `make touchstone` | Runs the sparam bench at the four corners, two simulations at a time, and writes the S-parameter view `build/touchstone/kotare_lna_CORNER.s2p` (Touchstone 1.1, 0.1 to 31.6 GHz) from its wide sweep. |
+| `make plots` | Runs `make touchstone`, then the noise and wake benches at the four corners, and redraws the datasheet pictures in `doc/`: `curves.png` (S21, S11, NF), `curves_s22_s12.png`, `smith.png` (S11 and S22 from the Touchstone files) `wake.png` (output envelope after the EN edge) and, after `make trim-fresh`, `trim.png` (IIP3 and gain against the trim code). It needs matplotlib and scikit-rf, and takes about 20 minutes. |
 
 `signoff` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI passes on it. SIGNOFF FAIL fails CI.
 
@@ -81,11 +87,12 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with NumPy, 
 | Path | Contents |
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit per block, and `lna_top.sp` joining them |
-| `benches/` | ngspice decks that sign-off runs, the wake-up envelope measurement, and block benches in `benches/blocks/` |
+| `benches/` | ngspice decks that sign-off runs, their measurements, block benches in `benches/blocks/` and the model's block benches in `benches/model/` |
 | `design/` | gm/ID sweeps, the input network and curve scripts, the split-corner configuration of the bias reference, and design attempts as patches with their runner `design/attempt.sh` |
-| `trim/codes.sp` | The trim code of each corner |
+| `model/` | The Verilog-A model, its fit, the model bench and the trim procedure |
+| `trim/codes.sp` | The trim code of each corner, written by `make trim` |
 | `layout/` | The core's layout script, the reader of the kit's PCells and the picture script |
 | `signoff/` | Sign-off configurations of the amplifier and the drawn core, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, design trades, the core layout, the noise and headroom measurements, the start-up, wake-up, loop and output benches and the datasheet curves |
-| `runs/` | Recorded results of runs that CI does not repeat: the crossings configuration, block results, and each design attempt's printout in `runs/attempts/` |
+| `doc/` | Datasheet, behavioural model, design review table, design failures, design trades, the core layout, the noise, headroom and trim measurements, the benches and the datasheet pictures |
+| `runs/` | Recorded results of runs that CI does not repeat: the crossings configuration, block results, the transistor two-tone beside the model, and each design attempt's printout in `runs/attempts/` |
 | `tests/` | Tests of the project's own measurements and scripts, their cases, and the planted faults in `tests/faults/` |

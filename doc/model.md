@@ -61,6 +61,8 @@ From `make trim` on commit 1e65861, which ran `signoff sim signoff/lna.toml mode
 | ss_cold | 8 | -3.53 | 0.37 | 12.23 | 12.300, 12.299 | 0.06 | 1.175 | 1.83 | 0.102 |
 | ff_cold | 8 | -2.19 | 0.33 | 14.87 | 14.915, 14.914 | 0.08 | 1.766 | 1.51 | 0.082 |
 
-IIP3 is met at every corner with at least 4.47 dB to spare, and the stretch goal of 0 dBm is missed by 1.86 to 3.53 dB. The output stage sets the intercept. At tt its own products are 8 dB above the first stage's at the output at code 0 and 13 dB above at code 8 (front-end and output-stage runs), so the trim moves IIP3 by less than 0.5 dB over the whole code range, and the trim keeps mid-scale at every corner. The IIP3 falls slowly as I3 rises, so the best measured code is 0 at every corner. S21 agrees by construction at 5.2 GHz, where the model is fitted, so model_agreement shows only that the fit and its simulation are consistent. The independent check of the model is the transistor two-tone at 10 MHz spacing (`runs/two_tone.md`).
+IIP3 is met at every corner with at least 4.47 dB to spare, and the stretch goal of 0 dBm is missed by 1.86 to 3.53 dB. The output stage sets the intercept. At tt its own products are 8 dB above the first stage's at the output at code 0 and 13 dB above at code 8 (front-end and output-stage runs), so the trim moves IIP3 by less than 0.5 dB over the whole code range, and the trim keeps mid-scale at every corner. The IIP3 falls slowly as I3 rises, so the best measured code is 0 at every corner. S21 agrees by construction at 5.2 GHz, where the model is fitted, so model_agreement shows only that the fit and its simulation are consistent. The independent check of the model is the transistor two-tone at 10 MHz spacing, which reads 0.11 to 0.74 dB above the model at the four corners (`make two-tone` on commit d3cf34a, `runs/two_tone.md`), so the model is slightly pessimistic.
+
+The whole run of commit d3cf34a (`make test`, `signoff run signoff/lna.toml`) gives the same figures at the four corners. Over 5 fixed-seed mismatch samples at tt, each fitted and trimmed on its own, every sample is trimmed to code 8 and IIP3 lies between -2.58 dBm (sample 4) and -1.43 dBm (sample 2), with the fit check at most 0.62 dB.
 
 With Z at its running level, the DAC's code error is 1.5 to 2.2%, over the 1.5% that the project's dac_code_error row holds with Z at a fixed 0.45 V. Z falls by about 70 mV from code 0 to code 15 at tt, and the units' output conductance takes 4 to 10% off each step. The steps stay within 0.13 LSB of one LSB, and the trim searches every code, so the code law's slope does not reach the trimmed figures.
