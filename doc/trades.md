@@ -2,7 +2,7 @@
 
 ## Core redesign
 
-The redesign keeps the plan's topology. The input pair's current is held by a mirror, Mn2 and Mp2 run at low gm/ID, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm with a bypass switch for power-down and SETTLE. The design is in `ip/`, and its core is drawn by `layout/lna_core.py`. Every figure below names the run that made it and is at trim code 8, because `trim/codes.sp` still holds code 8 at every corner. The results table, and every figure that names the whole run, come from `make signoff` with the core extracted from its layout. The operating point, the choice of the input network and of the output stage, and the block bench figures come from the schematic. The noise figure attempts come from the extracted core of an earlier commit. A hand figure says so.
+The redesign keeps the plan's topology. The input pair's current is held by a mirror, Mn2 and Mp2 run at low gm/ID, the output stage is cascoded with RD across LD, and every RF gate is biased through 5 kohm with a bypass switch for power-down and SETTLE. The design is in `ip/`, and its core is drawn by `layout/lna_core.py`. Every figure below names the run that made it and is at trim code 8, the code that the trim procedure keeps at every corner (Behavioural model, Results). The results table, and every figure that names the whole run, come from `make signoff` with the core extracted from its layout. The operating point, the choice of the input network and of the output stage, and the block bench figures come from the schematic. The noise figure attempts come from the extracted core of an earlier commit. A hand figure says so.
 
 ### Devices and currents
 
