@@ -8,6 +8,10 @@ import numpy as np
 REFERENCE_HZ = 5.2e9
 TONE_LOW = 5.2e9
 TONE_HIGH = 5.4e9
+LOWER_PRODUCT = 2 * TONE_LOW - TONE_HIGH
+UPPER_PRODUCT = 2 * TONE_HIGH - TONE_LOW
+# peak EMF of each tone in benches/model/front_end.sp
+FRONT_END_TONE_VOLTS = 17.8e-3
 WINDOW = (2e-9, 7e-9)
 PAD_FARADS = 100e-15
 LOAD_OHMS = 50.0
@@ -122,6 +126,33 @@ def all_pass_coefficient(value, frequency=REFERENCE_HZ):
     return sign * magnitude, math.tan(-turn / 2) / (2 * math.pi * frequency)
 
 
+def current_quadratic(values, currents, reference):
+    """Return (c0, c1, c2) of values = c0 + c1 d + c2 d^2 with d = current / reference - 1, and the worst residual over the largest value."""
+    values = np.asarray(values, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(values) != len(currents) or len(values) < 4:
+        raise FitError("a quadratic in the DAC current needs a value at four codes or more")
+    if not reference > 0 or np.any(currents <= 0):
+        raise FitError("the DAC currents must be positive")
+    offset = currents / reference - 1
+    coefficients = np.polynomial.polynomial.polyfit(offset, values, 2)
+    residual = values - np.polynomial.polynomial.polyval(offset, coefficients)
+    scale = np.max(abs(values))
+    return tuple(float(c) for c in coefficients), float(np.max(abs(residual)) / scale) if scale > 0 else 0.0
+
+
+def stage_cubic(time, drive, tau, response, admittance):
+    """Return (g3, tau3) of a stage from its two-tone drive and response.
+
+    The drive goes through the stage's input pole tau, and the response's
+    products become currents through the admittance at their frequencies.
+    """
+    low, high = (phasor(time, drive, f) / (1 + 2j * math.pi * f * tau) for f in (TONE_LOW, TONE_HIGH))
+    lower = phasor(time, response, LOWER_PRODUCT) * admittance(LOWER_PRODUCT)
+    upper = phasor(time, response, UPPER_PRODUCT) * admittance(UPPER_PRODUCT)
+    return all_pass_coefficient((third_order(lower, low, high) + third_order(upper, high, low)) / 2)
+
+
 def fit_front_end(folder, code):
     """Return the first stage's parameters at one code from the front-end run."""
     frequency, (v_in, i_in, v_z, v_out) = read_ac(folder / f"front_ac_{code}.dat", 4)
@@ -139,21 +170,12 @@ def fit_front_end(folder, code):
     gm1, tin = pole_transconductance(transconductance)
 
     # third-order coefficient from the two tones
-    def drive(f):
-        return phasor(time, t_in, f) / (1 + 2j * math.pi * f * tin)
-
-    low, high = drive(TONE_LOW), drive(TONE_HIGH)
-    lower = 2 * TONE_LOW - TONE_HIGH
-    upper = 2 * TONE_HIGH - TONE_LOW
-    current_lower = phasor(time, t_z, lower) / at(frequency_inject, z_z, lower)
-    current_upper = phasor(time, t_z, upper) / at(frequency_inject, z_z, upper)
-    gm3, t3 = all_pass_coefficient((third_order(current_lower, low, high) + third_order(current_upper, high, low)) / 2)
+    gm3, t3 = stage_cubic(time, t_in, tin, t_z, lambda f: 1 / at(frequency_inject, z_z, f))
 
     # transistor figures at this code
     s21 = 2 * at(frequency, v_out, REFERENCE_HZ)
-    source = 17.8e-3
-    pin = power_dbm(source / 2)
-    products = [power_dbm(abs(phasor(time, t_out, f))) for f in (lower, upper)]
+    pin = power_dbm(FRONT_END_TONE_VOLTS / 2)
+    products = [power_dbm(abs(phasor(time, t_out, f))) for f in (LOWER_PRODUCT, UPPER_PRODUCT)]
     fundamentals = [power_dbm(abs(phasor(time, t_out, f))) for f in (TONE_LOW, TONE_HIGH)]
     pout = sum(fundamentals) / 2
     return {
@@ -183,15 +205,7 @@ def fit_output_stage(folder):
     gmo1, tout = pole_transconductance(transconductance)
 
     # third-order coefficient from the two tones
-    def drive(f):
-        return phasor(time, t_z, f) / (1 + 2j * math.pi * f * tout)
-
-    low, high = drive(TONE_LOW), drive(TONE_HIGH)
-    lower = 2 * TONE_LOW - TONE_HIGH
-    upper = 2 * TONE_HIGH - TONE_LOW
-    current_lower = phasor(time, t_out, lower) * (own(lower) + load(lower))
-    current_upper = phasor(time, t_out, upper) * (own(upper) + load(upper))
-    gmo3, to3 = all_pass_coefficient((third_order(current_lower, low, high) + third_order(current_upper, high, low)) / 2)
+    gmo3, to3 = stage_cubic(time, t_z, tout, t_out, lambda f: own(f) + load(f))
     return {"gout": gout, "bout": bout, "tout": tout, "gmo1": gmo1, "gmo3": gmo3, "to3": to3}
 
 

@@ -8,20 +8,26 @@ module kotare_lna(rfin, rfout);
     electrical rfin, rfout;
     electrical u, u3, z, w, w3, lin, lout;
 
+    // DAC current, the model's trim input, and the current that the fit is taken about
+    (* type="instance" *) parameter real i3 = 1.5e-3 from (0:inf);
+    parameter real i3ref = 1.5e-3 from (0:inf);
+
     // input admittance at the reference frequency
+    // Each first-stage parameter is a quadratic in d = i3 / i3ref - 1, so
+    // gin = gin_0 + gin_1 d + gin_2 d^2, and so on.
     parameter real fref = 5.2e9 from (0:inf);
-    parameter real gin = 0.02 from [0:inf);
-    parameter real bin = 0.0;
+    parameter real gin_0 = 0.02, gin_1 = 0.0, gin_2 = 0.0;
+    parameter real bin_0 = 0.0, bin_1 = 0.0, bin_2 = 0.0;
 
     // first stage, source into Z
-    parameter real tin = 0.0 from [0:inf);
-    parameter real gm1 = 0.05;
-    parameter real gm3 = 0.0;
-    parameter real t3 = 0.0 from [0:inf);
-    parameter real gz = 0.02 from (0:inf);
-    parameter real cz = 0.0 from [0:inf);
+    parameter real tin_0 = 0.0, tin_1 = 0.0, tin_2 = 0.0;
+    parameter real gm1_0 = 0.05, gm1_1 = 0.0, gm1_2 = 0.0;
+    parameter real gm3_0 = 0.0, gm3_1 = 0.0, gm3_2 = 0.0;
+    parameter real t3_0 = 0.0, t3_1 = 0.0, t3_2 = 0.0;
+    parameter real gz_0 = 0.02, gz_1 = 0.0, gz_2 = 0.0;
+    parameter real cz_0 = 0.0, cz_1 = 0.0, cz_2 = 0.0;
 
-    // output stage, Z into RFOUT
+    // output stage, Z into RFOUT, which the DAC does not reach
     parameter real tout = 0.0 from [0:inf);
     parameter real gmo1 = 0.05;
     parameter real gmo3 = 0.0;
@@ -29,24 +35,29 @@ module kotare_lna(rfin, rfout);
     parameter real gout = 1e-3 from (0:inf);
     parameter real bout = 0.0;
 
-    // DAC current at the code, for the record
-    parameter real i3 = 0.0;
-
+    real d, gin, bin, tin, gm1, gm3, t3, gz, cz;
     real omega, vu, vu3, vw, vw3;
 
     analog begin
         omega = 2 * `M_PI * fref;
 
-        // input port: gin with a capacitance or an inductance that gives bin at fref
-        I(rfin) <+ gin * V(rfin);
-        // A negative susceptance is a shunt inductance, whose current is V(lin) in amperes.
-        if (bin >= 0) begin
-            I(rfin) <+ bin / omega * ddt(V(rfin));
-            I(lin) <+ V(lin);
-        end else begin
-            I(rfin) <+ V(lin);
-            I(lin) <+ -V(rfin) + ddt(V(lin)) / (-bin * omega);
-        end
+        // first stage at the DAC current
+        d = i3 / i3ref - 1;
+        gin = gin_0 + gin_1 * d + gin_2 * d * d;
+        bin = bin_0 + bin_1 * d + bin_2 * d * d;
+        tin = max(tin_0 + tin_1 * d + tin_2 * d * d, 0);
+        gm1 = gm1_0 + gm1_1 * d + gm1_2 * d * d;
+        gm3 = gm3_0 + gm3_1 * d + gm3_2 * d * d;
+        t3 = max(t3_0 + t3_1 * d + t3_2 * d * d, 0);
+        gz = gz_0 + gz_1 * d + gz_2 * d * d;
+        cz = max(cz_0 + cz_1 * d + cz_2 * d * d, 0);
+
+        // input port: gin with a capacitance or a shunt inductance that gives bin at fref
+        // The inductance's current is V(lin) in amperes. With a positive bin it
+        // is made so large (1 nS at fref) that it leaves only its DC short.
+        I(rfin) <+ gin * V(rfin) + max(bin, 0) / omega * ddt(V(rfin));
+        I(rfin) <+ V(lin);
+        I(lin) <+ -V(rfin) + ddt(V(lin)) / (max(-bin, 1e-9) * omega);
 
         // input pole
         I(u) <+ V(u) - V(rfin) + tin * ddt(V(u));
@@ -72,13 +83,8 @@ module kotare_lna(rfin, rfout);
 
         // output-stage transconductance into its own admittance
         I(rfout) <+ -(gmo1 * vw + gmo3 * vw3 * vw3 * vw3);
-        I(rfout) <+ gout * V(rfout);
-        if (bout >= 0) begin
-            I(rfout) <+ bout / omega * ddt(V(rfout));
-            I(lout) <+ V(lout);
-        end else begin
-            I(rfout) <+ V(lout);
-            I(lout) <+ -V(rfout) + ddt(V(lout)) / (-bout * omega);
-        end
+        I(rfout) <+ gout * V(rfout) + max(bout, 0) / omega * ddt(V(rfout));
+        I(rfout) <+ V(lout);
+        I(lout) <+ -V(rfout) + ddt(V(lout)) / (max(-bout, 1e-9) * omega);
     end
 endmodule

@@ -26,9 +26,12 @@ WINDOW = (2e-9, 102e-9)
 # the fit's own spacing, for the model's check against the front-end run
 WIDE_TONES = (fit.TONE_LOW, fit.TONE_HIGH)
 WIDE_WINDOW = fit.WINDOW
-WIDE_VOLTS = 17.8e-3
+WIDE_VOLTS = fit.FRONT_END_TONE_VOLTS
 
-PARAMETERS = ["gin", "bin", "tin", "gm1", "gm3", "t3", "gz", "cz", "tout", "gmo1", "gmo3", "to3", "gout", "bout", "i3"]
+# the first stage follows the DAC current; the output stage does not
+FIRST_STAGE = ["gin", "bin", "tin", "gm1", "gm3", "t3", "gz", "cz"]
+OUTPUT_STAGE = ["tout", "gmo1", "gmo3", "to3", "gout", "bout"]
+REFERENCE_CODE = 8
 
 
 def log(message):
@@ -111,18 +114,18 @@ def dac_dnl_lsb(currents):
     return float(np.max(abs(np.diff(currents) / lsb - 1)))
 
 
-def model_deck(parameters, tones, volts, window, analysis):
-    """Return a deck of one model a code, each with two tones from 50 ohm into 50 ohm."""
+def model_deck(model, currents, tones, volts, window, analysis):
+    """Return a deck of the model at the DAC current of every code, each with two tones from 50 ohm into 50 ohm."""
     lines = ["kotare-lna model at every trim code", ""]
-    for code, values in enumerate(parameters):
-        settings = " ".join(f"{name}={values[name]:.9g}" for name in PARAMETERS)
+    settings = " ".join(f"{name}={value:.9g}" for name, value in model.items())
+    lines += [f".model lna kotare_lna {settings}", ""]
+    for code, current in enumerate(currents):
         lines += [
             f"VA{code} sa{code} 0 dc 0 ac 1 sin(0 {volts} {tones[0]:.6g})",
             f"VB{code} sb{code} sa{code} dc 0 sin(0 {volts} {tones[1]:.6g})",
             f"RS{code} sb{code} in{code} 50",
             f"CI{code} in{code} 0 100f",
-            f"N{code} in{code} out{code} lna{code}",
-            f".model lna{code} kotare_lna {settings}",
+            f"N{code} in{code} out{code} lna i3={current:.9g}",
             f"CO{code} out{code} 0 100f",
             f"RL{code} out{code} 0 50",
         ]
@@ -150,6 +153,19 @@ def two_tone(path, tones, volts, window):
         products = [fit.power_dbm(abs(fit.phasor(time, trace, f, window))) for f in (tones[0] - spacing, tones[1] + spacing)]
         rows.append((pin, sum(fundamentals) / 2, max(products)))
     return rows
+
+
+def model_card(front, output, currents):
+    """Return the model's parameters, with each first-stage one a quadratic in the DAC current, and the worst residual."""
+    reference = currents[REFERENCE_CODE]
+    model = {"i3ref": reference}
+    worst = 0.0
+    for name in FIRST_STAGE:
+        coefficients, residual = fit.current_quadratic([values[name] for values in front], currents, reference)
+        model.update({f"{name}_{order}": value for order, value in enumerate(coefficients)})
+        worst = max(worst, residual)
+    model.update({name: output[name] for name in OUTPUT_STAGE})
+    return model, worst
 
 
 def trim(table):
@@ -180,13 +196,15 @@ def main():
         front = [fit.fit_front_end(folder, code) for code in CODES]
     except FitError as error:
         sys.exit(f"model: {error}")
-    parameters = [dict(front[code], **output, i3=currents[code] * 1e-6) for code in CODES]
-    log(f"fitted 16 codes: gm1 {front[0]['gm1'] * 1e3:.1f} to {front[-1]['gm1'] * 1e3:.1f} mS, gmo3 {output['gmo3']:.3g} A/V3")
+    amperes = [current * 1e-6 for current in currents]
+    model, worst = model_card(front, output, amperes)
+    log(f"fitted 16 codes: gm1 {front[0]['gm1'] * 1e3:.1f} to {front[-1]['gm1'] * 1e3:.1f} mS, gmo3 {output['gmo3']:.3g} A/V3, "
+        f"quadratics in I3 within {worst * 100:.2f}% of every code's fit")
 
     # simulate the model
-    simulate(folder, "model_ac", model_deck(parameters, TONES, TONE_VOLTS, WINDOW, "ac"))
-    simulate(folder, "model_tone", model_deck(parameters, TONES, TONE_VOLTS, WINDOW, "tone"))
-    simulate(folder, "model_wide", model_deck(parameters, WIDE_TONES, WIDE_VOLTS, WIDE_WINDOW, "wide"))
+    simulate(folder, "model_ac", model_deck(model, amperes, TONES, TONE_VOLTS, WINDOW, "ac"))
+    simulate(folder, "model_tone", model_deck(model, amperes, TONES, TONE_VOLTS, WINDOW, "tone"))
+    simulate(folder, "model_wide", model_deck(model, amperes, WIDE_TONES, WIDE_VOLTS, WIDE_WINDOW, "wide"))
     try:
         _, model_s21 = fit.read_ac(folder / "model_ac.dat", 16)
         tone = two_tone(folder / "model_tone.dat", TONES, TONE_VOLTS, WINDOW)
@@ -215,10 +233,13 @@ def main():
         for row in rows:
             writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value) for name, value in row.items()})
     with open(folder / "model_parameters.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["code"] + PARAMETERS)
+        writer = csv.DictWriter(handle, fieldnames=["code", "i3"] + FIRST_STAGE + OUTPUT_STAGE)
         writer.writeheader()
-        for code, values in enumerate(parameters):
-            writer.writerow({"code": code, **{name: f"{values[name]:.9g}" for name in PARAMETERS}})
+        for code in CODES:
+            values = dict(front[code], **output)
+            writer.writerow({"code": code, "i3": f"{amperes[code]:.9g}",
+                             **{name: f"{values[name]:.9g}" for name in FIRST_STAGE + OUTPUT_STAGE}})
+    (folder / "model_card.txt").write_text(f".model lna kotare_lna {' '.join(f'{name}={value:.9g}' for name, value in model.items())}\n")
 
     # trim and report at the chosen code
     code = trim(table)
@@ -234,6 +255,7 @@ def main():
         "dac_dnl_lsb": dac_dnl_lsb(currents),
         "i3_ma": row["i3_ua"] / 1e3,
         "wide_iip3_error_db": abs(row["model_wide_iip3_dbm"] - row["transistor_wide_iip3_dbm"]),
+        "current_fit_error_pct": worst * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

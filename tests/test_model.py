@@ -173,9 +173,16 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def parameters_for(code, gm3_of_code, gmo3=0.0):
-    return {"gin": 0.02, "bin": 0.0, "tin": 0.0, "gm1": 0.08, "gm3": gm3_of_code(code), "t3": 0.0, "gz": 0.02, "cz": 0.0,
-            "tout": 0.0, "gmo1": 0.04, "gmo3": gmo3, "to3": 0.0, "gout": 0.02, "bout": 0.0, "i3": 1e-3}
+CURRENTS = [1.5e-3 * (0.75 + code / 30) / (0.75 + 8 / 30) for code in range(16)]
+
+
+def model_card(gm3_0=-1.0, gm3_1=0.0, gm1_1=0.0, gmo3=0.0):
+    card = {"i3ref": CURRENTS[8], "tout": 0.0, "gmo1": 0.04, "gmo3": gmo3, "to3": 0.0, "gout": 0.02, "bout": 0.0}
+    for name, value in [("gin", 0.02), ("bin", 0.0), ("tin", 0.0), ("gm1", 0.08), ("gm3", gm3_0), ("t3", 0.0), ("gz", 0.02), ("cz", 0.0)]:
+        card.update({f"{name}_0": value, f"{name}_1": 0.0, f"{name}_2": 0.0})
+    card["gm3_1"] = gm3_1
+    card["gm1_1"] = gm1_1
+    return card
 
 
 def run_model(folder, name, text):
@@ -186,8 +193,8 @@ def run_model(folder, name, text):
 
 def test_model_gain_and_intercept_of_known_coefficients(compiled):
     print("matched ports: S21 = 2 x 0.5 x 4 x 1 = 4 (12.04 dB), and a cubic of -1 A/V3 gives its IIP3")
-    parameters = [parameters_for(code, lambda code: -1.0) for code in range(16)]
-    run_model(compiled, "ac", bench.model_deck(parameters, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "ac"))
+    card = model_card()
+    run_model(compiled, "ac", bench.model_deck(card, CURRENTS, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "ac"))
     _, s21 = fit.read_ac(compiled / "model_ac.dat", 16)
     # The 100 fF pads are the only departure from a matched two-port.
     omega = 2 * math.pi * 5.2e9
@@ -196,7 +203,7 @@ def test_model_gain_and_intercept_of_known_coefficients(compiled):
     expected = 2 * vin * (0.08 / 0.02) * 0.04 / (0.02 + 0.02 + 1j * omega * 100e-15)
     assert 20 * math.log10(abs(2 * s21[0][0])) == pytest.approx(20 * math.log10(abs(expected)), abs=0.01)
 
-    run_model(compiled, "tone", bench.model_deck(parameters, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "tone"))
+    run_model(compiled, "tone", bench.model_deck(card, CURRENTS, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "tone"))
     pin, pout, pim3 = bench.two_tone(compiled / "model_tone.dat", bench.TONES, bench.TONE_VOLTS, bench.WINDOW)[0]
     iip3 = pin + (pout - pim3) / 2
     # The intercept amplitude at the input pin is sqrt(4/3 gm1/gm3); the source's available power is |vin|^-2 / 4 times more.
@@ -205,12 +212,34 @@ def test_model_gain_and_intercept_of_known_coefficients(compiled):
     assert iip3 == pytest.approx(expected_iip3, abs=0.03)
 
 
+def test_dac_current_reaches_the_model(compiled):
+    print("gm1 that rises 10% per 10% of I3: S21 moves by 20 log(1.1) from the reference current to 10% more")
+    card = model_card(gm1_1=0.08)
+    currents = [CURRENTS[8], 1.1 * CURRENTS[8]] + CURRENTS[2:]
+    run_model(compiled, "ac", bench.model_deck(card, currents, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "ac"))
+    _, s21 = fit.read_ac(compiled / "model_ac.dat", 16)
+    step = 20 * math.log10(abs(s21[1][0]) / abs(s21[0][0]))
+    assert step == pytest.approx(20 * math.log10(1.1), abs=0.005)
+
+
+def test_quadratic_in_the_dac_current():
+    print("values 2 + 3 d - 5 d^2 over 16 currents give back their coefficients, and three points are refused")
+    reference = CURRENTS[8]
+    values = [2 + 3 * (c / reference - 1) - 5 * (c / reference - 1) ** 2 for c in CURRENTS]
+    coefficients, residual = fit.current_quadratic(values, CURRENTS, reference)
+    assert coefficients == pytest.approx((2, 3, -5), rel=1e-9)
+    assert residual < 1e-12
+    with pytest.raises(fit.FitError):
+        fit.current_quadratic(values[:3], CURRENTS[:3], reference)
+
+
 @pytest.mark.parametrize("null", [5, 12])
 def test_trim_on_the_model_finds_the_cancelling_code(compiled, null):
     print(f"first-stage cubic that cancels the output stage's at code {null}: the trim picks {null}")
     # The cascade's cubic is gmo1 gm3 / gz + gmo3 (gm1 / gz)^3, zero at gm3 = 0.64 with these values.
-    parameters = [parameters_for(code, lambda code: 0.64 + 0.4 * (code - null), gmo3=-0.02) for code in range(16)]
-    run_model(compiled, "tone", bench.model_deck(parameters, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "tone"))
+    # gm3 = 0.64 + 0.4 (code - null) is linear in d = I3 / I3(code 8) - 1, since code = 30.5 (1 + d) - 22.5.
+    card = model_card(gm3_0=0.64 + 0.4 * (8 - null), gm3_1=0.4 * 30.5, gmo3=-0.02)
+    run_model(compiled, "tone", bench.model_deck(card, CURRENTS, bench.TONES, bench.TONE_VOLTS, bench.WINDOW, "tone"))
     rows = [{"code": str(code), "pin_dbm": str(pin), "pout_dbm": str(pout), "pim3_dbm": str(pim3)}
             for code, (pin, pout, pim3) in enumerate(bench.two_tone(compiled / "model_tone.dat", bench.TONES, bench.TONE_VOLTS, bench.WINDOW))]
     assert trim.pick(rows).code == null
