@@ -52,6 +52,18 @@ def read_wrdata(path, columns, min_rows=2, every=False):
     return {name: table[:, names.index(name)] for name in (names if every else columns)}
 
 
+def report(tool, waveform_file, measure):
+    """Measure the run folder's waveform file and print its figures, or stop with the reason."""
+    path = run_folder(tool) / waveform_file
+    print(f"{tool}: reading {path}", file=sys.stderr)
+    try:
+        figures = measure(path)
+    except MeasureError as error:
+        sys.exit(f"{tool}: {error}")
+    print_figures(figures)
+    return 0
+
+
 def print_figures(figures, digits=3):
     """Print each figure as 'name = value' for signoff to read."""
     for name, value in figures.items():

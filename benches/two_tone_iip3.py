@@ -68,14 +68,7 @@ def measure(path):
 
 
 def main():
-    path = post.run_folder("two_tone_iip3") / WAVEFORM_FILE
-    print(f"two_tone_iip3: reading {path}", file=sys.stderr)
-    try:
-        figures = measure(path)
-    except MeasureError as error:
-        sys.exit(f"two_tone_iip3: {error}")
-    post.print_figures(figures)
-    return 0
+    return post.report("two_tone_iip3", WAVEFORM_FILE, measure)
 
 
 if __name__ == "__main__":

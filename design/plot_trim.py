@@ -73,7 +73,7 @@ def main():
     axes[0].set_title("IIP3, limit -8 dBm (dashed), stretch 0 dBm (dotted)", fontsize=9)
     axes[1].set_title("gain, circles at the trimmed code", fontsize=9)
     axes[0].legend(fontsize=8)
-    figure.suptitle("kotare-lna model fitted on the extracted core, two tones at 5.20 and 5.21 GHz (make trim)", fontsize=9)
+    figure.suptitle("kotare-lna model fitted on the extracted core, two tones at 5.20 and 5.21 GHz (make trim-fresh)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print("wrote", OUTPUT.relative_to(ROOT))

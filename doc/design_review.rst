@@ -3,7 +3,7 @@ Design review
 
 The plan of kotare-lna was reviewed before design work (DR1 to DR10), and its revision once more (R2-1 and R2-2). The first cut was then reviewed block by block (FC1 to FC12), the plan revised again was reviewed against its budgets (BR1 to BR5), and the redesign of the core was reviewed before it was built (RR1 to RR11). Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
-Unless a row names another run, every figure comes from the whole run that ``make test`` made on a clean clone of commit 6ea5878, which runs the project's tests, draws the core and then runs ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8. The whole run of commit d3cf34a, which adds the model, the trim and the DAC fault, gives the same figure for every transistor row, and the trim keeps code 8 at every corner. It gives the model rows: iip3 of -1.86 dBm at tt and -3.53 dBm at ss_cold, iip3_mismatch of -2.58 dBm worst over 5 samples, each trimmed to code 8, and model_agreement of 0.0005 dB at most (all met). The sign-off tool words every status as "on the schematic", but every bench whose deck holds the core simulates the extracted core, and this table calls such figures extracted core. The dac bench holds no core and simulates the DAC and the bias block from their schematics. Both verdicts are SIGNOFF OPEN, so neither cell is signed off. lna_core is open on core_gain_xz, and lna on nf and nf_mismatch, each of which is in ``signoff/pending``. The model figures that name ``make trim`` on commit 1e65861 are the same as in the whole run of commit d3cf34a. A block bench figure comes from ``make blocks`` on commit 785884a, whose circuit is the one of the whole run, as tabled in ``runs/blocks.md``. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
+Unless a row names another run, every figure comes from the whole run that ``make test`` made on a clean clone of commit 6ea5878, which runs the project's tests, draws the core and then runs ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8. The whole run of commit d3cf34a, which adds the model, the trim and the DAC fault, gives the same figure for every transistor row, and the trim keeps code 8 at every corner. The model rows are met in that run, and the model has since been made to take the DAC current as its trim input, with each first-stage parameter a quadratic in it. With that model, iip3 is -1.87 dBm at tt and -3.54 dBm at ss_cold, iip3_mismatch -2.58 dBm worst over 5 samples, each trimmed to code 8, and model_agreement 0.010 dB at most (``make two-tone`` and ``signoff sim signoff/lna.toml model --corner tt`` on commit 34907d7), within 0.04 dB of the run of d3cf34a in IIP3. The sign-off tool words every status as "on the schematic", but every bench whose deck holds the core simulates the extracted core, and this table calls such figures extracted core. The dac bench holds no core and simulates the DAC and the bias block from their schematics. Both verdicts are SIGNOFF OPEN, so neither cell is signed off. lna_core is open on core_gain_xz, and lna on nf and nf_mismatch, each of which is in ``signoff/pending``. A block bench figure comes from ``make blocks`` on commit 785884a, whose circuit is the one of the whole run, as tabled in ``runs/blocks.md``. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ Unless a row names another run, every figure comes from the whole run that ``mak
      - The follower carries the cancelling signal current, about gm3 (RF/Rs) vX. At 1.2 mA and high gm/ID it cuts off near -24 dBm and the first stage's IIP3 falls to about -14 dBm. A model fitted branch by branch would not see it.
      - blocks iip3
      - Mn3 (6 x 3 um) runs at a gm/ID near 6 on 1.40 mA from the DAC at code 8 (schematic, design trades), and RF/Rs is 4.4. That is less current than the plan's 3 mA, so the follower cuts off near vX of 37 mV by hand (Rs/RF over gm/ID), against 45 mV in the first cut. The first stage's coefficients are to be fitted from one bench driving X and Y together.
-     - Z sits at 0.390 V at tt, 0.322 V at ss_hot and 0.307 V at ss_cold, the least (sparam). The dac bench, which holds Z at 0.45 V, gives I3 of 1.53 mA at code 8 at tt. The bench no longer prints Mn3's gm/ID, because the extraction renumbers the core's devices. On the schematic it is about 6 at tt (8.5 mS at 1.40 mA, design trades). iip3 is -1.86 dBm at tt and -3.53 dBm least at ss_cold, after trim (met, model fitted on the extracted core, ``make trim`` on commit 1e65861). The model's fit takes X and Y together into the real load at Z from one front-end bench (Behavioural model). The transistor two-tone at 10 MHz spacing gives -1.76 dBm at tt and -3.26 dBm at ss_cold, within 0.74 dB of the model at every corner (``make two-tone``, ``runs/two_tone.md``).
+     - Z sits at 0.390 V at tt, 0.322 V at ss_hot and 0.307 V at ss_cold, the least (sparam). The dac bench, which holds Z at 0.45 V, gives I3 of 1.53 mA at code 8 at tt. The bench no longer prints Mn3's gm/ID, because the extraction renumbers the core's devices. On the schematic it is about 6 at tt (8.5 mS at 1.40 mA, design trades). iip3 is -1.87 dBm at tt and -3.54 dBm least at ss_cold, after trim (met, model fitted on the extracted core, ``make two-tone`` on commit 34907d7). The model's fit takes X and Y together into the real load at Z from one front-end bench (Behavioural model). The transistor two-tone at 10 MHz spacing gives -1.76 dBm at tt and -3.26 dBm at ss_cold, within 0.77 dB of the model at every corner (``make two-tone``, ``runs/two_tone.md``).
    * - DR2
      - An inverter's current falls to about 0.2 of typical at ss_cold, so a current set by the plan's constant-gm reference no longer matches gm2. The cancelling ratio moves from 0.5 to 1.6 across corners.
      - blocks nf, s21, function
      - Changed again in the second review (R2-1). Mn2 and the DAC both mirror NBIAS from the bias reference, which sets a MOS gate-source voltage across rppd (design trades, Bias reference over corners), so the ratio of I3 to Mn2's current is fixed by device sizes (1.40 to 4.01 mA at tt, schematic, design trades). The redesign biases Mn1's gate from a mirror of NBIAS as well, so the input pair's current follows the reference too.
-     - s21 is 12.29 dB at tt and 9.73 dB least at ss_hot, function_typical 12.86 dB at tt, and function 9.54 dB least at ss_hot (all met). nf is 8.93 dB at ss_hot (missed, pending ``lna:spec:nf``). The reference itself gives 0.977 of its design current at tt, 0.955 at ss_hot, the least, 0.960 at ss_cold and 1.000 at ff_cold, so startup_current is met at every corner (startup bench). The trim procedure keeps code 8 at every corner, so no corner sits at an end code (``make trim`` on commit 1e65861).
+     - s21 is 12.29 dB at tt and 9.73 dB least at ss_hot, function_typical 12.86 dB at tt, and function 9.54 dB least at ss_hot (all met). nf is 8.93 dB at ss_hot (missed, pending ``lna:spec:nf``). The reference itself gives 0.977 of its design current at tt, 0.955 at ss_hot, the least, 0.960 at ss_cold and 1.000 at ff_cold, so startup_current is met at every corner (startup bench). The trim procedure keeps code 8 at every corner, so no corner sits at an end code (``make two-tone`` on commit 34907d7).
    * - DR3
      - A class-A output stage at 5 mA saturates near -4 dBm into 39 ohm, so OIP3 is about +5 dBm.
      - costs margin on iip3
      - M4 (53 x 2 um, 4 ohm rsil) carries 8.68 mA at tt (schematic, output bench in ``runs/blocks.md``) under a cascode, with RD across LD so that the drain keeps its swing at 1.14 V.
-     - The output block bench gives OIP3 of +8.39 dBm at ss_hot and +8.75 dBm at ss_cold, both at 1.14 V, so the plan's +8 dBm is met with 0.39 dB to spare at ss_hot. It gives +10.67 dBm at tt and +12.39 dBm at ff_cold, and +9.29 to +10.90 dBm at the four crossings (schematic, ``signoff sim signoff/lna.toml output`` and ``signoff sim runs/crossings.toml output``, run by ``make blocks``). iip3 is met at every corner, -3.53 dBm least at ss_cold (model, ``make trim`` on commit 1e65861), and the output stage sets it (Behavioural model, Results).
+     - The output block bench gives OIP3 of +8.39 dBm at ss_hot and +8.75 dBm at ss_cold, both at 1.14 V, so the plan's +8 dBm is met with 0.39 dB to spare at ss_hot. It gives +10.67 dBm at tt and +12.39 dBm at ff_cold, and +9.29 to +10.90 dBm at the four crossings (schematic, ``signoff sim signoff/lna.toml output`` and ``signoff sim runs/crossings.toml output``, run by ``make blocks``). iip3 is met at every corner, -3.54 dBm least at ss_cold (model, ``make two-tone`` on commit 34907d7), and the output stage sets it (Behavioural model, Results).
    * - DR4
      - The stage gains did not multiply out to the S21 budget with the pads counted.
      - blocks s21
@@ -38,12 +38,12 @@ Unless a row names another run, every figure comes from the whole run that ``mak
      - Only 0.68 to 0.8 of the cancelling current reaches Z through 2 pF of Cw.
      - costs margin on nf and trim range
      - Cw is about 7.3 pF (a 70 um by 70 um MIM), and the cancellation condition is stated with the transconductances into Z.
-     - nf is 7.23 dB at tt (missed, pending ``lna:spec:nf``). The trim code at tt is 8, within 4 to 11 (``make trim`` on commit 1e65861).
+     - nf is 7.23 dB at tt (missed, pending ``lna:spec:nf``). The trim code at tt is 8, within 4 to 11 (``make two-tone`` on commit 34907d7).
    * - DR6
      - NF and IIP3 both hang on RF. 127 ohm gives NF over 5 dB at 10.6 GHz, and 250 ohm brings IIP3 to -8.1 dBm.
      - blocks nf or iip3
      - RF is 220 ohm (RF/Rs of 4.4). The noise bench's source is noiseless and NF is taken against a 290 K source at every corner (FC1).
-     - nf is 8.93 dB at ss_hot (missed, pending ``lna:spec:nf``). RF's own term is 0.33 and 0.63 of F - 1 at 3.1 and 10.6 GHz at tt, and 0.38 and 0.83 at ss_hot (noise bench). iip3 is -1.86 dBm at tt and -2.40 dBm at ss_hot (met, model, ``make trim`` on commit 1e65861).
+     - nf is 8.93 dB at ss_hot (missed, pending ``lna:spec:nf``). RF's own term is 0.33 and 0.63 of F - 1 at 3.1 and 10.6 GHz at tt, and 0.38 and 0.83 at ss_hot (noise bench). iip3 is -1.87 dBm at tt and -2.43 dBm at ss_hot (met, model, ``make two-tone`` on commit 34907d7).
    * - DR7
      - With the Miller term of Mn2/Mp2 the capacitance at X reached 1 to 1.9 pF, past what a ladder can match to -7 dB at 10.6 GHz.
      - blocks s11
@@ -73,7 +73,7 @@ Unless a row names another run, every figure comes from the whole run that ``mak
      - Reversed DAC slice weights give the same 16 currents in another order, so a trim search over every code finds the same best current and the planted DAC fault passes every model row. Slices at half size span only about 14%.
      - blocks a fault and the trim range
      - The dac bench steps every code and prints the worst error of the DAC current against 0.75 + code/30, normalised to the mean of codes 0 and 15. The project row dac_code_error holds it to 1.5%. Each unit, the six of the diode included, is 1.1 um by 0.26 um in two fingers that share the drain, which takes the units' own mismatch below that limit (design trades, Trim DAC units).
-     - dac_code_error is 0.83 % worst over 10 fixed-seed mismatch samples at tt, in sample 10, and 0.20 % best, in sample 3 (met). The planted fault ``dac_weights_reversed`` feeds the code bits to the slices in reverse order and must fail dac_code_error, and ``dac_weights_reversed_model`` must fail model_dac_dnl, the project's row on the model bench's DAC steps at Z's running level (faults check of ``signoff run signoff/lna.toml``). In the model bench the steps lie within 0.13 LSB of one LSB, and the code error at Z's running level is 1.5 to 2.2% (``make trim`` on commit 1e65861, design failures, DAC code law off at Z's running level).
+     - dac_code_error is 0.83 % worst over 10 fixed-seed mismatch samples at tt, in sample 10, and 0.20 % best, in sample 3 (met). The planted fault ``dac_weights_reversed`` feeds the code bits to the slices in reverse order and must fail dac_code_error, and ``dac_weights_reversed_model`` must fail model_dac_dnl, the project's row on the model bench's DAC steps at Z's running level (faults check of ``signoff run signoff/lna.toml``). In the model bench the steps lie within 0.13 LSB of one LSB, and the code error at Z's running level is 1.5 to 2.2% (``make two-tone`` on commit 34907d7, design failures, DAC code law off at Z's running level).
    * - FC1
      - The noise bench's source sat at 317 K, because an instance temp on a resistor is an offset from 27 C in ngspice 45, so NF read about 0.3 dB low.
      - NF understated by 0.3 dB
@@ -148,7 +148,7 @@ Unless a row names another run, every figure comes from the whole run that ``mak
      - With RD in series with LD, M4's headroom at 1.14 V leaves an OIP3 of +3.5 to +4.9 dBm, and the current budgets summed to 17.7 to 22.2 mW against 21 mW.
      - blocks iip3
      - RD (about 1.2 kohm rsil) sits across LD, M4 carries 8.68 mA at tt (schematic, output bench in ``runs/blocks.md``) under a cascode whose gate is at VDD, and the power budget is 22.5 mW.
-     - The output stage's OIP3 at 1.14 V is +8.39 dBm at ss_hot and +8.75 dBm at ss_cold (schematic, output bench, run by ``make blocks``). power is 21.37 mW at tt (met). The model bench fits the output stage's cubic from its own output-stage block bench at every corner, and iip3 is met at every corner, -3.53 dBm least at ss_cold (model, ``make trim`` on commit 1e65861).
+     - The output stage's OIP3 at 1.14 V is +8.39 dBm at ss_hot and +8.75 dBm at ss_cold (schematic, output bench, run by ``make blocks``). power is 21.37 mW at tt (met). The model bench fits the output stage's cubic from its own output-stage block bench at every corner, and iip3 is met at every corner, -3.54 dBm least at ss_cold (model, ``make two-tone`` on commit 34907d7).
    * - BR4
      - Holding X and Y at their running level with only a header leaves Mn1 drawing 1.6 to 2 mA from the holder. Mn2's gate needs 26 to 32 ns to settle after the reference is up, and the wake bench printed no node extremes.
      - blocks wakeup or pd_current

@@ -16,40 +16,28 @@ sys.path.insert(0, str(SCRIPT.parent))
 import spice_raw  # noqa: E402
 import sparam_figures  # noqa: E402
 import post_script  # noqa: E402
+import nodal  # noqa: E402
 
 Z0 = 50.0
 RIN, X, Z, ROUT = range(4)
 
 
-def nodal(frequency, reverse=False):
+def nodal_matrix(frequency, reverse=False):
     """Admittance matrix of the case network (RFIN, X, Z, RFOUT), with its ports swapped if asked."""
     omega = 2 * math.pi * frequency
     matrix = np.zeros((4, 4), dtype=complex)
-
-    def branch(a, b, admittance):
-        matrix[a, a] += admittance
-        if b is not None:
-            matrix[b, b] += admittance
-            matrix[a, b] -= admittance
-            matrix[b, a] -= admittance
-
     first, last = (ROUT, RIN) if reverse else (RIN, ROUT)
-    branch(first, X, 1 / 10)
-    branch(X, None, 1 / 200 + 1j * omega * 300e-15)
-    branch(X, Z, 1 / 30)
-    branch(Z, None, 1 / 100 + 1j * omega * 500e-15)
-    branch(Z, last, 1 / 20)
+    nodal.branch(matrix, first, X, 1 / 10)
+    nodal.branch(matrix, X, None, 1 / 200 + 1j * omega * 300e-15)
+    nodal.branch(matrix, X, Z, 1 / 30)
+    nodal.branch(matrix, Z, None, 1 / 100 + 1j * omega * 500e-15)
+    nodal.branch(matrix, Z, last, 1 / 20)
     return matrix
 
 
 def expected_s(frequency, reverse=False):
     """S of the two-port at RFIN and RFOUT, from its nodal matrix reduced to the ports."""
-    matrix = nodal(frequency, reverse)
-    ports, inner = [RIN, ROUT], [X, Z]
-    reduced = (matrix[np.ix_(ports, ports)]
-               - matrix[np.ix_(ports, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ports)]))
-    identity = np.eye(2)
-    return np.linalg.solve(identity + Z0 * reduced, identity - Z0 * reduced)
+    return nodal.two_port_s(nodal_matrix(frequency, reverse), [RIN, ROUT], [X, Z], Z0)
 
 
 def expected_k_delta(s):
@@ -60,7 +48,7 @@ def expected_k_delta(s):
 
 def solve_drive(frequency, inject=False):
     """Node voltages with port 1 driven by 1 V behind 50 ohm, or 1 A injected at Z with both ports terminated."""
-    matrix = nodal(frequency)
+    matrix = nodal_matrix(frequency)
     matrix[RIN, RIN] += 1 / Z0
     matrix[ROUT, ROUT] += 1 / Z0
     current = np.zeros(4, dtype=complex)

@@ -18,6 +18,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 
 import spice_raw  # noqa: E402
 import post_script  # noqa: E402
+import nodal  # noqa: E402
 
 Z0 = 50.0
 RIN, X, Z, ROUT = range(4)
@@ -38,28 +39,15 @@ def expected_s(frequency):
     """S of the case deck at RFIN and RFOUT, from its nodal matrix reduced to the ports."""
     omega = 2 * math.pi * frequency
     matrix = np.zeros((4, 4), dtype=complex)
-
-    def branch(a, b, admittance):
-        matrix[a, a] += admittance
-        if b is not None:
-            matrix[b, b] += admittance
-            matrix[a, b] -= admittance
-            matrix[b, a] -= admittance
-
-    branch(RIN, None, 1j * omega * 100e-15)
-    branch(ROUT, None, 1j * omega * 100e-15)
-    branch(RIN, X, 1 / 10)
-    branch(X, None, 1 / 50 + 1j * omega * 200e-15)
+    nodal.branch(matrix, RIN, None, 1j * omega * 100e-15)
+    nodal.branch(matrix, ROUT, None, 1j * omega * 100e-15)
+    nodal.branch(matrix, RIN, X, 1 / 10)
+    nodal.branch(matrix, X, None, 1 / 50 + 1j * omega * 200e-15)
     matrix[Z, X] += 40e-3
-    branch(Z, None, 1 / 200 + 1j * omega * 500e-15)
-    branch(Z, ROUT, 1 / 10)
-    branch(ROUT, X, 1 / 3e3)
-
-    ports, inner = [RIN, ROUT], [X, Z]
-    reduced = (matrix[np.ix_(ports, ports)]
-               - matrix[np.ix_(ports, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ports)]))
-    identity = np.eye(2)
-    return np.linalg.solve(identity + Z0 * reduced, identity - Z0 * reduced)
+    nodal.branch(matrix, Z, None, 1 / 200 + 1j * omega * 500e-15)
+    nodal.branch(matrix, Z, ROUT, 1 / 10)
+    nodal.branch(matrix, ROUT, X, 1 / 3e3)
+    return nodal.two_port_s(matrix, [RIN, ROUT], [X, Z], Z0)
 
 
 def convert(folder, output, corner="tt"):

@@ -63,14 +63,7 @@ def measure(path):
 
 
 def main():
-    path = post.run_folder("bias_settle") / WAVEFORM_FILE
-    print(f"bias_settle: reading {path}", file=sys.stderr)
-    try:
-        figures = measure(path)
-    except MeasureError as error:
-        sys.exit(f"bias_settle: {error}")
-    post.print_figures(figures)
-    return 0
+    return post.report("bias_settle", WAVEFORM_FILE, measure)
 
 
 if __name__ == "__main__":

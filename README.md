@@ -21,7 +21,7 @@ Mn2 and the DAC both mirror the bias block's reference device through NBIAS, so 
 
 ## Results
 
-The table is from the last whole run, `make test` on a clean clone of commit d3cf34a (it ran in 37 minutes, with a `make two-tone` beside it), with the core extracted from its drawn layout and every other block simulated from its schematic, at the trimmed code, which is 8 at every corner. The IIP3 rows are judged on the Verilog-A model, fitted in the same run from block benches of the transistors. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list, and its rebuilt check and its four planted faults pass. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is. The datasheet (`doc/datasheet.md`) gives every figure at each corner, with S22 and S12.
+The table is from the last whole run, `make test` on a clean clone of commit d3cf34a (it ran in 37 minutes, with a `make two-tone` beside it), with the core extracted from its drawn layout and every other block simulated from its schematic, at the trimmed code, which is 8 at every corner. The IIP3 rows are judged on the Verilog-A model, fitted from block benches of the transistors. Their figures below come from the model in its present form, whose first stage follows the DAC current (`make two-tone` on commit 34907d7 for the corners, `signoff sim signoff/lna.toml model --corner tt` on the same commit for the mismatch samples). The run of d3cf34a, with the model fitted code by code, gave IIP3 within 0.04 dB of them. The corners are tt (1.20 V, 27 C), ss_hot (1.14 V, 85 C, wcs passives), ss_cold (1.14 V, -20 C, wcs) and ff_cold (1.26 V, -20 C, bcs). The verdict for lna is SIGNOFF OPEN: every row that fails is on the pending list, and its rebuilt check and its four planted faults pass. The verdict for lna_core is SIGNOFF OPEN: DRC, LVS and its layout fault pass, and its gain row is pending. Neither is signed off, because only SIGNOFF PASS is. The datasheet (`doc/datasheet.md`) gives every figure at each corner, with S22 and S12.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -30,9 +30,9 @@ The table is from the last whole run, `make test` on a clean clone of commit d3c
 | Noise figure, greatest in band | at most 5 dB | 7.23 | 8.93 | ss_hot | missed |
 | Noise figure over 10 mismatch samples | at most 5 dB | | 7.39 | tt sample 5 | missed |
 | Rollett K, 0.1 to 30 GHz | above 1 | 16.1 | 11.8 | ff_cold | met |
-| IIP3 at 5.2 GHz after trim (model) | at least -8 dBm | -1.86 | -3.53 | ss_cold | met |
+| IIP3 at 5.2 GHz after trim (model) | at least -8 dBm | -1.87 | -3.54 | ss_cold | met |
 | IIP3 over 5 mismatch samples, each trimmed (model) | at least -8 dBm | | -2.58 | tt sample 4 | met |
-| Model S21 at 5.2 GHz against the transistors | at most 0.7 dB | 0.0003 | 0.0005 | ss_hot | met |
+| Model S21 at 5.2 GHz against the transistors | at most 0.7 dB | 0.007 | 0.010 | ff_cold | met |
 | Input loop phase margin | at least 45 deg | 133.6 | 129.7 | ss_hot | met |
 | Supply power | at most 24 mW | 21.37 | | tt only | met |
 | Wake-up, later of a settled and a discharged start | at most 40 ns | 21.91 | 27.64 | ss_cold | met |
@@ -51,10 +51,10 @@ These rows are reported apart and gate nothing:
 
 | Stretch row | Limit | Status |
 |---|---|---|
-| IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | missed: -1.86 dBm at tt, -3.53 dBm at ss_cold (model) |
+| IIP3 after trim (stretch, apart from the binding -8 dBm row) | at least 0 dBm | missed: -1.87 dBm at tt, -3.54 dBm at ss_cold (model) |
 | Power-down current at 85 C (stretch) | at most 2 uA | met: 1.93 uA at ff_cold, 0.44 uA at tt (supply bench, extracted core) |
 
-Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The transistor two-tone with the extracted core (`make two-tone` on commit d3cf34a, `runs/two_tone.md`) gives IIP3 of -1.76 dBm at tt and -3.26 dBm at ss_cold, 0.11 to 0.74 dB above the model at the four corners. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit ddaa2ac, whose circuits and codes are those of the last whole run, with the core extracted).
+Every row that is not met is listed, with its figure and reason, in `signoff/pending`, which CI prints. The transistor two-tone with the extracted core (`make two-tone` on commit 34907d7, `runs/two_tone.md`) gives IIP3 of -1.76 dBm at tt and -3.26 dBm at ss_cold, 0.12 to 0.77 dB above the model at the four corners. The curves below come from the sparam and noise benches at the four corners (`make plots` on commit ddaa2ac, whose circuits and codes are those of the last whole run, with the core extracted).
 
 ![S21, S11 and NF over frequency at the four corners](doc/curves.png)
 

@@ -179,15 +179,15 @@ A later window moves the intercept by 0.001 dB, so 50 ns of settling is enough a
 
 ### Results
 
-`make two-tone` on commit d3cf34a gave these figures, with the core extracted and the trimmed code, 8 at every corner. Each corner ran as its own command, `signoff sim signoff/lna.toml two_tone --corner CORNER --out build/two_tone/CORNER`, in 5.0 to 6.8 minutes with two corners side by side on a loaded machine. `runs/two_tone.md` holds the same table with both products, every command and the model's figures.
+`make two-tone` on commit 34907d7 gave these figures, with the core extracted and the trimmed code, 8 at every corner. Each corner ran as its own command, `signoff sim signoff/lna.toml two_tone --corner CORNER --out build/two_tone/CORNER`, in about 5 to 6.5 minutes with two corners side by side on a loaded machine. `runs/two_tone.md` holds the same table with both products, every command and the model's figures.
 
 | Corner | Supply | IIP3 | Gain | Output a tone | IIP3, model |
 |---|---|---|---|---|---|
-| tt | 1.2 V | -1.76 dBm | 12.84 dB | -17.16 dBm | -1.86 dBm |
-| ss_hot | 1.14 V | -1.66 dBm | 9.81 dB | -20.19 dBm | -2.40 dBm |
-| ss_cold | 1.14 V | -3.26 dBm | 12.25 dB | -17.75 dBm | -3.53 dBm |
-| ff_cold | 1.26 V | -1.81 dBm | 14.90 dB | -15.10 dBm | -2.19 dBm |
+| tt | 1.2 V | -1.76 dBm | 12.84 dB | -17.16 dBm | -1.87 dBm |
+| ss_hot | 1.14 V | -1.66 dBm | 9.81 dB | -20.19 dBm | -2.43 dBm |
+| ss_cold | 1.14 V | -3.26 dBm | 12.25 dB | -17.75 dBm | -3.54 dBm |
+| ff_cold | 1.26 V | -1.81 dBm | 14.90 dB | -15.10 dBm | -2.20 dBm |
 
 On transistors every corner is above the specification's -8 dBm and the plan's -6 dBm, and none reaches the 0 dBm stretch. The intercept is least at ss_cold, where the tones are still 27 dB under it. The 3:1 slope was checked at tt alone. These figures judge no row, since the iip3 rows read the model.
 
-`make two-tone` first runs the model bench at the four corners (`make trim-fresh`) and tables its IIP3 beside the transistors'. The transistors read 0.11 to 0.74 dB higher than the model, within the 2 dB that the plan allows, with the largest gap at ss_hot. You can table another model run with `make two-tone MODEL_VALUES=PATH`, where PATH is the `spec/values.csv` of a model run.
+`make two-tone` first runs the model bench at the four corners (`make trim-fresh`) and tables its IIP3 beside the transistors'. The transistors read 0.12 to 0.77 dB higher than the model, within the 2 dB that the plan allows, with the largest gap at ss_hot. You can table another model run with `make two-tone MODEL_VALUES=PATH`, where PATH is the `spec/values.csv` of a model run.

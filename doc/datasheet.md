@@ -33,10 +33,10 @@ The figures are from simulation. The amplifier is simulated with its core extrac
 | S11, greatest from 3.1 to 10.6 GHz (dB) | -7 or less | -8.89 | -9.51 | -9.37 | -8.32 | A, extracted |
 | Noise figure, greatest from 3.1 to 10.6 GHz (dB) | 5 or less | 7.23 | 8.93 | 7.01 | 5.98 | A, extracted, missed |
 | Noise figure at 3.1 GHz (dB) | | 5.22 | 6.24 | 4.65 | 4.59 | A, extracted |
-| IIP3 at 5.2 GHz, 10 MHz spacing, after trim (dBm) | -8 or more, stretch 0 | -1.86 | -2.40 | -3.53 | -2.19 | A, model |
+| IIP3 at 5.2 GHz, 10 MHz spacing, after trim (dBm) | -8 or more, stretch 0 | -1.87 | -2.43 | -3.54 | -2.20 | B, model |
 | IIP3, transistor two-tone at the trimmed code (dBm) | | -1.76 | -1.66 | -3.26 | -1.81 | D, extracted |
-| Model S21 at 5.2 GHz against the transistors (dB) | 0.7 or less | 0.0003 | 0.0005 | 0.0004 | 0.0002 | A, model and extracted |
-| Trim code | | 8 | 8 | 8 | 8 | A, model |
+| Model S21 at 5.2 GHz against the transistors (dB) | 0.7 or less | 0.007 | 0.005 | 0.006 | 0.010 | B, model and extracted |
+| Trim code | | 8 | 8 | 8 | 8 | B, model |
 | Rollett K, least from 0.1 to 30 GHz | above 1 | 16.1 | 25.3 | 21.2 | 11.8 | A, extracted |
 | Input loop phase margin (deg) | 45 or more | 133.6 | 129.7 | 132.1 | 137.1 | A, extracted |
 | Supply power, enabled (mW) | 24 or less at tt | 21.37 | | | | A, extracted |
@@ -50,16 +50,17 @@ The figures are from simulation. The amplifier is simulated with its core extrac
 | S12 at 5.2 GHz (dB) | | -61.03 | -60.68 | -62.18 | -61.45 | C, extracted |
 | S12, greatest from 3.1 to 10.6 GHz (dB) | | -50.21 | -50.50 | -51.80 | -50.04 | C, extracted |
 
-Over 10 fixed-seed mismatch samples at tt the noise figure is 7.11 to 7.39 dB, and over 5 samples, each trimmed on its own (all to code 8), IIP3 is -2.58 to -1.43 dBm (A, model). Run A reports the drawn core as 250.5 by 287.9 um (72,114 um2). The other blocks are not drawn, so the area of the whole macro is not known yet.
+Over 10 fixed-seed mismatch samples at tt the noise figure is 7.11 to 7.39 dB, and over 5 samples, each trimmed on its own (all to code 8), IIP3 is -2.58 to -1.44 dBm (E, model). Run A reports the drawn core as 250.5 by 287.9 um (72,114 um2). The other blocks are not drawn, so the area of the whole macro is not known yet.
 
-The noise figure misses 5 dB at every corner, by 0.98 dB at ff_cold and 3.93 dB at ss_hot. The stretch IIP3 of 0 dBm is missed at every corner. Every other row of the specification is met. The transistor two-tone reads 0.11 to 0.74 dB above the model's IIP3, so the model is slightly pessimistic. The output is poorly matched (S22 near -2.5 dB, a VSWR of about 7). The specification does not bound it, but a mismatched load or a long line at RFOUT will move the gain and the stability that the table gives, so check S22 against your load with the S-parameter view.
+The noise figure misses 5 dB at every corner, by 0.98 dB at ff_cold and 3.93 dB at ss_hot. The stretch IIP3 of 0 dBm is missed at every corner. Every other row of the specification is met. The transistor two-tone reads 0.12 to 0.77 dB above the model's IIP3, so the model is slightly pessimistic. The output is poorly matched (S22 near -2.5 dB, a VSWR of about 7). The specification does not bound it, but a mismatched load or a long line at RFOUT will move the gain and the stability that the table gives, so check S22 against your load with the S-parameter view.
 
 Runs:
 
-- A: `make test` on a clean clone of commit d3cf34a, which runs `signoff run signoff/lna.toml` (benches sparam, noise, loop, supply, wake and model). Its figures equal those of the earlier whole run of commit 6ea5878, which the design documents cite, for every transistor row.
-- B: `make trim` on commit 1e65861, which runs `signoff sim signoff/lna.toml model --samples 0` (Behavioural model). It gives the same model figures as run A.
+- A: `make test` on a clean clone of commit d3cf34a, which runs `signoff run signoff/lna.toml` (benches sparam, noise, loop, supply and wake). Its figures equal those of the earlier whole run of commit 6ea5878, which the design documents cite, for every transistor row.
+- B: `make two-tone` on commit 34907d7, whose first step runs `signoff sim signoff/lna.toml model --samples 0` at the four corners (Behavioural model). The model fitted code by code in run A gave IIP3 within 0.04 dB of it.
 - C: `make touchstone` on commit ddaa2ac, which runs `signoff sim signoff/lna.toml sparam` at the four corners, with the same circuits and codes as run A.
-- D: `make two-tone` on commit d3cf34a (`runs/two_tone.md`).
+- D: the transistor two-tone of `make two-tone` on commit 34907d7 (`runs/two_tone.md`).
+- E: `signoff sim signoff/lna.toml model --corner tt` on commit 34907d7, the nominal run and 5 mismatch samples.
 
 ![S21, S11 and NF over frequency at the four corners](curves.png)
 

@@ -315,7 +315,7 @@ With a real third-order coefficient in each stage, the model's IIP3 came out 1.9
 
 Cause: the transistors' third-order products lag the fundamental by 53 to 63 degrees in the front end and by 164 degrees in the output stage. Taking each coefficient's magnitude with the sign of its real part made the first stage's product cancel part of the output stage's, where in the transistors the two add at an angle.
 
-Fix: a first-order all-pass ahead of each cubic term carries the product's phase at 5.2 GHz (Behavioural model, Equations). The model then agrees with the front-end run's transistor two-tone within 0.6 dB at the four corners (`make trim` on commit 1e65861).
+Fix: a first-order all-pass ahead of each cubic term carries the product's phase at 5.2 GHz (Behavioural model, Equations). The model then agrees with the front-end run's transistor two-tone within 0.62 dB at the four corners, and with the transistor two-tone at 10 MHz spacing within 0.77 dB (`make two-tone` on commit 34907d7).
 
 ## DAC code law off at Z's running level
 

@@ -135,4 +135,4 @@ In the `codes` form the message names the corner, and a code given directly outs
 
 `tests/test_trim.py` holds the procedure to known answers: made-up powers whose IIP3 and gain are worked by hand, quadratic IM3 curves with their null at codes 5, 12 and 6.4, the same rows in ascending, descending and shuffled order, flat and nearly flat curves, a lone peak 6 dB above its flat neighbours, and a sharp null whose neighbours are 6 dB lower. A curve whose best is code 11 (IIP3 1.5 dB down at 3 codes away) is given 0.3 dB rms noise with the fixed seeds 1 to 6, and each pick must lie within one code of 11 and within 0.3 dB of the best true IIP3. Every failure case above is run through `trim.pick` and through the command line. The generated `trim/codes.sp` is parsed back for each `corner_index`, and its bit parameters are evaluated for all 16 codes.
 
-`tests/test_model.py` also runs the procedure on the Verilog-A model itself: a model whose first-stage cubic cancels the output stage's at code 5, or at code 12, must be trimmed to that code. On the fitted model the fitted IIP3 spans 0.33 to 0.44 dB over the codes at the four corners, so the procedure keeps code 8 at every corner (`make trim` on commit 1e65861, Behavioural model).
+`tests/test_model.py` also runs the procedure on the Verilog-A model itself: a model whose first-stage cubic cancels the output stage's at code 5, or at code 12, must be trimmed to that code. On the fitted model the fitted IIP3 spans about 0.3 to 0.45 dB over the codes at the four corners, so the procedure keeps code 8 at every corner (`make trim` on commit 1e65861 and `make two-tone` on commit 34907d7, Behavioural model).

@@ -17,7 +17,7 @@ With s the Laplace variable and v_in the voltage at RFIN:
 | All-pass | A3 = (1 - s t3) / (1 + s t3), Ao = (1 - s to3) / (1 + s to3) |
 | DAC current | each of gin, bin, tin, gm1, gm3, t3, gz and cz is p_0 + p_1 d + p_2 d^2, with d = i3 / i3ref - 1 |
 
-The transistors' third-order products lag or lead the fundamental (AM-PM): the front end's by 53 to 63 degrees over the codes and the output stage's by 164 degrees at tt. A real polynomial alone gives a product at 0 or 180 degrees, so the two stages' products would add in phase or cancel, where in the transistors they add at an angle. The first-order all-pass ahead of each cubic turns its product by -2 atan(w t3), 0 to -180 degrees, and the sign of the coefficient gives the other half turn. Without it the model read the IIP3 1.95 dB higher than the front-end run's own transistor two-tone at tt at code 8. With it the two agree within 0.6 dB at every corner (Fit, below).
+The transistors' third-order products lag or lead the fundamental (AM-PM): the front end's by 53 to 63 degrees over the codes and the output stage's by 164 degrees at tt. A real polynomial alone gives a product at 0 or 180 degrees, so the two stages' products would add in phase or cancel, where in the transistors they add at an angle. The first-order all-pass ahead of each cubic turns its product by -2 atan(w t3), 0 to -180 degrees, and the sign of the coefficient gives the other half turn. Without it the model read the IIP3 1.95 dB higher than the front-end run's own transistor two-tone at tt at code 8. With it the two agree within 0.62 dB at every corner (Results, below).
 
 The output stage sits behind Cz, so the DAC current does not reach its parameters. i3ref is the DAC current at code 8. The model has no reverse transmission, no noise and no second-order terms. It is exact in S21 and in the input and output admittances at 5.2 GHz only, and follows each stage's phase there with one pole.
 
@@ -54,17 +54,17 @@ A known cubic gives its analytic intercept within 0.03 dB through the model deck
 
 ## Results
 
-From `make trim` on commit 1e65861, which ran `signoff sim signoff/lna.toml model --samples 0 -j 4 --out build/trim/runs` (model, fitted on the extracted core):
+From `make two-tone` on commit 34907d7, which first ran `make trim-fresh`, that is `signoff sim signoff/lna.toml model --samples 0 -j 4 --out build/trim/runs` (model, fitted on the extracted core). The figures are at the picked code.
 
-| Corner | Code | IIP3 (dBm) | IIP3 span over codes (dB) | Gain (dB) | S21 model, transistors (dB) | Fit check (dB) | I3 (mA) | DAC error at Z (%) | DNL (LSB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | -1.86 | 0.43 | 12.82 | 12.866, 12.866 | 0.40 | 1.485 | 1.72 | 0.095 |
-| ss_hot | 8 | -2.40 | 0.44 | 9.79 | 9.846, 9.846 | 0.58 | 1.262 | 2.17 | 0.125 |
-| ss_cold | 8 | -3.53 | 0.37 | 12.23 | 12.300, 12.299 | 0.06 | 1.175 | 1.83 | 0.102 |
-| ff_cold | 8 | -2.19 | 0.33 | 14.87 | 14.915, 14.914 | 0.08 | 1.766 | 1.51 | 0.082 |
+| Corner | Code | IIP3 (dBm) | IIP3 span over codes (dB) | Gain (dB) | S21 model, transistors (dB) | Fit check (dB) | Quadratics in I3 (%) | I3 (mA) | DAC error at Z (%) | DNL (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | -1.87 | 0.43 | 12.83 | 12.873, 12.866 | 0.39 | 0.60 | 1.485 | 1.72 | 0.095 |
+| ss_hot | 8 | -2.43 | 0.43 | 9.80 | 9.851, 9.846 | 0.61 | 3.30 | 1.262 | 2.17 | 0.125 |
+| ss_cold | 8 | -3.54 | 0.37 | 12.24 | 12.305, 12.299 | 0.06 | 1.60 | 1.175 | 1.83 | 0.102 |
+| ff_cold | 8 | -2.20 | 0.34 | 14.88 | 14.924, 14.914 | 0.07 | 1.48 | 1.766 | 1.51 | 0.082 |
 
-IIP3 is met at every corner with at least 4.47 dB to spare, and the stretch goal of 0 dBm is missed by 1.86 to 3.53 dB. The output stage sets the intercept. At tt its own products are 8 dB above the first stage's at the output at code 0 and 13 dB above at code 8 (front-end and output-stage runs), so the trim moves IIP3 by less than 0.5 dB over the whole code range, and the trim keeps mid-scale at every corner. The IIP3 falls slowly as I3 rises, so the best measured code is 0 at every corner. S21 agrees by construction at 5.2 GHz, where the model is fitted, so model_agreement shows only that the fit and its simulation are consistent. The independent check of the model is the transistor two-tone at 10 MHz spacing, which reads 0.11 to 0.74 dB above the model at the four corners (`make two-tone` on commit d3cf34a, `runs/two_tone.md`), so the model is slightly pessimistic.
+IIP3 is met at every corner with at least 4.46 dB to spare, and the stretch goal of 0 dBm is missed by 1.87 to 3.54 dB. The output stage sets the intercept. At tt its own products are 8 dB above the first stage's at the output at code 0 and 13 dB above at code 8 (front-end and output-stage runs), so the trim moves IIP3 by less than 0.5 dB over the whole code range, and the trim keeps mid-scale at every corner. The IIP3 falls slowly as I3 rises, so the best measured code is 0 at every corner. S21 agrees within 0.01 dB at 5.2 GHz, where the model is fitted, so model_agreement shows mainly that the fit, its quadratics in I3 and its simulation are consistent. The independent check of the model is the transistor two-tone at 10 MHz spacing, which reads 0.12 to 0.77 dB above the model at the four corners (`make two-tone` on commit 34907d7, `runs/two_tone.md`), so the model is slightly pessimistic.
 
-The whole run of commit d3cf34a (`make test`, `signoff run signoff/lna.toml`) gives the same figures at the four corners. Over 5 fixed-seed mismatch samples at tt, each fitted and trimmed on its own, every sample is trimmed to code 8 and IIP3 lies between -2.58 dBm (sample 4) and -1.43 dBm (sample 2), with the fit check at most 0.62 dB.
+Over 5 fixed-seed mismatch samples at tt, each fitted and trimmed on its own, every sample is trimmed to code 8 and IIP3 lies between -2.58 dBm (sample 4) and -1.44 dBm, with the S21 error at most 0.23 dB, the fit check at most 0.62 dB and the quadratics within 4.6% (`signoff sim signoff/lna.toml model --corner tt` on commit 34907d7). The whole run of commit d3cf34a, with the model fitted code by code before the quadratics in I3, gave IIP3 within 0.04 dB of these figures at every corner.
 
 With Z at its running level, the DAC's code error is 1.5 to 2.2%, over the 1.5% that the project's dac_code_error row holds with Z at a fixed 0.45 V. Z falls by about 70 mV from code 0 to code 15 at tt, and the units' output conductance takes 4 to 10% off each step. The steps stay within 0.13 LSB of one LSB, and the trim searches every code, so the code law's slope does not reach the trimmed figures.
