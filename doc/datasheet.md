@@ -95,8 +95,8 @@ The drawn core measures 250.5 by 287.9 um. The input coils, the output stage's c
 | View | Where | Content |
 |---|---|---|
 | Schematics | `ip/` | one SPICE subcircuit a block, and `lna_top.sp` joining them |
-| Behavioural model | `model/lna.va`, `make model` | two-port in Verilog-A (OpenVAF), fitted at each corner and code by the model bench (Behavioural model) |
+| Behavioural model | `model/lna.va`, `make model` | two-port in Verilog-A (OpenVAF), fitted at each corner by the model bench, with the first stage following the DAC current (Behavioural model) |
 | S-parameters | `make touchstone` | Touchstone files `build/touchstone/kotare_lna_CORNER.s2p`, 0.1 to 31.6 GHz, at each corner's trimmed code with the pad estimates |
 | Trim codes | `trim/codes.sp` | the code of each corner, written by `make trim` |
 
-The model is exact in S21 and in the port admittances at 5.2 GHz only, and it has no noise and no reverse transmission. Use the Touchstone files for the small-signal response over frequency.
+The model is fitted in S21 and in the port admittances at 5.2 GHz only, where it is within 0.01 dB of the transistors in S21 at the four corners and 0.23 dB over the mismatch samples, and it has no noise and no reverse transmission. Use the Touchstone files for the small-signal response over frequency.

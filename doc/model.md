@@ -19,7 +19,7 @@ With s the Laplace variable and v_in the voltage at RFIN:
 
 The transistors' third-order products lag or lead the fundamental (AM-PM): the front end's by 53 to 63 degrees over the codes and the output stage's by 164 degrees at tt. A real polynomial alone gives a product at 0 or 180 degrees, so the two stages' products would add in phase or cancel, where in the transistors they add at an angle. The first-order all-pass ahead of each cubic turns its product by -2 atan(w t3), 0 to -180 degrees, and the sign of the coefficient gives the other half turn. Without it the model read the IIP3 1.95 dB higher than the front-end run's own transistor two-tone at tt at code 8. With it the two agree within 0.62 dB at every corner (Results, below).
 
-The output stage sits behind Cz, so the DAC current does not reach its parameters. i3ref is the DAC current at code 8. The model has no reverse transmission, no noise and no second-order terms. It is exact in S21 and in the input and output admittances at 5.2 GHz only, and follows each stage's phase there with one pole.
+The output stage sits behind Cz, so the DAC current does not reach its parameters. i3ref is the DAC current at code 8. The model has no reverse transmission, no noise and no second-order terms. Its S21 and its input and output admittances are fitted at 5.2 GHz only, where the quadratics in I3 keep S21 within 0.01 dB of the transistors' at the trimmed code at the four corners and within 0.23 dB over the mismatch samples, and it follows each stage's phase there with one pole.
 
 ## Fit
 
