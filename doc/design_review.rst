@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kotare-lna was reviewed before design work (DR1 to DR10), and its revision once more (R2-1 and R2-2). The first cut was then reviewed block by block (FC1 to FC12), the plan revised again was reviewed against its budgets (BR1 to BR5), and the redesign of the core was reviewed before it was built (RR1 to RR11). Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+The plan of kotare-lna was reviewed before design work (DR1 to DR10), and its revision once more (R2-1 and R2-2). The first cut was then reviewed block by block (FC1 to FC12), the plan revised again was reviewed against its budgets (BR1 to BR5), the redesign of the core was reviewed before it was built (RR1 to RR11), and the datasheet's operating conditions once more (OC1). Each finding below has its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
 
 Unless a row names another run, every figure comes from the whole run that ``make test`` made on a clean clone of commit 6ea5878, which runs the project's tests, draws the core and then runs ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/lna.toml``. In that run the core is extracted from its drawn layout, every other block is simulated from its schematic, and every corner uses trim code 8. The whole run of commit d3cf34a, which adds the model, the trim and the DAC fault, gives the same figure for every transistor row, and the trim keeps code 8 at every corner. The model rows are met in that run, and the model has since been made to take the DAC current as its trim input, with each first-stage parameter a quadratic in it. With that model, iip3 is -1.87 dBm at tt and -3.54 dBm at ss_cold, iip3_mismatch -2.58 dBm worst over 5 samples, each trimmed to code 8, and model_agreement 0.010 dB at most (``make two-tone`` and ``signoff sim signoff/lna.toml model --corner tt`` on commit 34907d7), within 0.04 dB of the run of d3cf34a in IIP3. The sign-off tool words every status as "on the schematic", but every bench whose deck holds the core simulates the extracted core, and this table calls such figures extracted core. The dac bench holds no core and simulates the DAC and the bias block from their schematics. Both verdicts are SIGNOFF OPEN, so neither cell is signed off. lna_core is open on core_gain_xz, and lna on nf and nf_mismatch, each of which is in ``signoff/pending``. A block bench figure comes from ``make blocks`` on commit 785884a, whose circuit is the one of the whole run, as tabled in ``runs/blocks.md``. The bench that gave a figure is named in parentheses where the row does not make it plain. A figure marked schematic comes from the run that the design trades name for it. A fix that is open or only partly built names the row of ``signoff/pending`` that carries it. The redesign's findings were recorded without a severity, so their rows name the rows that they bear on instead.
 
@@ -214,3 +214,8 @@ Unless a row names another run, every figure comes from the whole run that ``mak
      - bears on wakeup, nf and headroom
      - A divider of 5 kohm from W over 7.5 kohm, in the same poly, with 500 and 750 ohm switched across during SETTLE, so no MOS path sets the shift and the ratio holds when SETTLE falls.
      - headroom is 75.6 mV least at ss_hot (met), and Mp2 keeps 352.7 mV there (headroom bench). The sink it replaced had 0 mV of margin at ss_hot (schematic, design failures, Mp2's shift sink in triode at ss_hot). wakeup is met at every corner (27.64 ns worst at ss_cold).
+   * - OC1
+     - Inductance in series with VDD or VSS lowers K below 1 at ff_cold.
+     - bears on stability
+     - The datasheet requires VDD decoupled and a common ground.
+     - Documents only. Every bench has an ideal supply and one ground.

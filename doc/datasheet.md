@@ -22,6 +22,7 @@ kotare-lna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for a duty-cycled
 | Source and load | 50 ohm |
 | Pad and ESD at each RF pin | 100 fF, an estimate, included in every figure below |
 | EN edge | from a kit standard cell (sg13g2_buf_1) |
+| Supply and ground | VDD decoupled to VSS at the macro's pins, and VSS common with the ground of RFIN's source and RFOUT's load. Every figure below is simulated with no impedance in series with VDD or VSS. |
 
 ## Performance
 
@@ -52,7 +53,7 @@ The figures are from simulation. The amplifier is simulated with its core extrac
 
 Over 10 fixed-seed mismatch samples at tt the noise figure is 7.11 to 7.39 dB, and over 5 samples, each trimmed on its own (all to code 8), IIP3 is -2.58 to -1.44 dBm (E, model). Run A reports the drawn core as 250.5 by 287.9 um (72,114 um2). The other blocks are not drawn, so the area of the whole macro is not known yet.
 
-The noise figure misses 5 dB at every corner, by 0.98 dB at ff_cold and 3.93 dB at ss_hot. The stretch IIP3 of 0 dBm is missed at every corner. Every other row of the specification is met. The transistor two-tone reads 0.12 to 0.77 dB above the model's IIP3, so the model is slightly pessimistic. The output is poorly matched (S22 near -2.5 dB, a VSWR of about 7). The specification does not bound it, but a mismatched load or a long line at RFOUT will move the gain and the stability that the table gives, so check S22 against your load with the S-parameter view.
+The noise figure misses 5 dB at every corner, by 0.98 dB at ff_cold and 3.93 dB at ss_hot. The stretch IIP3 of 0 dBm is missed at every corner. Every other row of the specification is met with VDD and VSS ideal at the macro's pins. The transistor two-tone reads 0.12 to 0.77 dB above the model's IIP3, so the model is slightly pessimistic. The output is poorly matched (S22 near -2.5 dB, a VSWR of about 7). The specification does not bound it, but a mismatched load or a long line at RFOUT will move the gain and the stability that the table gives, so check S22 against your load with the S-parameter view. Inductance in series with VDD, or between VSS and the ground that the source and load return to, lowers Rollett K below 1 at ff_cold, and in the ground return it also takes S21 below 9 dB at ss_hot. Decouple VDD at the macro and return the source and load to its VSS.
 
 Runs:
 
